@@ -1,9 +1,5 @@
 * hiprailbuffer top
 
-.include input_stage.sp
-.include second_stage.sp
-.include classab_control.sp
-.include output_stage.sp
 .include hiprailbuffer_core.sp
 .include hiprailbuffer_bias.sp
 

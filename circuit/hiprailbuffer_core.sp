@@ -1,5 +1,10 @@
 * Amplifier core
 
+.include input_stage.sp
+.include second_stage.sp
+.include classab_control.sp
+.include output_stage.sp
+
 .subckt hiprailbuffer_core VDD VSS INP INN OUT BP BN BPC BNC
 XIN VDD VSS INP INN V1 BP input_stage
 XSECOND VDD VSS V1 X GP BPC second_stage
@@ -8,10 +13,10 @@ XOUT VDD VSS GP GN OUT output_stage
 
 * Outer Miller capacitor with its nulling resistor
 XRZ V1 Z VSS rppd w=1u l=8u b=0                           ; 2 kOhm
-XCM1 Z OUT cap_cmim w=44u l=44u                           ; 2.9 pF, wu = gm1/Cm1 about 6 MHz
+XCM1 Z OUT cap_cmim w=47u l=47u                           ; 3.3 pF, wu = gm1/Cm1 about 5 MHz
 
 * TCFC capacitor into the source of gmf
-XCM2 X OUT cap_cmim w=40u l=40u                           ; 2.4 pF
+XCM2 X OUT cap_cmim w=50u l=50u                           ; 3.75 pF; 2.4 pF left 3 dB of gain margin at 100 pF
 
 * Estimated wire loads, removed once the core is drawn
 CW_V1 V1 VSS 20f
@@ -20,6 +25,6 @@ CW_GP GP VSS 20f
 CW_GN GN VSS 20f
 CW_OUT OUT VSS 20f
 CW_Z Z VSS 5f
-CW_CM1 OUT VSS 290f                                      ; bottom plate of Cm1, 10 %
-CW_CM2 OUT VSS 240f                                      ; bottom plate of Cm2, 10 %
+CW_CM1 OUT VSS 330f                                      ; bottom plate of Cm1, 10 %
+CW_CM2 OUT VSS 375f                                      ; bottom plate of Cm2, 10 %
 .ends hiprailbuffer_core

@@ -1,0 +1,26 @@
+* hiprailbuffer input-referred noise
+
+.include circuit/hiprailbuffer.sp
+.options reltol=1e-4
+
+* Supply, mid-rail source and reference
+VSUP vdd 0 {vdd}
+VMID mid 0 {vdd/2}
+IREF vdd iref 5u
+RREF vdd iref 10meg
+
+* Follower at mid-rail, full load, driven through 1 kOhm
+VIN in_src 0 DC {vdd/2} AC 1
+RIN in_src inp 1k
+XDUT vdd 0 inp out out iref hiprailbuffer
+RL out mid 20k
+CL out 0 100p
+
+.control
+noise v(out) VIN dec 10 1k 1meg
+setplot noise1
+meas noise vn find inoise_spectrum at=100k
+let vn_100k_nv = vn * 1e9
+print vn_100k_nv
+.endc
+.end
