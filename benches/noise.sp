@@ -17,10 +17,9 @@ RL out mid 20k
 CL out 0 100p
 
 .control
-noise v(out) VIN dec 10 1k 1meg
+noise v(out) VIN lin 1 100k 100k
 setplot noise1
-meas noise vn find inoise_spectrum at=100k
-let vn_100k_nv = vn * 1e9
+let vn_100k_nv = inoise_spectrum * 1e9
 print vn_100k_nv
 .endc
 .end

@@ -1,0 +1,23 @@
+* hiprailbuffer poles and zeros of the closed follower
+
+.include circuit/hiprailbuffer.sp
+.param cload=100p
+
+* Supply, mid-rail source and reference
+VSUP vdd 0 {vdd}
+VMID mid 0 {vdd/2}
+IREF vdd iref 5u
+RREF vdd iref 10meg
+
+* Follower at mid-rail
+VIN in_src 0 {vdd/2}
+RIN in_src inp 1k
+XDUT vdd 0 inp out out iref hiprailbuffer
+RL out mid 20k
+CL out 0 {cload}
+
+.control
+pz inp 0 out 0 cur pol
+print all
+.endc
+.end
