@@ -1,0 +1,37 @@
+# hiprailbuffer
+
+CONFIG := signoff/hiprailbuffer.toml
+TYPICAL := tt_1p20V_27C
+BENCHES := hold openloop swing psrr settle offset noise ripple
+
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz test test-openloop signoff clean
+
+# Run the follower at typical and print its figures
+follower: bench-hold
+
+# Run every bench at typical
+benches: $(addprefix bench-,$(BENCHES))
+
+$(addprefix bench-,$(BENCHES)): bench-%:
+	signoff sim $(CONFIG) $* --corner $(TYPICAL)
+
+# Record the closed follower's poles for both second-stage ratios
+pz:
+	python3 benches/pz.py
+
+# Run the own tests, then every configuration, then show what is open
+test: test-openloop signoff
+
+test-openloop:
+	python3 tests/test_openloop.py
+
+signoff:
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build
