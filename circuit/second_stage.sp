@@ -12,6 +12,6 @@ XM23B X DG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 * Cascode, which is gmf
 XM24 GP BPC X VDD sg13_lv_pmos w=40u l=0.5u ng=4         ; 20 uA at gm/Id about 18, gmf about 2 gm2
 
-* Hold the cascode gate to VDD
-XCB BPC VDD cap_cmim w=26u l=26u                        ; 1 pF; BPC alone is 30 kOhm and rings with M24 near 17 MHz
+* Hold the cascode gate to VSS
+XCB BPC VSS cap_cmim w=26u l=26u                        ; 1 pF; BPC alone is 30 kOhm and rings with M24 near 17 MHz
 .ends second_stage

@@ -11,14 +11,14 @@ The first class-AB control gave an output idle current about three times its des
 Second-stage mirror in triode
 -----------------------------
 
-With BPC taken from a wide PMOS diode, BPC sat too close to VDD, so X was forced up and the M23 mirror had almost no VSD. BPC now comes from XMP3 (w = 0.5 um, l = 1 um), which runs far denser than M24, so M23 keeps about 0.13 V at typical and 167 mV at ss, 1.14 V, -20 C (hold bench, `m23_vsd_mv`).
+With BPC taken from a wide PMOS diode, BPC sat too close to VDD, so X was forced up and the M23 mirror had almost no VSD. BPC now comes from XMP3 (w = 0.5 um, l = 1 um), which runs far denser than M24, so M23 keeps 195 mV at typical and 167 mV at ss, 1.14 V, -20 C (hold bench, ``m23_vsd_mv``).
 
 Follower oscillated through the cascode bias
 --------------------------------------------
 
 The first hold run gave an error of 266 mV and 1.05 mA of supply current, because both followers were in a limit cycle near 300 kHz. A 0.1 mV step from the operating point started the same oscillation, so the loop was unstable in small signal. The open-loop curve crossed 0 dB three times (6.8 MHz at 66 degrees, 13 MHz at 46 degrees, and 18.6 MHz at -133 degrees), with a 19 dB peak at 17 MHz. The first margin alone read 66 degrees, which is the trap that the worst-over-every-crossing measure exists for.
 
-The cause was BPC, the gate of M24. It is fed by a 2.5 uA diode, about 30 kOhm, so M24's gate follows its source through Cgs and the cascode stops acting as a current buffer near 17 MHz. Decoupling each bias line in turn showed that only BPC mattered. A 1 pF cap_cmim from BPC to VDD (XCB in `second_stage.sp`) removed the extra crossings, and 0.5 pF did as well. The capacitor returns to VDD so that X tracks the supply.
+The cause was BPC, the gate of M24. It is fed by a 2.5 uA diode, about 30 kOhm, so M24's gate follows its source through Cgs and the cascode stops acting as a current buffer near 17 MHz. Decoupling each bias line in turn showed that only BPC mattered. A 1 pF cap_cmim on BPC (XCB in ``second_stage.sp``) removed the extra crossings, and 0.5 pF did as well. The capacitor first returned to VDD and now returns to VSS, for the reason given under supply ripple.
 
 Gain margin of 3 dB at 100 pF
 -----------------------------
@@ -32,7 +32,13 @@ The gain margin is 5.8 dB at ff, 1.32 V, -20 C with 100 pF, below the 8 dB that 
 Supply ripple at 10 MHz
 -----------------------
 
-The ripple bench gives 167 mVpp at the output against the stretch limit of 3 mVpp. The psrr bench shows the cause. The supply gain is -63 dB at 100 kHz but rises to +4.6 dB at 10 MHz, where GP moves 4.8 times as much as VDD. The supply drives the same second pole pair that sets the gain margin, so damping that pair is the way to a lower ripple. With the pair damped, the estimate for MP's own supply coupling into 100 pF is a few millivolts.
+The ripple row is a stretch row (at most 3 mVpp with a 50 mV, 10 MHz square on VDD through 1 Ohm, typical). It is still missed after three recorded attempts, all at tt, 1.2 V, 27 C with ``make bench-ripple`` and the psrr deck swept to 100 MHz:
+
+#. With BPC decoupled to VDD the output ripple was 167 mVpp and the supply gain peaked at +9.4 dB between 10 and 30 MHz. Moving each block onto a clean supply in turn showed that most of it entered through XCB. VDD moved BPC, X followed BPC as a source follower, and the current through Cm2 reached GP through gmf, where GP then moved up to 6 times as much as VDD. XCB now returns to VSS. This gives 33.7 mVpp and a supply gain peak of -3.3 dB, and changes no open-loop figure.
+#. Damping the second pole pair harder did not help. 30% more output idle current gave a gain margin of 10.3 dB and 33.8 mVpp, and Cm1 of 4.1 pF gave 9.5 dB and 31.1 mVpp.
+#. Holding GP to VDD with a 0.3 pF cap_cmim gave 41.1 mVpp, and adding 0.3 pF from GN to VSS as well gave 54.7 mVpp, because the extra gate capacitance lowers the second pair and its gain margin.
+
+What remains is direct. Above the unity-gain frequency the loop no longer corrects GP, and GP is tied to GN, which is referred to VSS, through the floating pair MB1 and MB2. So MP's VSG follows most of the supply step, and MP's 1.7 mS drives the 100 pF load directly. To meet 3 mVpp, the modulation of VSG(MP) at 10 MHz must stay within a few millivolts, which this output stage can't do without a supply-referred drive of GP. That is a change of architecture, and the row stays in ``signoff/pending`` with its best figure, 33.7 mVpp.
 
 Pole record
 -----------

@@ -27,7 +27,7 @@ hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail o
 
 ## Results
 
-Every figure below is from the schematic (the core is not drawn yet), with the estimated wire loads, simulated by `signoff` with the kit's models. The typical column comes from single-bench runs such as `make bench-hold` (`signoff sim signoff/hiprailbuffer.toml BENCH --corner tt_1p20V_27C`). The worst-corner column comes from one whole `signoff run signoff/hiprailbuffer.toml` over the five corners of the locked limits.
+Every figure below is from the schematic (the core is not drawn yet), with the estimated wire loads, simulated by `signoff` with the kit's models. The typical column comes from single-bench runs such as `make bench-hold` (`signoff sim signoff/hiprailbuffer.toml BENCH --corner tt_1p20V_27C`). The worst-corner column comes from one whole `signoff run signoff/hiprailbuffer.toml` over the five corners of the locked limits, and for supply rejection from `signoff sim signoff/hiprailbuffer.toml psrr --corner CORNER` at each corner after the last change to BPC's capacitor.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Worst corner | Bench |
 |---|---|---|---|---|
@@ -38,13 +38,13 @@ Every figure below is from the schematic (the core is not drawn yet), with the e
 | Phase margin, 100 pF / 20 pF | at least 50 deg | 61.3 / 65.1 deg | 55.1 deg, ff, 1.32 V, 85 C, 100 pF | openloop |
 | Gain margin, 100 pF / 20 pF | no limit | 8.3 / 17.8 dB | 5.8 dB, ff, 1.32 V, -20 C, 100 pF | openloop |
 | Supply rejection at DC | at least 60 dB | 67.6 dB | 61.0 dB, ss, 1.14 V, -20 C | psrr |
-| Supply rejection at 100 kHz | at least 26 dB | 63.1 dB | 58.8 dB, ss, 1.14 V, 85 C | psrr |
+| Supply rejection at 100 kHz | at least 26 dB | 63.6 dB | 59.2 dB, ss, 1.14 V, 85 C | psrr |
 | 0.1% settling, 0.2 V step, 100 pF | at most 1.5 us | 0.180 us | 0.284 us, ss, 1.14 V, 85 C | settle |
 | Gain, output at 0.15 V, 1.14 V | at least 60 dB | 94.5 dB | 89.1 dB, ff, 85 C | swing |
 | Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 89.7 dB | 85.3 dB, ff, 85 C | swing |
 | Offset sigma, 50 samples | at most 2 mV | 0.986 mV | typical only | offset |
 | Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 28.7 nV/rtHz | 33.8 nV/rtHz, ss, 1.14 V, 85 C | noise |
-| Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 167 mVpp, missed | typical only | ripple |
+| Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 33.7 mVpp, missed | typical only | ripple |
 | Model settling against the transistors | within 15% | not built | | model |
 
 The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistance. The gain margin is printed by the openloop bench and has no row of its own. What is still open is listed in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
