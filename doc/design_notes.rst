@@ -62,3 +62,8 @@ Openloop bench returned nan
 ---------------------------
 
 The first version of the crossing search interpolated at every frequency point and then masked out the points that are no crossing. Away from a crossing the interpolation fraction is large, its exponential overflowed, and zero times infinity gave nan for the unity-gain frequency. The fraction is now masked before it is used.
+
+Swing bench held the wrong rails
+--------------------------------
+
+The first swing deck shifted the feedback the wrong way, so the output meant for 0.15 V sat at VDD-0.15 V and the other way round, and each rail's gain was printed under the other's name. The printed output levels showed it. The shifts now have the right sign, and the deck prints each gain only when its output is held within 10 mV of the intended level, so a swapped or lost hold leaves the row without a figure and fails it. The low rail gives 89.7 dB and the high rail 94.5 dB at typical with 1.14 V.

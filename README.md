@@ -40,8 +40,8 @@ Every figure below is from the schematic (the core is not drawn yet), with the e
 | Supply rejection at DC | at least 60 dB | 67.6 dB | 61.0 dB, ss, 1.14 V, -20 C | psrr |
 | Supply rejection at 100 kHz | at least 26 dB | 63.6 dB | 59.2 dB, ss, 1.14 V, 85 C | psrr |
 | 0.1% settling, 0.2 V step, 100 pF | at most 1.5 us | 0.180 us | 0.284 us, ss, 1.14 V, 85 C | settle |
-| Gain, output at 0.15 V, 1.14 V | at least 60 dB | 94.5 dB | 89.1 dB, ff, 85 C | swing |
-| Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 89.7 dB | 85.3 dB, ff, 85 C | swing |
+| Gain, output at 0.15 V, 1.14 V | at least 60 dB | 89.7 dB | 85.3 dB, ff, 85 C | swing |
+| Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 94.5 dB | 89.1 dB, ff, 85 C | swing |
 | Offset sigma, 50 samples | at most 2 mV | 0.986 mV | typical only | offset |
 | Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 28.7 nV/rtHz | 33.8 nV/rtHz, ss, 1.14 V, 85 C | noise |
 | Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 33.7 mVpp, missed | typical only | ripple |
