@@ -47,6 +47,8 @@ Every figure below is from the schematic (the core is not drawn yet), with the e
 | Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 33.7 mVpp, missed | typical only | ripple |
 | Model settling against the transistors | within 15% | not built | | model |
 
+Not covered yet: the core is not drawn, so nothing here comes from an extracted layout, and the wire loads are estimates. Mismatch is run only for the offset row, at typical, as the specification states it. The model, its settling row and the planted faults are not built. ngspice's pole search does not converge on this circuit, so `make pz` records the closed-loop peaking instead (see `doc/design_notes.rst`).
+
 The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistance. The gain margin is printed by the openloop bench and has no row of its own. What is still open is listed in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
 
 ## Set-up
