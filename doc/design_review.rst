@@ -78,4 +78,4 @@ The plan was reviewed against the specification and the locked limits before the
      - CI time
      - The offset bench ramps the supply in 1 us and runs 10 us. Only hold runs the full power-up.
      - CI time recorded in the README
-     - Yes. The whole ``signoff run`` takes under a minute on 8 cores.
+     - Yes. The whole ``make test`` in a clean clone took 27 s on 8 cores, with 86 ngspice runs.

@@ -74,7 +74,7 @@ Run the tests, which are the known-answer test of the openloop bench, then `sign
 make test
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone, which takes about 2 minutes on 8 cores.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. That took 27 s on 8 cores, most of it in the 86 ngspice runs of the signoff run.
 
 Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, and `make pz` prints the closed follower's pole record for both second-stage ratios.
 
