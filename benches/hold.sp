@@ -1,7 +1,6 @@
 * hiprailbuffer hold at mid-rail after power-up
 
 .include circuit/hiprailbuffer.sp
-.options method=gear reltol=1e-4
 
 * Ramp the supply through its bond resistance
 VSUP sup 0 PWL(0 0 10u {vdd})

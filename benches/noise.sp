@@ -1,7 +1,6 @@
 * hiprailbuffer input-referred noise
 
 .include circuit/hiprailbuffer.sp
-.options reltol=1e-4
 
 * Supply, mid-rail source and reference
 VSUP vdd 0 {vdd}

@@ -1,7 +1,6 @@
 * hiprailbuffer input offset at mid-rail
 
 .include circuit/hiprailbuffer.sp
-.options method=gear reltol=1e-4
 
 * Supply ramps in 1 us
 VSUP vdd 0 PWL(0 0 1u {vdd})

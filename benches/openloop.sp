@@ -2,7 +2,6 @@
 
 .include circuit/hiprailbuffer.sp
 .param cload=100p
-.options method=gear reltol=1e-4
 
 * Supply, mid-rail source and reference
 VSUP vdd 0 {vdd}
@@ -35,7 +34,7 @@ let n = length(mag)
 let m0 = mag[0, n - 2]
 let m1 = mag[1, n - 1]
 let p0 = phase[0, n - 2]
-let p1 = phase[1, n - 2 + 1]
+let p1 = phase[1, n - 1]
 let f0 = real(frequency[0, n - 2])
 
 * Low-frequency gain

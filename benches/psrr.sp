@@ -1,7 +1,6 @@
 * hiprailbuffer supply rejection
 
 .include circuit/hiprailbuffer.sp
-.options method=gear reltol=1e-4
 
 * Supply with AC ripple, clean mid-rail source and reference
 VSUP vdd 0 DC {vdd} AC 1

@@ -5,20 +5,12 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-WORK = os.path.join(ROOT, "build", "pz")
+import ngspice_tt
 
-HEADER = """* closed follower poles, tt, 1.2 V, 27 C
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-"""
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK = os.path.join(ROOT, "build", "pz")
 
 # gm2 = 2 gmf: M24 narrowed into strong inversion, BPC lowered to keep its current
 SPEC_RATIO = [
@@ -39,7 +31,6 @@ def run(variant, edits, cload):
     circuit = os.path.join(folder, "circuit")
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(os.path.join(ROOT, "circuit"), circuit)
-    shutil.copy(os.path.join(KIT, ".spiceinit"), folder)
 
     # Apply the variant's edits
     for name, old, new in edits:
@@ -51,18 +42,11 @@ def run(variant, edits, cload):
 
     deck = open(os.path.join(ROOT, "benches", "pz.sp")).read().splitlines()[1:]
     deck = [f".param cload={cload}" if line.startswith(".param cload") else line for line in deck]
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(HEADER.format(models=os.path.join(KIT, "models")) + "\n".join(deck) + "\n")
-
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    open(os.path.join(folder, "run.log"), "w").write(log)
+    code, log = ngspice_tt.run(folder, ngspice_tt.header("closed follower poles") + "\n".join(deck) + "\n", 600)
     poles = [complex(float(m.group(1)), float(m.group(2)))
              for m in map(POLE.match, log.splitlines()) if m]
     gave_up = "iteration limit reached" in log
-    if result.returncode != 0 and not gave_up:
+    if code != 0 and not gave_up:
         raise RuntimeError(f"{variant} {cload}: ngspice exited {result.returncode}")
     if gave_up:
         print(f"{variant} CL={cload}: ngspice's pole search gave up at its iteration limit")

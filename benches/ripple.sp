@@ -1,7 +1,6 @@
 * hiprailbuffer output ripple from a square wave on VDD
 
 .include circuit/hiprailbuffer.sp
-.options method=gear reltol=1e-4
 
 * 50 mV 10 MHz square with 1 ns edges, through 1 Ohm
 VSUP sup 0 PULSE({vdd - 0.025} {vdd + 0.025} 100n 1n 1n 49n 100n)

@@ -1,7 +1,6 @@
 * hiprailbuffer 0.1% settling of a 0.2 V step onto mid-rail
 
 .include circuit/hiprailbuffer.sp
-.options method=gear reltol=1e-4
 
 * Supply, mid-rail source and reference
 VSUP vdd 0 {vdd}

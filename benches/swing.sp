@@ -1,7 +1,6 @@
 * hiprailbuffer open-loop gain with the output near each rail
 
 .include circuit/hiprailbuffer.sp
-.options method=gear reltol=1e-4
 
 * Supply, mid-rail source and references
 VSUP vdd 0 {vdd}

@@ -45,7 +45,7 @@ Pole record
 
 ``make pz`` runs the closed follower at typical with 20 pF and 100 pF, for the built ratio (gmf = 2 gm2) and for the ratio as the specification writes it (gm2 = 2 gmf, with M24 narrowed to w = 3 um and BPC lowered through XMP3 of l = 4 um so that M24 keeps its 24 uA). In the operating point, gm2 is 0.24 mS and gmf 0.40 mS as built (ratio 1.65), and 0.24 mS against 0.12 mS for the other ratio.
 
-ngspice's pole search does not serve this circuit. For three of the four runs it stopped at its iteration limit, and the fourth returned a list in which one pair (-1.4e7 +/- j1e8 rad/s) repeats 20 times beside geometric runs of real poles, so no pole list is recorded as fact. The script reports that, and records the peaking of the closed loop from an AC run of the same deck instead:
+ngspice's pole search does not serve this circuit, so no pole list is recorded as fact. In the last ``make pz`` (with BPC's capacitor on VSS) the search stopped at its iteration limit for the built ratio at both loads. For gm2 = 2 gmf it returned 223 poles at 20 pF, three of them real and in the right half plane although the same deck's AC run is flat, and 111 poles at 100 pF, 53 of them one pair (-1.4e7 +/- j1e8 rad/s) repeated. The script reports that, and records the peaking of the closed loop from an AC run of the same deck instead:
 
 ============  ======  ===================  ===================
 Ratio         Load    Closed-loop peak     Pair damping
@@ -67,3 +67,8 @@ Swing bench held the wrong rails
 --------------------------------
 
 The first swing deck shifted the feedback the wrong way, so the output meant for 0.15 V sat at VDD-0.15 V and the other way round, and each rail's gain was printed under the other's name. The printed output levels showed it. The shifts now have the right sign, and the deck prints each gain only when its output is held within 10 mV of the intended level, so a swapped or lost hold leaves the row without a figure and fails it. The low rail gives 89.7 dB and the high rail 94.5 dB at typical with 1.14 V.
+
+Core schematic not readable alone
+---------------------------------
+
+The first ``signoff sim`` stopped because ``hiprailbuffer_core.sp`` used the stage subcircuits without including them, and only the top file included them. signoff reads each listed cell's schematic on its own. The core file now includes its four stages, and the top file includes only the core and the bias block.

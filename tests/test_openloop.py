@@ -5,24 +5,15 @@ import cmath
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import ngspice_tt  # noqa: E402
+
 DECK = os.path.join(ROOT, "benches", "openloop.sp")
 CASES = os.path.join(ROOT, "tests", "cases")
 WORK = os.path.join(ROOT, "build", "tests", "openloop")
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-
-HEADER = """* openloop known-answer run
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-.include {cell}
-"""
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|-?nan|-?inf)\s*$")
 
@@ -49,21 +40,11 @@ def run_openloop(deck, cell_file, cell, cload, name):
         if line.startswith("XDUT "):
             line = line.replace(" hiprailbuffer", " " + cell)
         lines.append(line)
-    folder = os.path.join(WORK, name)
-    os.makedirs(folder, exist_ok=True)
-    shutil.copy(os.path.join(KIT, ".spiceinit"), folder)
-    header = HEADER.format(models=os.path.join(KIT, "models"), cell=os.path.abspath(cell_file))
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(header + "\n".join(lines) + "\n")
-
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode}")
+    text = ngspice_tt.header("openloop known-answer run")
+    text += f".include {os.path.abspath(cell_file)}\n" + "\n".join(lines) + "\n"
+    code, log = ngspice_tt.run(os.path.join(WORK, name), text, 300)
+    if code != 0:
+        raise RuntimeError(f"ngspice exited {code}")
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
     if errors:
         raise RuntimeError("ngspice: " + errors[0])

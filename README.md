@@ -83,7 +83,7 @@ Other targets: `make benches` runs each bench once at typical, `make bench-NAME`
 | Folder | Contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block, with the top `hiprailbuffer.sp` |
-| `benches/` | ngspice decks, one a bench, and the `.pz` record script |
+| `benches/` | ngspice decks, one a bench, the `.pz` record script and the small module that runs ngspice at typical outside `signoff` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | the known-answer test of the openloop bench and its test cells |
 | `doc/` | design notes and the design review table |
