@@ -16,8 +16,8 @@ WORK = os.path.join(ROOT, "build", "pz")
 SPEC_RATIO = [
     ("second_stage.sp", "XM24 GP BPC X VDD sg13_lv_pmos w=40u l=0.5u ng=4",
      "XM24 GP BPC X VDD sg13_lv_pmos w=3u l=0.5u ng=1"),
-    ("hiprailbuffer_bias.sp", "XMP3 BPC BPC VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1",
-     "XMP3 BPC BPC VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1"),
+    ("hiprailbuffer_bias.sp", "XMP3 BPC BPC VDD VDD sg13_lv_pmos w=0.6u l=1u ng=1",
+     "XMP3 BPC BPC VDD VDD sg13_lv_pmos w=0.6u l=4u ng=1"),
 ]
 
 VARIANTS = [("gmf_2gm2", []), ("gm2_2gmf", SPEC_RATIO)]
@@ -47,7 +47,7 @@ def run(variant, edits, cload):
              for m in map(POLE.match, log.splitlines()) if m]
     gave_up = "iteration limit reached" in log
     if code != 0 and not gave_up:
-        raise RuntimeError(f"{variant} {cload}: ngspice exited {result.returncode}")
+        raise RuntimeError(f"{variant} {cload}: ngspice exited {code}")
     if gave_up:
         print(f"{variant} CL={cload}: ngspice's pole search gave up at its iteration limit")
         poles = []

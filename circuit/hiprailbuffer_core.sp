@@ -12,11 +12,11 @@ XCLASSAB VDD VSS GP GN BP BN BNC classab_control
 XOUT VDD VSS GP GN OUT output_stage
 
 * Outer Miller capacitor with its nulling resistor
-XRZ V1 Z VSS rppd w=1u l=8u b=0                           ; 2 kOhm
-XCM1 Z OUT cap_cmim w=47u l=47u                           ; 3.3 pF, wu = gm1/Cm1 about 5 MHz
+XRZ V1 Z VSS rppd w=1u l=10.4u b=0                        ; 2.7 kOhm, more trades gain margin for phase margin
+XCM1 Z OUT cap_cmim w=52u l=52u                           ; 4.06 pF, wu = gm1/Cm1 about 4.8 MHz
 
 * TCFC capacitor into the source of gmf
-XCM2 X OUT cap_cmim w=50u l=50u                           ; 3.75 pF; 2.4 pF left 3 dB of gain margin at 100 pF
+XCM2 X OUT cap_cmim w=58u l=58u                           ; 5.05 pF, for 8 dB of gain margin at ff, -20 C with 100 pF
 
 * Estimated wire loads, removed once the core is drawn
 CW_V1 V1 VSS 20f
