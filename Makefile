@@ -4,7 +4,7 @@ CONFIG := signoff/hiprailbuffer.toml
 TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz test test-openloop signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings saturation mismatch test test-openloop test-records signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -19,11 +19,26 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 pz:
 	python3 benches/pz.py
 
+# Record the benches at the corners and crossings
+crossings:
+	python3 benches/crossings.py
+
+# Record VDS - VDSAT of every MOS device at every corner and crossing
+saturation:
+	python3 benches/saturation.py
+
+# Record the mismatch spread of supply rejection and supply current
+mismatch:
+	python3 benches/mismatch.py
+
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop signoff
+test: test-openloop test-records signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
+
+test-records:
+	python3 tests/test_records.py
 
 signoff:
 	@status=0; \

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Benches at the corners and crossings"""
+
+import os
+import shutil
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import records
+
+BENCHES = {
+    "openloop": ["gain_db", "ugf_mhz", "pm_deg", "gain_margin_db"],
+    "hold": ["error_mv", "idd_ua"],
+    "psrr": ["psrr_dc_db", "psrr_100k_db"],
+    "swing": ["gain_low_db", "gain_high_db"],
+}
+LOADS = {"openloop": ["20p", "100p", "150p"]}
+
+# Margins held beyond the specification's rows: (bench, figure, load, least value, label)
+MARGINS = [
+    ("openloop", "gain_margin_db", "100p", 8.0, "Gain margin with 100 pF, at least 8 dB"),
+    ("openloop", "pm_deg", "100p", 55.0, "Phase margin with 100 pF, at least 55 deg"),
+    ("psrr", "psrr_dc_db", None, 63.0, "Supply rejection at DC, at least 63 dB"),
+]
+
+OUT = os.path.join(records.WORK, "crossings")
+
+
+def run_case(job):
+    """Run one bench at one corner and load, and read its figures and verdicts."""
+    bench, corner, load = job
+    out = os.path.join(OUT, bench, corner + (f"_{load}" if load else ""))
+    at = f"cload={load}" if load else None
+    code, output = records.simulate(bench, corner, out, at=at)
+    case = {"bench": bench, "corner": corner, "load": load, "figures": {}, "verdicts": {},
+            "note": records.netlist_note(output), "phrases": records.verdict_phrases(output), "failed": None}
+    folders = [path for name, path in records.run_folders(out, bench).items()
+               if records.sample_number(name) is None]
+    if len(folders) != 1:
+        case["failed"] = f"{len(folders)} run folders; signoff: {records.last_line(output)}"
+    else:
+        try:
+            text = records.read_log(os.path.join(folders[0], "run.log"))
+            case["figures"] = records.figures(text, folders[0])
+        except records.LogError as error:
+            case["failed"] = str(error)
+    case["verdicts"] = records.verdicts(output)
+    label = f"{bench} {corner}" + (f" {load}" if load else "")
+    state = "failed: " + case["failed"] if case["failed"] else f"signoff exit {code}"
+    records.progress(f"{label}: {state}")
+    return case
+
+
+def corner_table(config):
+    rows = []
+    for corner in config["corner"]:
+        rows.append([corner["name"], corner["process"], f"{corner['vdd']:.2f}", corner["temp"],
+                     corner.get("res", "typ"), corner.get("cap", "typ"), corner.get("hbt", "typ"),
+                     "crossing" if corner["name"] in records.CROSSINGS else "locked"])
+    return records.table(["Corner", "Process", "VDD (V)", "Temp (C)", "res", "cap", "hbt", "Kind"], rows)
+
+
+def verdict_cell(case, row):
+    if case["failed"]:
+        return "failed"
+    verdict = case["verdicts"].get(row["name"])
+    if verdict is None:
+        return "no verdict"
+    if not records.row_applies(row, case["corner"], case["load"]):
+        return verdict + " (outside)"
+    return verdict
+
+
+def margin_cell(case, margin):
+    bench, figure, load, least, _ = margin
+    if case["bench"] != bench or (load is not None and case["load"] != load):
+        return "-"
+    if case["failed"]:
+        return "failed"
+    value = case["figures"].get(figure)
+    if value is None:
+        return "missing"
+    return "met" if value >= least else "missed"
+
+
+def bench_section(bench, cases, rows):
+    columns = ["Corner"] + (["Load"] if bench in LOADS else []) + BENCHES[bench]
+    columns += [row["name"] for row in rows]
+    margins = [margin for margin in MARGINS if margin[0] == bench]
+    columns += [f"{margin[1]} >= {margin[3]:g}" for margin in margins]
+    lines = []
+    for case in cases:
+        line = [case["corner"]] + ([case["load"]] if bench in LOADS else [])
+        if case["failed"]:
+            line += ["failed"] * len(BENCHES[bench])
+        else:
+            line += [records.fmt(case["figures"].get(figure)) for figure in BENCHES[bench]]
+        line += [verdict_cell(case, row) for row in rows]
+        line += [margin_cell(case, margin) for margin in margins]
+        lines.append(line)
+    return records.table(columns, lines)
+
+
+def margin_summary(cases):
+    lines = []
+    for bench, figure, load, least, label in MARGINS:
+        values = [(case["corner"] + (f", {case['load']}" if case["load"] else ""), case["figures"][figure])
+                  for case in cases
+                  if case["bench"] == bench and (load is None or case["load"] == load)
+                  and not case["failed"] and figure in case["figures"]]
+        misses = [where for where, value in values if value < least]
+        if not values:
+            lines.append([label, "missing", "-", "missing"])
+            continue
+        where, value = records.worst(values, "min")
+        state = "met" if not misses else f"missed at {len(misses)} of {len(values)}"
+        lines.append([label, records.fmt(value), where, state])
+    return records.table(["Margin", "Worst", "Where", "Status"], lines)
+
+
+def page(cases, limits, config, elapsed):
+    notes = sorted({case["note"] for case in cases if case["note"]})
+    phrases = sorted(set().union(*(case.get("phrases", set()) for case in cases)))
+    text = records.heading("Corners and crossings", "=")
+    text += f"""
+This page is generated by ``make crossings`` (``benches/crossings.py``) from {records.revision()}. If you need to change it, edit the script and run the target again. Each bench was run by ``signoff sim {records.CONFIG} BENCH --corner CORNER``, one corner and load a run. signoff reported the netlists as follows: {"; ".join(notes) if notes else "nothing"}. Its row verdicts read {", ".join(f"'{phrase}'" for phrase in phrases) if phrases else "nothing"}. The {len(cases)} runs took {elapsed:.0f} s.
+
+The follower is run at the five corners of the locked limits and at the crossings that the specification's ranges allow, which ``{records.CONFIG}`` adds.
+
+"""
+    text += corner_table(config)
+    text += "\n" + records.heading("Project margins", "-")
+    text += """
+These margins are held beyond the specification's rows, at every corner and crossing.
+
+"""
+    text += margin_summary(cases)
+    for bench in BENCHES:
+        rows = [row for row in limits["spec"] if row["figure"].startswith(bench + ".")]
+        text += "\n" + records.heading(bench, "-") + "\n"
+        if bench == "swing":
+            text += "The swing rows state a 1.14 V supply, so signoff runs this bench at 1.14 V at every corner.\n\n"
+        text += bench_section(bench, [case for case in cases if case["bench"] == bench], rows)
+    text += "\n" + records.heading("Reading the tables", "-")
+    text += """
+A row column holds signoff's verdict on that row for the run. ``signoff sim --corner`` judges every row of the bench at the corner and load given, so a verdict marked ``(outside)`` is for a corner or load that the row does not state, and does not count against it. A run that did not complete reads ``failed`` and is listed below, and a figure that the bench did not print reads ``missing``.
+"""
+    failed = [case for case in cases if case["failed"]]
+    if failed:
+        text += "\n" + records.heading("Failed runs", "-") + "\n"
+        text += records.table(["Bench", "Corner", "Load", "Reason"],
+                              [[case["bench"], case["corner"], case["load"] or "-", case["failed"]]
+                               for case in failed])
+    return text
+
+
+def main():
+    started = time.monotonic()
+    limits = records.load_limits()
+    with open(os.path.join(records.ROOT, records.CONFIG), "rb") as handle:
+        config = tomllib.load(handle)
+    config["corner"] = limits["corner"] + config["corner"]
+
+    # Run every bench at every corner, two runs at a time
+    shutil.rmtree(OUT, ignore_errors=True)
+    jobs = [(bench, corner, load) for bench in BENCHES for corner in records.ALL_CORNERS
+            for load in LOADS.get(bench, [None])]
+    records.progress(f"{len(jobs)} runs in {OUT}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        cases = list(pool.map(run_case, jobs))
+
+    # Write the page, then report what is missing
+    records.write_page("crossings.rst", page(cases, limits, config, time.monotonic() - started))
+    problems = []
+    for case in cases:
+        label = f"{case['bench']} {case['corner']}" + (f" {case['load']}" if case["load"] else "")
+        if case["failed"]:
+            problems.append(f"{label}: failed, {case['failed']}")
+            continue
+        for figure in BENCHES[case["bench"]]:
+            if figure not in case["figures"]:
+                problems.append(f"{label}: {figure} missing")
+    for bench, figure, load, least, label in MARGINS:
+        for case in cases:
+            value = case["figures"].get(figure)
+            if case["bench"] == bench and (load is None or case["load"] == load) and value is not None \
+                    and value < least:
+                records.progress(f"margin missed: {label}, {records.fmt(value)} at {case['corner']}")
+    for case in cases:
+        for row, verdict in case["verdicts"].items():
+            if verdict == "missed":
+                scope = [row_entry for row_entry in limits["spec"] if row_entry["name"] == row]
+                outside = scope and not records.row_applies(scope[0], case["corner"], case["load"])
+                records.progress(f"row missed{' (outside)' if outside else ''}: {row} at {case['corner']}"
+                                 + (f" {case['load']}" if case["load"] else ""))
+    return records.exit_status(problems)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

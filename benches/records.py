@@ -1,0 +1,266 @@
+"""Design records outside CI"""
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "benches/crossings.toml"
+LIMITS = "signoff/hiprailbuffer.limits.toml"
+WORK = os.path.join(ROOT, "build", "records")
+
+LOCKED_CORNERS = ["tt_1p20V_27C", "ss_1p14V_m20C", "ss_1p14V_85C", "ff_1p32V_m20C", "ff_1p32V_85C"]
+CROSSINGS = ["ss_1p14V_m20C_bcs", "ff_1p14V_85C_bcs", "ff_1p14V_85C_wcs", "ff_1p32V_m20C_reswcs"]
+ALL_CORNERS = LOCKED_CORNERS + CROSSINGS
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+PROBE = re.compile(r"^\s*(@[\w.]+\[\w+\]|v\([\w.]+\))\s*=\s*(\S+)\s*$")
+VERDICT = re.compile(r"^row (\w+), (met|missed)([^:]*): (.*)$")
+FAILURE = re.compile(r"^(error\b|.*simulation interrupted|.*simulation\(s\) aborted)", re.IGNORECASE)
+NETLIST_NOTE = re.compile(r"^Not a sign-off\. (.*?)(; runs in .*)?$")
+
+
+class LogError(Exception):
+    """A simulation log that is missing, failed or can't be read"""
+
+
+def progress(text):
+    print(text, flush=True)
+
+
+# Simulation logs
+
+def read_log(path):
+    """Return the text of an ngspice log, or raise LogError."""
+    if not os.path.isfile(path):
+        raise LogError(f"no log {path}")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    if not text.strip():
+        raise LogError(f"empty log {path}")
+    for line in text.splitlines():
+        if FAILURE.match(line.strip()):
+            raise LogError(f"{path}: {line.strip()}")
+    return text
+
+
+def number(text, where):
+    """Read one printed number, which must be finite."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise LogError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise LogError(f"{where}: {text}")
+    return value
+
+
+def figures(text, where="log"):
+    """Every 'name = number' line of a log, the last one under each name."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = number(match.group(2), f"{where}, {match.group(1)}")
+    return found
+
+
+def probes(text, where="log"):
+    """Every printed device quantity (@...[name]) and node voltage (v(...)), keyed as printed."""
+    found = {}
+    for line in text.splitlines():
+        match = PROBE.match(line)
+        if match:
+            found[match.group(1).lower()] = number(match.group(2), f"{where}, {match.group(1)}")
+    return found
+
+
+# Verdicts printed by signoff
+
+def verdicts(stdout):
+    """Row verdicts of one signoff sim, as {row: 'met' or 'missed'}."""
+    found = {}
+    for line in stdout.splitlines():
+        match = VERDICT.match(line.strip())
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def verdict_phrases(stdout):
+    """The verdicts as signoff words them, such as 'met on the schematic'."""
+    found = set()
+    for line in stdout.splitlines():
+        match = VERDICT.match(line.strip())
+        if match:
+            found.add((match.group(2) + match.group(3)).strip())
+    return found
+
+
+def netlist_note(stdout):
+    """What signoff says it simulated, such as 'Schematic of hiprailbuffer_bias, hiprailbuffer_core'."""
+    for line in stdout.splitlines():
+        match = NETLIST_NOTE.match(line.strip())
+        if match:
+            return match.group(1).strip()
+    return None
+
+
+# Statistics
+
+def statistics(values):
+    """Mean, sample sigma (n - 1), least and greatest of at least two values."""
+    if len(values) < 2:
+        raise ValueError(f"{len(values)} values are too few for a sigma")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return {"mean": mean, "sigma": sigma, "min": min(values), "max": max(values)}
+
+
+def worst(cases, sense):
+    """The (key, value) pair that is worst, the least for 'min' figures and the greatest for 'max'."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"unknown sense {sense}")
+    if not cases:
+        raise ValueError("nothing to pick from")
+    pick = min if sense == "min" else max
+    return pick(cases, key=lambda case: case[1])
+
+
+# Operating point
+
+def drain_source(polarity, drain, source):
+    """VDS of an NMOS or VSD of a PMOS from its node voltages, positive in normal use."""
+    if polarity == "nmos":
+        return drain - source
+    if polarity == "pmos":
+        return source - drain
+    raise ValueError(f"unknown polarity {polarity}")
+
+
+def gate_source(polarity, gate, source):
+    """VGS of an NMOS or VSG of a PMOS."""
+    return drain_source(polarity, gate, source)
+
+
+def saturation_margin_mv(polarity, drain, source, vdsat):
+    """VDS - VDSAT in mV, from node voltages and the model's VDSAT (given positive for both types)."""
+    if vdsat < 0:
+        raise ValueError(f"VDSAT {vdsat} is negative; the model gives it positive for both types")
+    return 1000 * (drain_source(polarity, drain, source) - vdsat)
+
+
+# Limits
+
+def load_limits():
+    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def row_applies(row, corner, load=None):
+    """Whether a limits row states this corner and load; signoff sim judges it anyway."""
+    corners = row.get("corners")
+    if corners and corner not in corners:
+        return False
+    loads = row.get("at", {}).get("cload")
+    if loads is not None and load is not None:
+        if isinstance(loads, str):
+            loads = [loads]
+        if load not in loads:
+            return False
+    return True
+
+
+# signoff
+
+def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=CONFIG):
+    """Run one bench through signoff sim on one core and return its exit code and output."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
+    if at:
+        command += ["--at", at]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    if schematic:
+        command.append("--schematic")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(out, "signoff.out"), "w") as handle:
+        handle.write(output)
+    return result.returncode, output
+
+
+def run_folders(out, bench):
+    """The run folders of one bench in an out folder, by name (CORNER, CORNER_cload_100p, CORNER_sample_3)."""
+    folder = os.path.join(out, "spec", bench)
+    if not os.path.isdir(folder):
+        return {}
+    return {name: os.path.join(folder, name) for name in sorted(os.listdir(folder))
+            if os.path.isdir(os.path.join(folder, name))}
+
+
+def sample_number(name):
+    """The sample of a run folder's name, or None for the nominal run."""
+    match = re.search(r"_sample_(\d+)$", name)
+    return int(match.group(1)) if match else None
+
+
+def last_line(output):
+    lines = [line for line in output.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+# Pages
+
+def revision():
+    """The commit of the worktree, marked when circuit/ or benches/ differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "circuit", "benches"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {commit}" + (" with uncommitted changes in circuit/ or benches/" if changed else "")
+
+
+def heading(text, mark):
+    return f"{text}\n{mark * len(text)}\n"
+
+
+def table(header, rows):
+    """A reStructuredText simple table."""
+    cells = [[str(cell) for cell in header]] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(cells[0], widths)).rstrip(), rule]
+    for row in cells[1:]:
+        lines.append("  ".join((cell or "-").ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines) + "\n"
+
+
+def write_page(name, text):
+    path = os.path.join(ROOT, "doc", name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    progress(f"wrote doc/{name}")
+
+
+def fmt(value, digits=4):
+    """A figure to four significant digits, or 'missing'."""
+    if value is None:
+        return "missing"
+    return f"{value:.{digits}g}"
+
+
+def exit_status(problems):
+    """Print what could not be measured and return the exit code."""
+    if problems:
+        progress(f"{len(problems)} figure(s) or run(s) missing or failed:")
+        for problem in problems:
+            progress(f"  {problem}")
+        return 1
+    return 0

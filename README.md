@@ -47,7 +47,7 @@ Every figure below is from the schematic (the core is not drawn yet), with the e
 | Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 33.7 mVpp, missed | typical only | ripple |
 | Model settling against the transistors | within 15% | not built | | model |
 
-Not covered yet: the core is not drawn, so nothing here comes from an extracted layout, and the wire loads are estimates. Mismatch is run only for the offset row, at typical, as the specification states it. The model, its settling row and the planted faults are not built. ngspice's pole search does not converge on this circuit, so `make pz` records the closed-loop peaking instead (see `doc/design_notes.rst`).
+Not covered yet: the core is not drawn, so nothing here comes from an extracted layout, and the wire loads are estimates. Mismatch is judged only for the offset row, at typical, as the specification states it, and `make mismatch` records the spread of supply rejection and supply current. The model, its settling row and the planted faults are not built. ngspice's pole search does not converge on this circuit, so `make pz` records the closed-loop peaking instead (see `doc/design_notes.rst`).
 
 The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistance. The gain margin is printed by the openloop bench and has no row of its own. What is still open is listed in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
 
@@ -68,7 +68,7 @@ Run the main job, the follower at the typical corner, which prints its figures:
 make follower
 ```
 
-Run the tests, which are the known-answer test of the openloop bench, then `signoff run` on each configuration in `signoff/`, and then print `signoff/pending`:
+Run the tests, which are the known-answer test of the openloop bench and the tests of the records' parsing and statistics, then `signoff run` on each configuration in `signoff/`, and then print `signoff/pending`:
 
 ```
 make test
@@ -78,12 +78,18 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, and `make pz` prints the closed follower's pole record for both second-stage ratios.
 
+These records are run by hand, outside CI, and each rewrites its page under `doc/`:
+
+- `make crossings` runs openloop (20, 100 and 150 pF), hold, psrr and swing at the five corners and at the crossings that `benches/crossings.toml` adds, and writes `doc/crossings.rst` with the rows' verdicts and the project's own margins (about 40 s).
+- `make saturation` writes `benches/saturation.sp` from the devices in `circuit/`, runs it at the same corners, and writes VDS - VDSAT of every MOS device and the input headroom to `doc/saturation.rst` (about 5 s).
+- `make mismatch` runs 20 mismatch samples of psrr and of hold's supply current at their worst corners and at typical, and writes `doc/mismatch.rst` (about 80 s).
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block, with the top `hiprailbuffer.sp` |
-| `benches/` | ngspice decks, one a bench, the `.pz` record script and the small module that runs ngspice at typical outside `signoff` |
+| `benches/` | ngspice decks, one a bench, the `.pz` record script, the small module that runs ngspice at typical outside `signoff`, and the scripts and configuration of the records |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | the known-answer test of the openloop bench and its test cells |
-| `doc/` | design notes and the design review table |
+| `tests/` | the known-answer test of the openloop bench, the tests of the records, and their test cells |
+| `doc/` | design notes, the design review table and the generated records |
