@@ -3,8 +3,9 @@
 CONFIG := signoff/hiprailbuffer.toml
 TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple
+PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz test test-openloop signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz layout layout-plot test test-openloop signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -19,13 +20,21 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 pz:
 	python3 benches/pz.py
 
+# Draw the core with the kit's PCells
+layout:
+	$(PYTHON) layout/hiprailbuffer_core.py
+
+# Picture the drawn core for the documents
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
 # Run the own tests, then every configuration, then show what is open
 test: test-openloop signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \

@@ -18,13 +18,4 @@ XCM1 Z OUT cap_cmim w=47u l=47u                           ; 3.3 pF, wu = gm1/Cm1
 * TCFC capacitor into the source of gmf
 XCM2 X OUT cap_cmim w=50u l=50u                           ; 3.75 pF; 2.4 pF left 3 dB of gain margin at 100 pF
 
-* Estimated wire loads, removed once the core is drawn
-CW_V1 V1 VSS 20f
-CW_X X VSS 20f
-CW_GP GP VSS 20f
-CW_GN GN VSS 20f
-CW_OUT OUT VSS 20f
-CW_Z Z VSS 5f
-CW_CM1 OUT VSS 330f                                      ; bottom plate of Cm1, 10 %
-CW_CM2 OUT VSS 375f                                      ; bottom plate of Cm2, 10 %
 .ends hiprailbuffer_core
