@@ -157,6 +157,7 @@ class Canvas:
 
 # Split device chunks into PCells that share diffusion
 def segments(chunks):
+    """Flip each chunk of fingers so that as few PCells as possible are needed."""
     options = []
     for device, count in chunks:
         _, d, _, s, _ = TERMINALS[device]
@@ -229,7 +230,9 @@ def draw_segment(canvas, segment, x):
         while end + 1 < fingers and segment["gates"][end + 1] == segment["gates"][start]:
             end += 1
         first, last = polys[start], polys[end]
-        canvas.box("GatPoly", first.left + shift, poly_bottom - GATE_BAR, last.right + shift, poly_bottom)
+        widen = max(0.0, 0.15 - first.width() / 2)
+        canvas.box("GatPoly", first.left + shift - widen, poly_bottom - GATE_BAR,
+                   last.right + shift + widen, poly_bottom)
         centers = [polys[i].center().x + shift for i in range(start, end + 1)]
         contact_y = poly_bottom - 0.21
         for cx in centers:
@@ -308,8 +311,10 @@ def fingers(name):
     return SIZE[name][2] * SPLIT.get(name, 1)
 
 
-# Arrange the bands, bottom to top
+# Strap the pair's n-well to its common source
 PAIR_WELL = "TAIL"
+
+# Arrange the bands, bottom to top
 BANDS = [
     [{"chunks": [("MN", fingers("MN")), ("MD3", fingers("MD3"))]},
      {"chunks": [("MB2", fingers("MB2")), ("MD4", fingers("MD4"))]},
@@ -370,13 +375,13 @@ for number, canvas in enumerate(canvases):
         for net in nets:
             y += TRACK_PITCH
             tracks.append({"net": net, "y": y, "from": [(x, y0, w) for n, x, y0, w in below.up if n == net],
-                           "band": number - 1, "dy": offsets[-1]})
+                           "dy": offsets[-1]})
         y += TRACK_PITCH
     nets = sorted({net for net, *_ in canvas.down})
     for net in nets:
         y += TRACK_PITCH
         tracks.append({"net": net, "y": y, "from": [(x, y0, w) for n, x, y0, w in canvas.down if n == net],
-                       "band": number, "dy": None})
+                       "dy": None})
     bottom = min(min(y0 for _, _, y0, _ in canvas.down) - 0.3, -0.6)
     base = max(y + 0.6 - bottom, start + CHANNEL_MIN)
     for track in tracks:
@@ -389,8 +394,7 @@ last = canvases[-1]
 for net in sorted({net for net, *_ in last.up}):
     y += TRACK_PITCH
     tracks.append({"net": net, "y": y, "from": [(x, y0, w) for n, x, y0, w in last.up if n == net],
-                   "band": len(canvases) - 1, "dy": offsets[-1]})
-height = y + TRACK_PITCH
+                   "dy": offsets[-1]})
 
 for canvas, dy in zip(canvases, offsets):
     canvas.emit(dy)
