@@ -89,8 +89,9 @@ LAYERS = {
 
 # Wiring dimensions (um)
 TRACK_WIDTH = 0.4
-TRACK_PITCH = 0.8
-SPINE_PITCH = 1.0
+TRACK_SPACE = 0.4
+SPINE_SPACE = 0.6
+WIDE = {"VDD": 1.0, "VSS": 1.0, "OUT": 1.0}
 VIA = 0.19
 VIA_PAD = 0.29
 GATE_BAR = 0.42
@@ -364,37 +365,40 @@ for number, band in enumerate(BANDS):
     print(f"band {number}: {x:.1f} um wide, {len(canvas.up)} strips, {len(canvas.down)} gates")
 
 # Stack bands with a routing channel under and over each
+def wire_width(net):
+    return WIDE.get(net, TRACK_WIDTH)
+
+
+def add_track(net, connections, dy):
+    global edge
+    width = wire_width(net)
+    center = edge + TRACK_SPACE + width / 2
+    edge = center + width / 2
+    tracks.append({"net": net, "y": snap(center), "from": [(x, y0, w) for n, x, y0, w in connections if n == net],
+                   "dy": dy})
+
+
 tracks = []
-y = 0.0
 offsets = []
+edge = 0.0
 for number, canvas in enumerate(canvases):
-    below = canvases[number - 1] if number else None
-    start = y
-    if below is not None:
-        nets = sorted({net for net, *_ in below.up})
-        for net in nets:
-            y += TRACK_PITCH
-            tracks.append({"net": net, "y": y, "from": [(x, y0, w) for n, x, y0, w in below.up if n == net],
-                           "dy": offsets[-1]})
-        y += TRACK_PITCH
-    nets = sorted({net for net, *_ in canvas.down})
-    for net in nets:
-        y += TRACK_PITCH
-        tracks.append({"net": net, "y": y, "from": [(x, y0, w) for n, x, y0, w in canvas.down if n == net],
-                       "dy": None})
+    start = edge
+    if number:
+        for net in sorted({net for net, *_ in canvases[number - 1].up}):
+            add_track(net, canvases[number - 1].up, offsets[-1])
+        edge += TRACK_SPACE
+    pending = len(tracks)
+    for net in sorted({net for net, *_ in canvas.down}):
+        add_track(net, canvas.down, None)
     bottom = min(min(y0 for _, _, y0, _ in canvas.down) - 0.3, -0.6)
-    base = max(y + 0.6 - bottom, start + CHANNEL_MIN)
-    for track in tracks:
-        if track["dy"] is None:
-            track["dy"] = base
+    base = snap(max(edge + 0.4 - bottom, start + CHANNEL_MIN))
+    for track in tracks[pending:]:
+        track["dy"] = base
     offsets.append(base)
     canvas.top = max(max(y0 for _, _, y0, _ in canvas.up), max((w[4] for w in canvas.wells), default=0))
-    y = base + canvas.top + 0.6
-last = canvases[-1]
-for net in sorted({net for net, *_ in last.up}):
-    y += TRACK_PITCH
-    tracks.append({"net": net, "y": y, "from": [(x, y0, w) for n, x, y0, w in last.up if n == net],
-                   "dy": offsets[-1]})
+    edge = base + canvas.top + 0.6
+for net in sorted({net for net, *_ in canvases[-1].up}):
+    add_track(net, canvases[-1].up, offsets[-1])
 
 for canvas, dy in zip(canvases, offsets):
     canvas.emit(dy)
@@ -410,14 +414,17 @@ for net in cap_nets:
 spined = sorted((net for net, count in uses.items() if count > 1),
                 key=lambda net: (net in cap_nets, cap_nets.index(net) if net in cap_nets else 0, net))
 right = max(canvas.right for canvas in canvases)
-spine_x = {net: snap(right + 2.0 + i * SPINE_PITCH) for i, net in enumerate(spined)}
+spine_x = {}
+edge = right + 1.5
+for net in spined:
+    spine_x[net] = snap(edge + SPINE_SPACE + wire_width(net) / 2)
+    edge = spine_x[net] + wire_width(net) / 2
 print(f"{len(tracks)} tracks, {len(spined)} spines")
 
 # Draw tracks on Metal2 with their Metal1 drops
 spine_y = {net: [] for net in spined}
 spine_vias = []
 labelled = set()
-half = TRACK_WIDTH / 2
 for track in tracks:
     net, ty, dy = track["net"], track["y"], track["dy"]
     xs = [x for x, _, _ in track["from"]]
@@ -426,7 +433,8 @@ for track in tracks:
         x2 = max(x2, spine_x[net])
         spine_y[net].append(ty)
         spine_vias.append((net, ty))
-    top.shapes(layer["Metal2"]).insert(db.DBox(snap(x1 - 0.25), snap(ty - half), snap(x2 + 0.25), snap(ty + half)))
+    half = wire_width(net) / 2
+    top.shapes(layer["Metal2"]).insert(db.DBox(snap(x1 - 0.25), snap(ty - half), snap(x2 + half + 0.05), snap(ty + half)))
     for x, y0, w in track["from"]:
         y0 += dy
         low, high = sorted((y0, ty))
@@ -442,7 +450,7 @@ missing = set(PORTS) - labelled
 assert not missing, f"ports with no track: {missing}"
 
 # Stack the capacitors beside the spines
-cap_x = snap(right + 2.0 + len(spined) * SPINE_PITCH + CAP_GAP)
+cap_x = snap(edge + CAP_GAP)
 y = 0.0
 for name in caps:
     w, l, _ = SIZE[name]
@@ -465,14 +473,17 @@ for name in caps:
     y += l + 1.2 + CAP_GAP
     print(f"{name}: {w:g} x {l:g} um, {top_net} on top, {bottom_net} below")
 
-# Draw the spines on Metal3 with a Via2 at each track
+# Draw the spines on Metal3 with Via2 at each track
 for net, ys in spine_y.items():
-    x = spine_x[net]
-    top.shapes(layer["Metal3"]).insert(db.DBox(x - half, min(ys) - 0.3, x + half, max(ys) + 0.3))
+    x, half = spine_x[net], wire_width(net) / 2
+    top.shapes(layer["Metal3"]).insert(db.DBox(x - half, min(ys) - half - 0.2, x + half, max(ys) + half + 0.2))
 for net, ty in spine_vias:
     x = spine_x[net]
-    top.shapes(layer["Via2"]).insert(db.DBox(snap(x - VIA / 2), snap(ty - VIA / 2),
-                                             snap(x + VIA / 2), snap(ty + VIA / 2)))
+    steps = [-0.205, 0.205] if wire_width(net) >= 1.0 else [0.0]
+    for dx in steps:
+        for dy in steps:
+            top.shapes(layer["Via2"]).insert(db.DBox(snap(x + dx - VIA / 2), snap(ty + dy - VIA / 2),
+                                                     snap(x + dx + VIA / 2), snap(ty + dy + VIA / 2)))
 
 # Write the GDS
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
