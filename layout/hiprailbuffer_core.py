@@ -288,6 +288,9 @@ def draw_group(canvas, group, x):
         canvas.box("pSD", first - 0.18, -0.3, x + 0.18, max(part["width"] for part in parts) + 0.3)
     if both_sides:
         x = draw_tap(canvas, mos, body, x + TAP_GAP, height)
+
+    # Keep every diffusion within 20 um of a tap (LU.a, LU.b); the kit deck flags only wholly distant ones
+    assert x - start <= (38 if both_sides else 19), f"group {parts[0]['devices'][0]} is too wide for its taps"
     if mos == "pmos":
         canvas.wells.append((body, start - 0.5, -0.5, x + 0.5, max(part["width"] for part in parts) + 0.5))
     return x
