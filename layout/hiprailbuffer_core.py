@@ -7,7 +7,7 @@ KIT_PYTHON = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401
+import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 GDS = os.path.join(ROOT, "build", "gds", "hiprailbuffer_core.gds")
@@ -353,6 +353,7 @@ for number, band in enumerate(BANDS):
             x += GROUP_GAP if body == previous else WELL_GAP
         x = draw_group(canvas, group, x)
         previous = body
+
     # Merge neighbouring wells of one net
     merged = []
     for well in canvas.wells:
