@@ -3,8 +3,9 @@
 CONFIG := signoff/hiprailbuffer.toml
 TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple
+PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings saturation mismatch test test-openloop test-records signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings saturation mismatch layout layout-plot test test-openloop test-records signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -31,6 +32,14 @@ saturation:
 mismatch:
 	python3 benches/mismatch.py
 
+# Draw the core with the kit's PCells
+layout:
+	$(PYTHON) layout/hiprailbuffer_core.py
+
+# Picture the drawn core for the documents
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
 # Run the own tests, then every configuration, then show what is open
 test: test-openloop test-records signoff
 
@@ -40,7 +49,7 @@ test-openloop:
 test-records:
 	python3 tests/test_records.py
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \

@@ -18,13 +18,4 @@ XCM1 Z OUT cap_cmim w=52u l=52u                           ; 4.06 pF, wu = gm1/Cm
 * TCFC capacitor into the source of gmf
 XCM2 X OUT cap_cmim w=58u l=58u                           ; 5.05 pF, for 8 dB of gain margin at ff, -20 C with 100 pF
 
-* Estimated wire loads, removed once the core is drawn
-CW_V1 V1 VSS 20f
-CW_X X VSS 20f
-CW_GP GP VSS 20f
-CW_GN GN VSS 20f
-CW_OUT OUT VSS 20f
-CW_Z Z VSS 5f
-CW_CM1 OUT VSS 330f                                      ; bottom plate of Cm1, 10 %
-CW_CM2 OUT VSS 375f                                      ; bottom plate of Cm2, 10 %
 .ends hiprailbuffer_core
