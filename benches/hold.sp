@@ -30,9 +30,7 @@ RL100 out100 mid 20k
 CL100 out100 0 100p
 
 .control
-save v(out20) v(inp20) v(out100) v(inp100) i(vsense100) v(vdd100)
-+ v(xdut100.xcore.xin.tail) v(xdut100.xcore.x) v(xdut100.xcore.gp) v(xdut100.xcore.gn)
-+ v(xdut100.xcore.xclassab.pg) v(xdut100.xcore.xclassab.ng)
+save v(out20) v(inp20) v(out100) v(inp100) i(vsense100)
 tran 10n 60u
 
 * Take the worst error of both over the last 5 us
@@ -48,20 +46,5 @@ meas tran iavg avg i(vsense100) from=55u to=60u
 let idd_ua = 1e6 * iavg
 print idd_ua
 
-* Report the headroom of the 100 pF follower at the end
-meas tran vdd_end find v(vdd100) at=60u
-meas tran tail_end find v(xdut100.xcore.xin.tail) at=60u
-meas tran x_end find v(xdut100.xcore.x) at=60u
-meas tran gp_end find v(xdut100.xcore.gp) at=60u
-meas tran gn_end find v(xdut100.xcore.gn) at=60u
-meas tran pg_end find v(xdut100.xcore.xclassab.pg) at=60u
-meas tran ng_end find v(xdut100.xcore.xclassab.ng) at=60u
-let tail_vsd_mv = 1000 * (vdd_end - tail_end)
-let m23_vsd_mv = 1000 * (vdd_end - x_end)
-let m24_vsd_mv = 1000 * (x_end - gp_end)
-let gn_sink_vds_mv = 1000 * gn_end
-let pstack_sink_vds_mv = 1000 * pg_end
-let nstack_sink_vsd_mv = 1000 * (vdd_end - ng_end)
-print tail_vsd_mv m23_vsd_mv m24_vsd_mv gn_sink_vds_mv pstack_sink_vds_mv nstack_sink_vsd_mv
 .endc
 .end
