@@ -13,7 +13,7 @@ follower: bench-hold
 # Run every bench at typical
 benches: $(addprefix bench-,$(BENCHES))
 
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: layout
 	signoff sim $(CONFIG) $* --corner $(TYPICAL)
 
 # Record the closed follower's poles for both second-stage ratios
@@ -21,15 +21,15 @@ pz:
 	python3 benches/pz.py
 
 # Record the benches at the corners and crossings
-crossings:
+crossings: layout
 	python3 benches/crossings.py
 
 # Record VDS - VDSAT of every MOS device at every corner and crossing
-saturation:
+saturation: layout
 	python3 benches/saturation.py
 
 # Record the mismatch spread of supply rejection and supply current
-mismatch:
+mismatch: layout
 	python3 benches/mismatch.py
 
 # Draw the core with the kit's PCells
