@@ -1,27 +1,30 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level circuit was brought up, with its cause and fix. Figures are from the schematic with estimated wire loads, at tt, 1.2 V, 27 C unless a corner is named.
+Each entry is a failure met on the way, with its cause and fix. The entries under "First circuit" were met while the first transistor-level circuit was brought up, and their figures are from the schematic with estimated wire loads. The entries under "Margins and the drawn core" were met while the margins were widened and the core was drawn. Figures are at tt, 1.2 V, 27 C unless a corner is named, and each entry says whether it comes from the schematic or the extracted core.
+
+First circuit
+-------------
 
 Floating class-AB control set the wrong idle current
-----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first class-AB control gave an output idle current about three times its design value. The translinear loops copy current in the ratio of the widths only when each replica (MD1 for MP, MD3 for MN) has the same finger width as the device it stands for. Narrow replica fingers beside wide output fingers made the ratio depend on narrow-width effects. MD1 now has one 4 um finger, as each of MP's 24, and MD3 one 1.25 um finger, as each of MN's, and MP and MN idle at 101.6 uA.
 
 Second-stage mirror in triode
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With BPC taken from a wide PMOS diode, BPC sat too close to VDD, so X was forced up and the M23 mirror had almost no VSD. BPC now comes from XMP3 (w = 0.5 um, l = 1 um), which runs far denser than M24, so M23 keeps 195 mV at typical and 167 mV at ss, 1.14 V, -20 C (hold bench, ``m23_vsd_mv``).
 
 Follower oscillated through the cascode bias
---------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first hold run gave an error of 266 mV and 1.05 mA of supply current, because both followers were in a limit cycle near 300 kHz. A 0.1 mV step from the operating point started the same oscillation, so the loop was unstable in small signal. The open-loop curve crossed 0 dB three times (6.8 MHz at 66 degrees, 13 MHz at 46 degrees, and 18.6 MHz at -133 degrees), with a 19 dB peak at 17 MHz. The first margin alone read 66 degrees, which is the trap that the worst-over-every-crossing measure exists for.
 
 The cause was BPC, the gate of M24. It is fed by a 2.5 uA diode, about 30 kOhm, so M24's gate follows its source through Cgs and the cascode stops acting as a current buffer near 17 MHz. Decoupling each bias line in turn showed that only BPC mattered. A 1 pF cap_cmim on BPC (XCB in ``second_stage.sp``) removed the extra crossings, and 0.5 pF did as well. The capacitor first returned to VDD and now returns to VSS, for the reason given under supply ripple.
 
 Gain margin of 3 dB at 100 pF
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 After the BPC fix the phase margin was 64 degrees at 100 pF, but the gain margin was only 3.4 dB, because the non-dominant pair near gmf/Cm2 sat close to the crossing. Widening M24 did not help, because M24 already runs in weak inversion and gmf follows its current, not its width. Cm2 was raised from 2.4 to 3.75 pF and Cm1 from 2.9 to 3.3 pF, which gives 61.3 degrees and 8.3 dB at 100 pF and 65.1 degrees and 17.8 dB at 20 pF at typical, with the unity-gain frequency at 5.24 MHz (3.85 MHz at ss, 1.14 V, 85 C).
 
@@ -30,7 +33,7 @@ Raising the ratio gmf/gm2 by running M21 denser (and M3, M4 with it, so V1 still
 The gain margin is 5.8 dB at ff, 1.32 V, -20 C with 100 pF, below the 8 dB that the plan budgets. No row judges it, and it stays a known weakness of this first cut.
 
 Supply ripple at 10 MHz
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The ripple row is a stretch row (at most 3 mVpp with a 50 mV, 10 MHz square on VDD through 1 Ohm, typical). It is still missed after three recorded attempts, all at tt, 1.2 V, 27 C with ``make bench-ripple`` and the psrr deck swept to 100 MHz:
 
@@ -41,7 +44,7 @@ The ripple row is a stretch row (at most 3 mVpp with a 50 mV, 10 MHz square on V
 What remains is direct. Above the unity-gain frequency the loop no longer corrects GP, and GP is tied to GN, which is referred to VSS, through the floating pair MB1 and MB2. So MP's VSG follows most of the supply step, and MP's 1.7 mS drives the 100 pF load directly. To meet 3 mVpp, the modulation of VSG(MP) at 10 MHz must stay within a few millivolts, which this output stage can't do without a supply-referred drive of GP. That is a change of architecture, and the row stays in ``signoff/pending`` with its best figure, 33.7 mVpp.
 
 Pole record
------------
+~~~~~~~~~~~
 
 ``make pz`` runs the closed follower at typical with 20 pF and 100 pF, for the built ratio (gmf = 2 gm2) and for the ratio as the specification writes it (gm2 = 2 gmf, with M24 narrowed to w = 3 um and BPC lowered through XMP3 of l = 4 um so that M24 keeps its 24 uA). In the operating point, gm2 is 0.24 mS and gmf 0.40 mS as built (ratio 1.65), and 0.24 mS against 0.12 mS for the other ratio.
 
@@ -59,16 +62,69 @@ gm2 = 2 gmf   100 pF  12.7 dB at 10.7 MHz  0.12
 The built ratio is the one that the design review asks for: with gm2 = 2 gmf the follower at 100 pF rings with a damping near 0.12. Peaking shows only the dominant pair, so the gain margin of the openloop bench stays the measure of the pair above the crossing.
 
 Openloop bench returned nan
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first version of the crossing search interpolated at every frequency point and then masked out the points that are no crossing. Away from a crossing the interpolation fraction is large, its exponential overflowed, and zero times infinity gave nan for the unity-gain frequency. The fraction is now masked before it is used.
 
 Swing bench held the wrong rails
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first swing deck shifted the feedback the wrong way, so the output meant for 0.15 V sat at VDD-0.15 V and the other way round, and each rail's gain was printed under the other's name. The printed output levels showed it. The shifts now have the right sign, and the deck prints each gain only when its output is held within 10 mV of the intended level, so a swapped or lost hold leaves the row without a figure and fails it. The low rail gives 89.7 dB and the high rail 94.5 dB at typical with 1.14 V.
 
 Core schematic not readable alone
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first ``signoff sim`` stopped because ``hiprailbuffer_core.sp`` used the stage subcircuits without including them, and only the top file included them. signoff reads each listed cell's schematic on its own. The core file now includes its four stages, and the top file includes only the core and the bias block.
+
+Margins and the drawn core
+--------------------------
+
+Gain margin under 8 dB at the cold corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first circuit kept 5.25 dB of gain margin with 100 pF at ff, 1.32 V, -20 C with res wcs and cap bcs, and 5.29 dB at ss, 1.14 V, -20 C with bcs passives (openloop at the crossings, schematic). The pair above the crossing is set by gm3 against the capacitance on GP and GN. At typical, MP's gate was 149 fF of GP and MN's 36 fF of GN (operating point). Adding 50 fF to GP and to GN cost 1.2 dB, while 50 fF on X cost 0.1 dB, so the output gates were the lever.
+
+The nulling resistor alone only trades one margin for the other. With Rz near 130 Ohm the phase margin fell to 46 degrees at ff, 1.32 V, 85 C, and with 4 kOhm the gain margin fell to 1.7 dB at ff, 1.32 V, -20 C. These changes were kept, each run at the six corners and crossings that bind with 100 pF:
+
+#. Cm1 from 3.3 to 4.06 pF and Cm2 from 3.75 to 5.05 pF, so the crossing moves down and the inner pair is damped harder.
+#. MP and its replica MD1 at L = 0.2 um instead of 0.3 um, and MN and MD3 likewise, which cut MP's gate by about a third and gave 2 dB.
+#. 5% more current in both diode stacks, which gives 10% more output idle current (110 uA) and 192.6 uA of supply current.
+#. Rz from 2 to 2.7 kOhm, to win back the phase margin that the larger Cm2 took.
+
+On the extracted core, ``make crossings`` gives at least 9.37 dB of gain margin (ff, 1.32 V, -20 C, res wcs) and at least 55.8 degrees of phase margin (ff, 1.14 V, 85 C, bcs) with 100 pF. The estimated wire loads had been pessimistic, so the extracted core has about 0.5 dB more gain margin than the schematic.
+
+DC supply rejection of 61 dB at ss, -20 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first circuit gave 61.0 dB at ss, 1.14 V, -20 C. Each block's VDD was moved in turn onto a clean copy of the supply in the psrr deck (schematic). The second stage on a clean supply gave 80 dB, and M22 and M23 alone on it gave 73 dB, so most of the coupling enters through the mirror diode, which carries VDD onto M21's drain. The tail M0 also sat at the edge of saturation, with 133 mV of VSD against a VDSAT of 125 mV, and its output conductance was 5.9 uS.
+
+The tail and the BP diode XMP1 are now twice as wide (VDSAT 109 mV at ss, -20 C), and the pair is 80 um wide at L = 1 um, which lowers its VSG from 437 to 414 mV. The tail keeps about 156 mV there and DC supply rejection is 67.6 dB on the extracted core at its worst corner (``make crossings``). Over 20 mismatch samples at ss, 1.14 V, -20 C the smallest is 64.7 dB (``make mismatch``).
+
+A pair of 80 um at L = 2 um was tried first. With the wider tail it gave 64.9 dB, but it lowered VSG by only 5 mV, and the phase margin at ff, 1.14 V, 85 C fell by 4 degrees (schematic). At L = 1 um the same width lowered VSG by 23 mV and gave 67.4 dB, but the higher gm1 raised the unity-gain frequency, which is why Cm1 grew to 4.06 pF.
+
+M24 and MS1 out of saturation at opposite corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With MP at L = 0.2 um, M24 sat 10.6 mV below its VDSAT at ff, 1.14 V, 85 C, and MS1, the PMOS stack's sink, kept only 9 mV at ss, 1.14 V, -20 C (operating point, schematic). M23 and M24 share VSG(MP). BPC comes from the strongly inverted diode XMP3, whose VSG falls more slowly with temperature than the weak-inversion VSG of M24, so M23 takes a larger share of VSG(MP) when hot. MS1's VDSAT is set by the density of the BN reference, which every BN mirror copies.
+
+The BN reference now runs at half its density (XMR and every BN mirror twice as wide), and XMP3 is 0.6 um wide instead of 0.5 um. ``make saturation`` shows no device below VDSAT at any corner or crossing. The smallest margins are M24 with 15 mV at ff, 1.14 V, 85 C, M23 with 19 mV and MS1 with 46 mV at ss, 1.14 V, -20 C.
+
+Hold bench could not run on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold deck printed headroom figures from probes inside the core, such as ``v(xdut100.xcore.xin.tail)``. With the core extracted, signoff renames such probes only where the deck instantiates the extracted cell itself. hold reaches the core through ``hiprailbuffer``, so the probe stayed hierarchical, was not found in the flat netlist and voided the run. No row judged those figures, so they were removed, and ``make saturation`` now records every device's margin from the schematic's operating point.
+
+Hold error taken for a unit slip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 1.32 V, 85 C the systematic offset of the follower passes close to zero, and hold printed an error of 0.0107 mV. signoff took a figure that small against a 1 mV limit for one printed in the wrong unit and left the row unjudged. The bench is declared ``as_printed`` for ``error_mv`` in the configuration, because the figure is in mV.
+
+Supply current spread over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At typical the supply current is 192.6 uA, and over 20 mismatch samples its sigma is 11.6 uA, with one sample at 222.6 uA (``make mismatch``, extracted core). The spread comes from the output idle current, which the translinear loops copy from replicas of 1/24 of MP and MN. MD3 is a single 1.25 um by 0.2 um finger, so its threshold mismatch moves the idle current most. Larger replicas would need more stack current for the same idle current, and with 10% more stack current the nominal supply current rose to 202.5 uA and its sigma stayed near 12 uA, so that step was taken back. The row states the supply current at typical only, and the spread is stated with it.
+
+Supply ripple after the margin changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stretch ripple row reads 36.4 mVpp on the extracted core (``make bench-ripple``), against 33.7 mVpp for the first circuit. The increase was not traced to one change. The mechanism given under "Supply ripple at 10 MHz" still applies, and the row stays in ``signoff/pending``.

@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan was reviewed against the specification and the locked limits before the circuit was drawn up. The table keeps each finding with its failing case, its severity, the fix that the circuit carries, and the test or run that covers it. The last column says whether that test exists and what it gave. Figures are from the schematic.
+The plan was reviewed against the specification and the locked limits before the circuit was drawn up, and the first circuit was reviewed again before its core was drawn. The tables keep each finding with its failing case, its severity, the fix that the circuit carries, and the test or run that covers it. The last column says whether that test exists and what it gave.
+
+Review of the plan
+------------------
+
+Figures in this table are from the first schematic, with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +41,7 @@ The plan was reviewed against the specification and the locked limits before the
      - phase_margin and hold can pass falsely
      - pm_deg is the worst margin over every 0 dB crossing and gain_margin_db is printed. Hold drives followers at 20 pF and 100 pF, ends with a 10 mV step and takes the largest error over its last 5 us.
      - a planted fault with Cm1 on the mirror diode must fail hold
-     - Partly. The bench fixes exist and caught a real oscillation (see the design notes). The planted fault is not built and stands in ``signoff/pending``.
+     - Yes. The bench fixes caught a real oscillation (see the design notes). ``tests/faults/cm1_on_mirror.patch`` lands Cm1 on D1 in the schematic and the layout script, and hold reads 610 mV at typical with it.
    * - 5
      - openloop never opens the loop, because INN follows OUT through M1's gate.
      - dc_gain and unity_gain_frequency misread
@@ -72,10 +77,68 @@ The plan was reviewed against the specification and the locked limits before the
      - faults check fails
      - Plant Cm1 on the mirror diode, which fails hold at every corner, and a halved tail mirror, which moves the unity-gain frequency and the model's settling.
      - ``signoff run`` with both ``[[fault]]`` entries
-     - No. Both faults stand in ``signoff/pending``.
+     - Partly. The Cm1 fault is a ``[[fault]]`` of ``signoff/hiprailbuffer.toml`` that must fail ``spec:hold``. The halved tail comes with the model and stands in ``signoff/pending``.
    * - 11
      - A 60 us power-up in each of 50 mismatch samples is too slow for CI.
      - CI time
      - The offset bench ramps the supply in 1 us and runs 10 us. Only hold runs the full power-up.
      - CI time recorded in the README
      - Yes. The whole ``make test`` in a clean clone took 27 s on 8 cores, with 86 ngspice runs.
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every row at the five corners. It was run at the crossings that the specification's ranges allow, at other loads, through power-up and large steps, and over mismatch, and the findings below are the margins that extraction, mismatch or a user's load would take away. Figures in the last column are from the extracted core with the bias block's schematic, unless a row says otherwise, and come from the records that ``make crossings``, ``make saturation`` and ``make mismatch`` write under ``doc/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 10 25 20 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Test exists
+   * - 12
+     - Gain margin with 100 pF of 5.25 dB at ff, 1.32 V, -20 C with res wcs and cap bcs, and 5.29 dB at ss, 1.14 V, -20 C with bcs passives. Extraction adds capacitance on X, GP and GN.
+     - risks phase_margin and hold on the extracted core
+     - MP, MN and their replicas at L = 0.2 um, 5% more stack current, Cm1 4.06 pF, Cm2 5.05 pF, Rz 2.7 kOhm. The project holds at least 8 dB and 55 degrees with 100 pF at every corner and crossing.
+     - openloop at 20, 100 and 150 pF at the five corners and four crossings (``make crossings``)
+     - Yes. With 100 pF the gain margin is at least 9.37 dB and the phase margin at least 55.8 degrees.
+   * - 13
+     - Heavier loads lose phase margin, and 470 pF oscillates.
+     - no row; the user's load range
+     - The fix of 12. The stable load range at each corner goes in the datasheet.
+     - openloop at 150 pF in ``make crossings``; 0 and 200 pF with the datasheet
+     - Partly. At 150 pF the phase margin is at least 53.4 degrees (ff, 1.14 V, 85 C, bcs) and the gain margin at least 6.9 dB (ss, 1.14 V, -20 C, bcs). 0 and 200 pF are not run yet.
+   * - 14
+     - DC supply rejection of 61.0 dB at ss, 1.14 V, -20 C, 1 dB above its limit.
+     - risks psrr_dc on the extracted core and in mismatch
+     - Tail and BP diode twice as wide, pair 80 um at L = 1 um, so the tail leaves the edge of saturation. The project holds at least 63 dB.
+     - psrr at every corner and crossing; 20 mismatch samples at ss, 1.14 V, -20 C (``make mismatch``)
+     - Yes. At least 67.6 dB at every corner and crossing, and at least 64.7 dB over the 20 samples.
+   * - 15
+     - The pair's VSG plus the tail's VDSAT is 562 mV at ss, 1.14 V, -20 C, against 570 mV.
+     - risks hold in mismatch; input range
+     - The wider pair and the wider tail of 14. The budget is 545 mV.
+     - ``make saturation``, which prints this sum
+     - Yes. 414 mV plus 109 mV is 523 mV. The input range at each corner comes with the datasheet.
+   * - 16
+     - M24 below VDSAT at ff, 85 C; MS1 and M23 close to it at ss, 1.14 V, -20 C.
+     - risks dc_gain and the TCFC path at the hot fast corner
+     - BN reference at half density, XMP3 0.6 um wide.
+     - VDS - VDSAT of every device at every corner and crossing (``make saturation``, schematic operating point)
+     - Yes. No device below VDSAT. The smallest margins are M24 15 mV (ff, 1.14 V, 85 C), M23 19 mV and MS1 46 mV (ss, 1.14 V, -20 C).
+   * - 17
+     - Supply current of 231.7 uA at ff, 1.32 V, 85 C, and a mismatch spread at typical.
+     - none for the row, which is stated at typical; the datasheet must state both
+     - None in the circuit. The spread comes from the 1/24 replicas of the output devices.
+     - hold at every corner and crossing; 20 mismatch samples at typical and at ff, 1.32 V, 85 C
+     - Yes. 192.6 uA at typical and 260.6 uA at ff, 1.32 V, 85 C. Over mismatch at typical the sigma is 11.6 uA and one of 20 samples reads 222.6 uA, above the 220 uA that the row states for the nominal part.
+   * - 18
+     - The pole-record script named a variable that does not exist on an ngspice failure.
+     - a failure would be misreported
+     - It reports the return code it received.
+     - ``benches/pz.py`` run once on a copy with a broken deck
+     - Yes. It stopped with "gmf_2gm2 20p: ngspice exited 1".
