@@ -99,7 +99,7 @@ Run the tests, which are the known-answer test of the openloop bench and the tes
 make test
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. That took 27 s on 8 cores, most of it in the 86 ngspice runs of the signoff run.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. That took 2 min 47 s on 8 cores. The longest parts are the Cm1 fault, which rebuilds the layout and reruns hold at every corner (112 s), and the rows of `signoff/hiprailbuffer.toml` (41 s).
 
 Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, `make pz` prints the closed follower's pole record for both second-stage ratios, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS.
 
