@@ -128,3 +128,13 @@ Supply ripple after the margin changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The stretch ripple row reads 36.4 mVpp on the extracted core (``make bench-ripple``), against 33.7 mVpp for the first circuit. The increase was not traced to one change. The mechanism given under "Supply ripple at 10 MHz" still applies, and the row stays in ``signoff/pending``.
+
+Neighbouring n-well taps too close
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the layout table took the new sizes, the kit's DRC deck flagged NBL.b between the n-well taps of two neighbouring PMOS groups, which the 1.5 um gap between groups of one body had left too close. The gap is now 2 um (``GROUP_GAP`` in ``layout/hiprailbuffer_core.py``), and ``signoff run signoff/hiprailbuffer_core.toml`` reports DRC clean.
+
+Offset sigma moves with the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted netlist has one device a finger, so each finger draws its own mismatch, and the fixed seeds fall on other devices when the drawing changes. The offset row read 0.73, 1.00 and 0.76 mV on three builds that differed only in wiring, and 0.614 mV on the final core, against 0.797 mV from the schematic (``make bench-offset``). Each figure is one 50-sample estimate, so a spread of this size is expected, and the row keeps more than twice its limit in hand.
