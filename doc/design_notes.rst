@@ -137,4 +137,4 @@ When the layout table took the new sizes, the kit's DRC deck flagged NBL.b betwe
 Offset sigma moves with the drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted netlist has one device a finger, so each finger draws its own mismatch, and the fixed seeds fall on other devices when the drawing changes. The offset row read 0.73, 1.00 and 0.76 mV on three builds that differed only in wiring, and 0.614 mV on the final core, against 0.797 mV from the schematic (``make bench-offset``). Each figure is one 50-sample estimate, so a spread of this size is expected, and the row keeps more than twice its limit in hand.
+The offset row read 0.73, 1.00 and 0.76 mV on three builds of the core that differed only in wiring, and reads 0.614 mV on the final core, against 0.797 mV from the schematic (``make bench-offset``, 50 fixed-seed samples each). Fifty samples alone would move a sigma by about 10%, so the spread is larger than sampling explains. The extracted netlist has one device a finger, so the likely cause is that the fixed seeds fall on other fingers when the drawing changes, but that was not checked. Every figure keeps the row's 2 mV limit with at least a factor of 2 in hand.
