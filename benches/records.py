@@ -57,24 +57,24 @@ def number(text, where):
     return value
 
 
-def figures(text, where="log"):
-    """Every 'name = number' line of a log, the last one under each name."""
+def printed(text, pattern, where):
+    """Every line of a log that matches pattern, as {name: number}, the last one under each name."""
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if match:
             found[match.group(1)] = number(match.group(2), f"{where}, {match.group(1)}")
     return found
 
 
+def figures(text, where="log"):
+    """Every 'name = number' line of a log."""
+    return printed(text, FIGURE, where)
+
+
 def probes(text, where="log"):
-    """Every printed device quantity (@...[name]) and node voltage (v(...)), keyed as printed."""
-    found = {}
-    for line in text.splitlines():
-        match = PROBE.match(line)
-        if match:
-            found[match.group(1).lower()] = number(match.group(2), f"{where}, {match.group(1)}")
-    return found
+    """Every printed device quantity (@...[name]) and node voltage (v(...)), keyed in lower case."""
+    return {name.lower(): value for name, value in printed(text, PROBE, where).items()}
 
 
 # Verdicts printed by signoff
