@@ -1,0 +1,232 @@
+"""hiprailbuffer model fit"""
+
+import math
+
+import numpy as np
+
+
+class FitError(Exception):
+    pass
+
+
+def read_columns(path, columns):
+    """Read a wrdata file of `columns` numbers a line; fail on anything else."""
+    if not path or not _is_file(path):
+        raise FitError(f"{path}: no such simulation output")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise FitError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise FitError(f"{path}:{number}: not a number: {line.strip()}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise FitError(f"{path}:{number}: not finite: {line.strip()}")
+            rows.append(values)
+    if len(rows) < 3:
+        raise FitError(f"{path}: {len(rows)} lines of data")
+    return np.array(rows)
+
+
+def _is_file(path):
+    try:
+        with open(path):
+            return True
+    except OSError:
+        return False
+
+
+def complex_response(path):
+    """Frequency and complex value from a wrdata file of one complex vector."""
+    table = read_columns(path, 3)
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FitError(f"{path}: frequencies do not rise from above 0")
+    return frequency, table[:, 1] + 1j * table[:, 2]
+
+
+def two_signals(path):
+    """Sweep and two signals from a wrdata file of two real vectors on one scale."""
+    table = read_columns(path, 4)
+    if not np.allclose(table[:, 0], table[:, 2]):
+        raise FitError(f"{path}: the two signals are on different scales")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise FitError(f"{path}: the sweep does not rise")
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
+def three_poles(frequency, a0, f1, f2, f3):
+    s = 1j * np.asarray(frequency)
+    return a0 / ((1 + s / f1) * (1 + s / f2) * (1 + s / f3))
+
+
+def unity_crossing(frequency, response):
+    """First frequency where the gain falls through 1, interpolated in log frequency."""
+    magnitude = np.abs(response)
+    for index in range(len(magnitude) - 1):
+        if magnitude[index] >= 1 > magnitude[index + 1]:
+            upper, lower = math.log(magnitude[index]), math.log(magnitude[index + 1])
+            fraction = upper / (upper - lower)
+            return math.exp(math.log(frequency[index])
+                            + fraction * math.log(frequency[index + 1] / frequency[index]))
+    raise FitError("the open-loop gain never falls through 0 dB")
+
+
+def phase_margin(frequency, response):
+    crossing = unity_crossing(frequency, response)
+    phase = np.unwrap(np.angle(response))
+    at = np.interp(math.log(crossing), np.log(frequency), phase)
+    return 180 + math.degrees(at)
+
+
+def fit_openloop(frequency, response):
+    """Fit A0 and three real poles to an open-loop response.
+
+    A0 and f1 come from the flat gain and its 3 dB point. f2 and f3 are the pair that best
+    matches the complex response from 0.3 to 1.5 times the unity-gain frequency, the band
+    that sets the follower's ringing, by a search on a log grid narrowed five times.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency[0] > 10:
+        raise FitError(f"the sweep starts at {frequency[0]:g} Hz, above the dominant pole's range")
+    magnitude = np.abs(response)
+    a0 = magnitude[0]
+    if np.real(response[0]) <= 0 or a0 < 10:
+        raise FitError(f"the DC gain is {response[0]:g}, not a large positive number")
+
+    # Take the dominant pole where the gain is 3 dB down
+    below = np.nonzero(magnitude < a0 / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise FitError("the open-loop gain has no 3 dB point in the sweep")
+    index = below[0]
+    f1 = math.exp(np.interp(-math.log(a0 / math.sqrt(2)),
+                            [-math.log(magnitude[index - 1]), -math.log(magnitude[index])],
+                            [math.log(frequency[index - 1]), math.log(frequency[index])]))
+
+    # Fit the two higher poles around the unity-gain frequency
+    crossing = unity_crossing(frequency, response)
+    band = (frequency >= crossing * 0.3) & (frequency <= crossing * 1.5)
+    if np.count_nonzero(band) < 10:
+        raise FitError("too few points around the unity-gain frequency")
+    band_frequency, band_response = frequency[band], response[band]
+
+    def cost(f2, f3):
+        ratio = three_poles(band_frequency, a0, f1, f2, f3) / band_response
+        return float(np.sum(np.abs(np.log(ratio)) ** 2))
+
+    # Search a log grid, then narrow each pole's window about the best pair
+    centre = [math.log(crossing * 20)] * 2
+    half = math.log(60)
+    best = None
+    for _ in range(6):
+        grid2 = np.linspace(centre[0] - half, centre[0] + half, 41)
+        grid3 = np.linspace(centre[1] - half, centre[1] + half, 41)
+        for x2 in grid2:
+            for x3 in grid3[grid3 >= x2]:
+                value = cost(math.exp(x2), math.exp(x3))
+                if best is None or value < best[0]:
+                    best = (value, x2, x3)
+        centre = [best[1], best[2]]
+        half /= 4
+    f2, f3 = math.exp(best[1]), math.exp(best[2])
+    model = three_poles(frequency, a0, f1, f2, f3)
+    return {
+        "a0_db": 20 * math.log10(a0),
+        "f1_hz": f1,
+        "f2_hz": f2,
+        "f3_hz": f3,
+        "ugf_mhz": crossing / 1e6,
+        "pm_deg": phase_margin(frequency, response),
+        "fit_ugf_mhz": unity_crossing(frequency, model) / 1e6,
+        "fit_pm_deg": phase_margin(frequency, model),
+        "fit_rms_error": math.sqrt(best[0] / np.count_nonzero(band)),
+    }
+
+
+def fit_supply(frequency, response, corner_hz=100e3):
+    """Fit k0 (1 + jf/fz) to the closed-loop gain from VDD to OUT, up to corner_hz."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    if frequency[0] > 10:
+        raise FitError(f"the supply sweep starts at {frequency[0]:g} Hz")
+    if frequency[-1] < corner_hz:
+        raise FitError(f"the supply sweep ends below {corner_hz:g} Hz")
+    k0 = magnitude[0]
+    if not 0 < k0 < 1:
+        raise FitError(f"the DC supply gain is {k0:g}, not between 0 and 1")
+    band = frequency <= corner_hz
+    best = None
+    for zero in np.exp(np.linspace(math.log(10), math.log(1e9), 801)):
+        model = k0 * np.sqrt(1 + (frequency[band] / zero) ** 2)
+        value = float(np.sum(np.log(model / magnitude[band]) ** 2))
+        if best is None or value < best[0]:
+            best = (value, zero)
+    return {"psr_dc_db": 20 * math.log10(k0), "psr_zero_hz": float(best[1])}
+
+
+def crossing_times(time, signal, level):
+    """Times where signal passes level, each with its direction (+1 rising, -1 falling)."""
+    above = signal >= level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+        found.append((time[index] + fraction * (time[index + 1] - time[index]),
+                      1 if above[index + 1] else -1))
+    return found
+
+
+def slew_rates(time, inp, out):
+    """Rising and falling slew rates (V/us) of a follower driven by large steps.
+
+    Each edge runs from the input's midpoint crossing to the next one. Its rate is the
+    output's mean slope between 20% and 80% of the way from its level at the edge to its
+    level at the end, which a slew-limited edge holds and a linear one stays below.
+    """
+    time = np.asarray(time, dtype=float)
+    inp = np.asarray(inp, dtype=float)
+    out = np.asarray(out, dtype=float)
+    edges = crossing_times(time, inp, (np.max(inp) + np.min(inp)) / 2)
+    rates = {}
+    for number, (start, direction) in enumerate(edges):
+        stop = edges[number + 1][0] if number + 1 < len(edges) else time[-1]
+        window = (time >= start) & (time <= stop)
+        first, last = np.interp(start, time, out), out[window][-1]
+        if (last - first) * direction <= 0:
+            raise FitError(f"the output does not follow the input's edge at {start * 1e6:.3f} us")
+        low = first + 0.2 * (last - first)
+        high = first + 0.8 * (last - first)
+        at_low = [t for t, d in crossing_times(time[window], out[window], low) if d == direction]
+        at_high = [t for t, d in crossing_times(time[window], out[window], high) if d == direction]
+        if not at_low or not at_high:
+            raise FitError(f"the output's edge at {start * 1e6:.3f} us has no 20% or 80% point")
+        rate = 0.6 * abs(last - first) / (at_high[0] - at_low[0]) / 1e6
+        key = "sr_rise_v_per_us" if direction > 0 else "sr_fall_v_per_us"
+        if key not in rates:
+            rates[key] = rate
+    if len(rates) != 2:
+        raise FitError("the step run needs a rising and a falling edge")
+    return rates
+
+
+def output_limits(out, vdd):
+    """Distance of the swept follower's output from each rail (V)."""
+    out = np.asarray(out, dtype=float)
+    high, low = vdd - float(np.max(out)), float(np.min(out))
+    if not (0 <= high < vdd / 2 and 0 <= low < vdd / 2):
+        raise FitError(f"output limits {low:g} V above VSS and {high:g} V below VDD are not sane")
+    return {"out_high_v": high, "out_low_v": low}
+
+
+def write_parameters(path, values, title):
+    keys = ["a0_db", "f1_hz", "f2_hz", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us",
+            "out_high_v", "out_low_v", "psr_dc_db", "psr_zero_hz"]
+    with open(path, "w") as handle:
+        handle.write(f"# {title}\n")
+        for key in keys:
+            handle.write(f"{key} = {values[key]:.6g}\n")
