@@ -1,0 +1,213 @@
+// Buffer behavioural model
+
+`timescale 1ns / 1ps
+
+module hiprailbuffer (
+    input  real VDD,
+    input  real VSS,
+    input  real INP,
+    input  real INN,
+    output real OUT
+);
+
+    localparam real PI = 3.141592653589793;
+    localparam int COUNT = 10;
+
+    string path;
+    real dt_ns = 0.1;
+    string dt_text, dt_rest;
+    real picoseconds;
+
+    string names [0:COUNT-1];
+    real values [0:COUNT-1];
+    int counts [0:COUNT-1];
+
+    real a0_db, f1_hz, f2_hz, f3_hz;
+    real sr_rise_v_per_us, sr_fall_v_per_us;
+    real out_high_v, out_low_v;
+    real psr_dc_db, psr_zero_hz;
+
+    real a0, k0, lead_ratio;
+    real weight1, weight2, weight3, ramp_gain3;
+    real rise_step_v, fall_step_v;
+
+    real vdd0, supply, supply_last, high_pass, p, e, high, low, change;
+    real x1, x2, x3;
+
+    function automatic string trim(string text);
+        int first, last;
+        first = 0;
+        last = text.len() - 1;
+        while (first <= last && (text[first] == " " || text[first] == "\t" ||
+                                 text[first] == "\r" || text[first] == "\n"))
+            first++;
+        while (last >= first && (text[last] == " " || text[last] == "\t" ||
+                                 text[last] == "\r" || text[last] == "\n"))
+            last--;
+        if (first > last) return "";
+        return text.substr(first, last);
+    endfunction
+
+    function automatic real clamp(real value, real lower, real upper);
+        return value < lower ? lower : (value > upper ? upper : value);
+    endfunction
+
+    function automatic real weight(real pole_hz);
+        return 1.0 - $exp(-2.0 * PI * pole_hz * dt_ns * 1e-9);
+    endfunction
+
+    task automatic fail(string message);
+        $fatal(1, "hiprailbuffer: %s: %s", path, message);
+    endtask
+
+    task automatic require(bit condition, string key, string rule);
+        if (!condition) fail($sformatf("%s must be %s", key, rule));
+    endtask
+
+    function automatic int slot(string key);
+        for (int index = 0; index < COUNT; index++)
+            if (names[index] == key) return index;
+        return -1;
+    endfunction
+
+    function automatic real setting(string key);
+        return values[slot(key)];
+    endfunction
+
+    // Read name = value lines
+    task automatic read_parameters();
+        int file, line_number, equals, index, fields;
+        string line, text, key, value_text, rest;
+        real number;
+
+        names = '{"a0_db", "f1_hz", "f2_hz", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us",
+                  "out_high_v", "out_low_v", "psr_dc_db", "psr_zero_hz"};
+        foreach (counts[index]) counts[index] = 0;
+
+        if (!$value$plusargs("params=%s", path)) begin
+            path = "(none)";
+            fail("no parameter file given (+params=FILE)");
+        end
+        file = $fopen(path, "r");
+        if (file == 0) fail("cannot open the parameter file");
+
+        line_number = 0;
+        while ($fgets(line, file)) begin
+            line_number++;
+            text = trim(line);
+            if (text.len() == 0 || text[0] == "#") continue;
+
+            equals = -1;
+            for (int position = 0; position < text.len(); position++)
+                if (equals < 0 && text[position] == "=") equals = position;
+            if (equals < 1)
+                fail($sformatf("line %0d is not name = value: '%s'", line_number, text));
+            key = trim(text.substr(0, equals - 1));
+            value_text = "";
+            if (equals + 1 < text.len()) value_text = trim(text.substr(equals + 1, text.len() - 1));
+
+            index = slot(key);
+            if (index < 0)
+                fail($sformatf("unknown key '%s' on line %0d", key, line_number));
+            if (counts[index] > 0)
+                fail($sformatf("key %s is repeated on line %0d", key, line_number));
+
+            // Accept exactly one finite number
+            rest = "";
+            fields = value_text.len() > 0 ? $sscanf(value_text, "%f%s", number, rest) : 0;
+            if (fields != 1 || number - number != 0.0)
+                fail($sformatf("key %s has '%s', not a number, on line %0d", key, value_text, line_number));
+            values[index] = number;
+            counts[index]++;
+        end
+        $fclose(file);
+
+        foreach (names[index])
+            if (counts[index] == 0) fail($sformatf("key %s is missing", names[index]));
+
+        a0_db = setting("a0_db");
+        f1_hz = setting("f1_hz");
+        f2_hz = setting("f2_hz");
+        f3_hz = setting("f3_hz");
+        sr_rise_v_per_us = setting("sr_rise_v_per_us");
+        sr_fall_v_per_us = setting("sr_fall_v_per_us");
+        out_high_v = setting("out_high_v");
+        out_low_v = setting("out_low_v");
+        psr_dc_db = setting("psr_dc_db");
+        psr_zero_hz = setting("psr_zero_hz");
+
+        // Check the ranges
+        require(a0_db >= 20 && a0_db <= 200, "a0_db", "from 20 to 200");
+        require(f1_hz > 0, "f1_hz", "above 0");
+        require(f1_hz < f2_hz, "f1_hz", "below f2_hz");
+        require(f2_hz <= f3_hz, "f2_hz", "at most f3_hz");
+        require(f3_hz <= 1e12, "f3_hz", "at most 1e12");
+        require(sr_rise_v_per_us > 0 && sr_rise_v_per_us <= 1e4, "sr_rise_v_per_us", "above 0 and at most 1e4");
+        require(sr_fall_v_per_us > 0 && sr_fall_v_per_us <= 1e4, "sr_fall_v_per_us", "above 0 and at most 1e4");
+        require(out_high_v >= 0 && out_high_v <= 0.6, "out_high_v", "from 0 to 0.6");
+        require(out_low_v >= 0 && out_low_v <= 0.6, "out_low_v", "from 0 to 0.6");
+        require(psr_dc_db >= -200 && psr_dc_db <= 0, "psr_dc_db", "from -200 to 0");
+        require(psr_zero_hz > 0, "psr_zero_hz", "above 0");
+    endtask
+
+    // Set up and run the fixed step
+    initial begin
+        read_parameters();
+
+        // Take the step, a whole number of picoseconds
+        if ($value$plusargs("dt_ns=%s", dt_text)) begin
+            if ($sscanf(dt_text, "%f%s", dt_ns, dt_rest) != 1)
+                $fatal(1, "hiprailbuffer: +dt_ns=%s is not a number", dt_text);
+            picoseconds = dt_ns * 1000.0;
+            if (!(picoseconds >= 1.0) || picoseconds - $floor(picoseconds + 0.5) > 1e-6 ||
+                $floor(picoseconds + 0.5) - picoseconds > 1e-6)
+                $fatal(1, "hiprailbuffer: +dt_ns=%s is not a whole number of picoseconds", dt_text);
+        end
+
+        a0 = 10.0 ** (a0_db / 20.0);
+        k0 = 10.0 ** (psr_dc_db / 20.0);
+        lead_ratio = f3_hz / psr_zero_hz;
+        weight1 = weight(f1_hz);
+        weight2 = weight(f2_hz);
+        weight3 = weight(f3_hz);
+        ramp_gain3 = weight3 / (2.0 * PI * f3_hz * dt_ns * 1e-9);
+        rise_step_v = sr_rise_v_per_us * dt_ns * 1e-3;
+        fall_step_v = sr_fall_v_per_us * dt_ns * 1e-3;
+
+        // Start at mid-rail once the supply is driven
+        #(dt_ns);
+        vdd0 = VDD;
+        supply_last = 0.0;
+        high_pass = 0.0;
+        x1 = (VDD + VSS) / 2.0;
+        x2 = x1;
+        x3 = x1;
+        OUT = x1;
+
+        forever begin
+            #(dt_ns);
+            high = VDD - out_high_v;
+            low = VSS + out_low_v;
+
+            // Supply path, a zero at psr_zero_hz and a pole at f3
+            // Treat the supply as a ramp across each step in the high-pass, because a held
+            // step loses the zero once f3 nears 1/dt.
+            supply = VDD - vdd0;
+            high_pass = high_pass * (1.0 - weight3) + (supply - supply_last) * ramp_gain3;
+            supply_last = supply;
+            p = k0 * (supply + (lead_ratio - 1.0) * high_pass);
+
+            // Dominant pole, slew limit and clamp
+            e = INP - INN + p;
+            change = clamp((a0 * e - x1) * weight1, -fall_step_v, rise_step_v);
+            x1 = clamp(x1 + change, low, high);
+
+            // Second and third poles
+            x2 += (x1 - x2) * weight2;
+            x3 += (x2 - x3) * weight3;
+
+            OUT = clamp(x3, low, high);
+        end
+    end
+
+endmodule
