@@ -208,6 +208,13 @@ def test_output_limits(folder):
         if beyond > 1e-12:
             raise AssertionError(f"the output passes the limit toward {v_to} V by {beyond:.3g} V")
 
+        # Leave the limit without wind-up
+        time, inp, out = run.simulate(params, folder, vdd=vdd, v_from=v_to, v_to=0.6)
+        delay = level_time(time, out, want + math.copysign(0.01, 0.6 - want), 1e-6) - 1.0025e-6
+        print(f"    back from {v_to} V: 10 mV off the limit {delay * 1e9:.1f} ns after the input's 50% point")
+        if not 0 < delay < 50e-9:
+            raise AssertionError(f"the output leaves the limit {delay * 1e9:.1f} ns after the input")
+
 
 def test_supply_path(folder):
     for psr_dc_db, vdd_step in ((-40, 0.05), (-70, -0.06)):
