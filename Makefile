@@ -5,7 +5,7 @@ TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings saturation mismatch layout layout-plot test test-openloop test-records test-model signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings saturation mismatch layout layout-plot test test-openloop test-records test-model test-fit signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -41,7 +41,7 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-records test-model signoff
+test: test-openloop test-records test-model test-fit signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
@@ -51,6 +51,9 @@ test-records:
 
 test-model:
 	python3 tests/test_model.py
+
+test-fit:
+	python3 tests/test_fit.py
 
 signoff: layout
 	@status=0; \

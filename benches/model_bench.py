@@ -93,8 +93,8 @@ def main():
     poles = fit.fit_openloop(*fit.complex_response(simulate("openloop", folder)))
     values.update(poles)
     values.update(fit.fit_supply(*fit.complex_response(simulate("supply", folder))))
-    time, _, out = fit.two_signals(simulate("slew", folder))
-    values.update(fit.slew_rates(time, out))
+    time, inp, out = fit.two_signals(simulate("slew", folder))
+    values.update(fit.slew_rates(time, inp, out))
     _, _, out = fit.two_signals(simulate("limits", folder))
     values.update(fit.output_limits(out, vdd))
     parameters = os.path.join(folder, "hiprailbuffer.params")
@@ -121,7 +121,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (fit.FitError, run.ModelError if hasattr(run, "ModelError") else fit.FitError,
-            OSError, subprocess.TimeoutExpired) as error:
+    except (fit.FitError, run.ModelError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
