@@ -5,7 +5,7 @@ TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings saturation mismatch layout layout-plot test test-openloop test-records signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings saturation mismatch layout layout-plot test test-openloop test-records test-rules signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -41,13 +41,18 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-records signoff
+test: test-openloop test-records test-rules signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
 
 test-records:
 	python3 tests/test_records.py
+
+# Measure LU.b and the wide-metal spacing on known layouts, then on the drawn core
+test-rules: layout
+	python3 tests/test_rules.py
+	python3 layout/rules.py build/gds/hiprailbuffer_core.gds
 
 signoff: layout
 	@status=0; \
