@@ -138,3 +138,23 @@ Offset sigma moves with the drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The offset row read 0.73, 1.00 and 0.76 mV on three builds of the core that differed only in wiring, and reads 0.614 mV on the final core, against 0.797 mV from the schematic (``make bench-offset``, 50 fixed-seed samples each). Fifty samples alone would move a sigma by about 10%, so the spread is larger than sampling explains. The extracted netlist has one device a finger, so the likely cause is that the fixed seeds fall on other fingers when the drawing changes, but that was not checked. Every figure keeps the row's 2 mV limit with at least a factor of 2 in hand.
+
+The model and the kit-rule script
+---------------------------------
+
+Model settled 24% early
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit gave a model settling of 0.207 us against 0.271 us on the transistors at typical (0.2 V step, extracted core with the bias block's schematic). Two parts of the fit were wrong. The slew rates were the largest rate of the output over any 10 ns, which picked up the fast feedthrough at each edge of the 0.8 V step (3.9 V/us rising and 7.0 V/us falling), while the output slews at 2.25 and 2.58 V/us for most of the edge. The poles were fitted from a tenth of the unity-gain frequency to three times it, which gave a phase margin of 63.1 degrees against the measured 61.3, so the model rang less and left the 0.1% band one ring earlier.
+
+The slew rates are now the mean slope of each edge between 20% and 80% of its swing, which a slew-limited edge holds and a linear edge stays below. The two upper poles are fitted from 0.3 to 1.5 times the unity-gain frequency, the band that sets the follower's ringing, with each pole's search window narrowed on its own. The fitted phase margin now matches the measured one within 0.1 degree at typical. A complex pair in place of the two real poles was tried on the same data, and its best fit had a Q of about 0.5, so it gave nothing over two real poles. With the fixes the error is 6.5% at typical and 10.9% at ss, 1.14 V, -20 C (``signoff sim signoff/hiprailbuffer.toml model``), where the transistors leave slewing later than the model. The model is early at every corner that was run.
+
+Halved tail and the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted fault ``tests/faults/halved_tail.patch`` draws the tail mirror diode XMP1 twice as wide, so the tail and every copy of BP carry half their current. At typical the unity-gain frequency with 100 pF falls from 4.78 to 2.63 MHz (1.93 MHz at ss, 1.14 V, 85 C), below the row's 3 MHz, and the fitted slew rates fall from 2.25 and 2.58 V/us to 1.17 and 1.27 V/us. The model's printed ``model_settle_us`` moves from 0.254 to 0.475 us, and the transistors' from 0.271 to 0.491 us, so the model still agrees within 3.2% on the faulty circuit (one run of the model bench at tt, 1.2 V, 27 C on a patched copy).
+
+Gaps in the kit's own rule deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While ``layout/rules.py`` was written, the kit's KLayout deck was run on small layouts of its own beside the script. Two of its checks are weaker than the rules that they implement. Its LU.b check flags only N+ shapes that lie wholly beyond 20 um of a tie, so an N+ strip running from 9 to 20.5 um gets no marker, although the rule limits every part of the area. Its wide-metal checks (M1.e, Mn.e, Mn.f, TM2.bR) measure each metal against its own wide part, so two wide lines 0.21 um apart on Metal1 get no M1.e marker. The project's script checks each metal against itself and keeps the pairs with a wide edge, and it flags both cases. On the drawn core both give no violation: the largest LU.b distance is 9.86 um, and the smallest space beside a wide line is 0.95 um on Metal1 and 0.40 um on Metal2.
