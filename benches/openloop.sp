@@ -70,5 +70,11 @@ if mean(turn) > 0
 else
   echo "openloop: phase never reaches -180 degrees below 1 GHz"
 end
+
+* Write the loop gain for the plots, last, because numdgt also sets the digits of printed figures
+set wr_singlescale
+set wr_vecnames
+set numdgt=7
+wrdata openloop.txt loop
 .endc
 .end

@@ -23,5 +23,11 @@ ac dec 10 1 1meg
 let rej = -db(v(out))
 meas ac psrr_dc_db find rej at=1
 meas ac psrr_100k_db find rej at=100k
+
+* Write the supply-to-output gain for the plots, last, because numdgt also sets the digits of printed figures
+set wr_singlescale
+set wr_vecnames
+set numdgt=7
+wrdata psrr.txt v(out)
 .endc
 .end
