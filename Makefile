@@ -5,7 +5,7 @@ TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings saturation mismatch layout layout-plot test test-openloop test-records signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings datasheet-records saturation mismatch plots layout layout-plot test test-openloop test-records test-datasheet signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -24,6 +24,10 @@ pz:
 crossings: layout
 	python3 benches/crossings.py
 
+# Record the input range, the stable loads and the supply current at the corners
+datasheet-records: layout
+	python3 benches/datasheet.py
+
 # Record VDS - VDSAT of every MOS device at every corner and crossing
 saturation: layout
 	python3 benches/saturation.py
@@ -31,6 +35,11 @@ saturation: layout
 # Record the mismatch spread of supply rejection and supply current
 mismatch: layout
 	python3 benches/mismatch.py
+
+# Plot the open loop and the supply rejection at typical, installing matplotlib where it is missing
+plots: layout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 doc/plots.py
 
 # Draw the core with the kit's PCells
 layout:
@@ -41,13 +50,16 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-records signoff
+test: test-openloop test-records test-datasheet signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
 
 test-records:
 	python3 tests/test_records.py
+
+test-datasheet:
+	python3 tests/test_datasheet.py
 
 signoff: layout
 	@status=0; \

@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""Datasheet plots at typical"""
+
+import math
+import os
+import shutil
+import sys
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import records  # noqa: E402
+
+CONFIG = "signoff/hiprailbuffer.toml"
+CORNER = "tt_1p20V_27C"
+SOURCE = "Extracted core, bias block from its schematic, at tt, 1.2 V, 27 C"
+OUT = os.path.join(records.WORK, "plots")
+
+# 700 x 450 pixels
+SIZE = (7.0, 4.5)
+DPI = 100
+
+
+class CurveError(Exception):
+    """A curve file that is missing, garbled or disagrees with the printed figures"""
+
+
+# Curve files
+
+def read_curve(path):
+    """Read a wrdata file of one complex vector, as (frequency, values), or raise CurveError."""
+    if not os.path.isfile(path):
+        raise CurveError(f"no curve {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0][0] != "frequency" or len(lines[0]) != 3:
+        raise CurveError(f"{path}: the first line must name frequency and one complex vector")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 3:
+            raise CurveError(f"{path}, line {number}: {len(fields)} fields, not 3")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise CurveError(f"{path}, line {number}: '{' '.join(fields)}' is not three numbers") from None
+        if not all(math.isfinite(value) for value in row):
+            raise CurveError(f"{path}, line {number}: {' '.join(fields)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise CurveError(f"{path}: {len(rows)} points")
+    data = numpy.array(rows)
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+        raise CurveError(f"{path}: the frequencies do not rise from above 0 Hz")
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def decibels(values):
+    return 20 * numpy.log10(numpy.abs(values))
+
+
+def phase_degrees(values):
+    """Unwrapped phase from the first point, as the bench's cph gives it."""
+    return numpy.degrees(numpy.unwrap(numpy.angle(values)))
+
+
+def at_frequency(frequency, curve, point):
+    """The curve at one frequency, interpolated on a log frequency axis."""
+    if not frequency[0] <= point <= frequency[-1]:
+        raise CurveError(f"{point:g} Hz is outside {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(numpy.interp(math.log10(point), numpy.log10(frequency), curve))
+
+
+def agree(label, got, want, tolerance):
+    """Check that the curve gives the printed figure."""
+    if abs(got - want) > tolerance:
+        raise CurveError(f"{label}: the curve gives {got:.4g}, the bench printed {want:.4g}")
+
+
+# Runs
+
+def run(bench, at=None):
+    """Run one bench at typical and return its printed figures and run folder."""
+    out = os.path.join(OUT, bench)
+    shutil.rmtree(out, ignore_errors=True)
+    code, output = records.simulate(bench, CORNER, out, at=at, config=CONFIG)
+    records.progress(f"{bench} {CORNER}{' ' + at if at else ''}: signoff exit {code}")
+    folders = [path for name, path in records.run_folders(out, bench).items()
+               if records.sample_number(name) is None]
+    if len(folders) != 1:
+        raise CurveError(f"{bench}: {len(folders)} run folders; signoff: {records.last_line(output)}")
+    note = records.netlist_note(output)
+    if note is None or "hiprailbuffer_core" in note:
+        raise CurveError(f"{bench}: signoff did not run the extracted core ({note or 'no netlist note'})")
+    text = records.read_log(os.path.join(folders[0], "run.log"))
+    return records.figures(text, folders[0]), folders[0], note
+
+
+def needed(found, names, bench):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CurveError(f"{bench} printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# Plots
+
+def pyplot():
+    # Imported here so that the curve checks run where matplotlib is not installed
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
+def save(figure, name):
+    path = os.path.join(ROOT, "doc", name)
+    figure.savefig(path, dpi=DPI)
+    records.progress(f"wrote doc/{name}: {os.path.getsize(path) // 1024} kB")
+
+
+def openloop_plot(frequency, loop, ugf_mhz, pm_deg, gm_db):
+    plt = pyplot()
+    gain = decibels(loop)
+    phase = phase_degrees(loop)
+    ugf = ugf_mhz * 1e6
+
+    # Draw gain over phase on one frequency axis
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    upper.semilogx(frequency, gain, color="tab:blue")
+    upper.axhline(0, color="gray", linewidth=0.8)
+    upper.set_ylabel("Gain (dB)")
+    lower.semilogx(frequency, phase, color="tab:red")
+    lower.axhline(-180, color="gray", linewidth=0.8)
+    lower.set_ylabel("Phase (deg)")
+    lower.set_ylim(-270, 10)
+    lower.set_yticks([-270, -180, -90, 0])
+    lower.set_xlabel("Frequency (Hz)")
+
+    # Mark the unity-gain frequency and the phase margin
+    for axis in (upper, lower):
+        axis.axvline(ugf, color="gray", linestyle="--", linewidth=0.8)
+        axis.grid(True, which="major", linewidth=0.3)
+    upper.annotate(f"UGF {ugf_mhz:.2f} MHz", (ugf, 0), xytext=(8, 12), textcoords="offset points")
+    lower.annotate("", xy=(ugf, pm_deg - 180), xytext=(ugf, -180),
+                   arrowprops={"arrowstyle": "<->", "color": "black"})
+    lower.annotate(f"PM {pm_deg:.1f} deg", (ugf, -180 + pm_deg / 2), xytext=(8, 0),
+                   textcoords="offset points", va="center")
+    upper.set_title(f"Open-loop gain with 100 pF and 20 kOhm (GM {gm_db:.1f} dB)\n{SOURCE}", fontsize=10)
+    figure.tight_layout()
+    save(figure, "openloop_100pf.png")
+    plt.close(figure)
+
+
+def psrr_plot(frequency, supply_gain, at_100k, least):
+    plt = pyplot()
+    rejection = -decibels(supply_gain)
+
+    # Draw the rejection with the 100 kHz point and the specification's line
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.semilogx(frequency, rejection, color="tab:blue", marker=".", markersize=4)
+    axis.axhline(least, color="tab:red", linestyle="--", linewidth=1)
+    axis.annotate(f"specification, at least {least:g} dB at 100 kHz", (frequency[0], least),
+                  xytext=(4, 4), textcoords="offset points", color="tab:red")
+    axis.axvline(100e3, color="gray", linestyle="--", linewidth=0.8)
+    axis.plot([100e3], [at_100k], "o", color="black")
+    axis.annotate(f"{at_100k:.1f} dB at 100 kHz", (100e3, at_100k), xytext=(-8, -14),
+                  textcoords="offset points", ha="right")
+    axis.set_ylim(0, max(rejection) + 10)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Supply rejection (dB)")
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.set_title(f"Supply rejection, follower into 100 pF and 20 kOhm\n{SOURCE}", fontsize=10)
+    figure.tight_layout()
+    save(figure, "psrr.png")
+    plt.close(figure)
+
+
+def main():
+    limits = records.load_limits()
+    least = next(row["min"] for row in limits["spec"] if row["name"] == "psrr_100k")
+    problems = []
+
+    # Open loop with 100 pF
+    try:
+        found, folder, note = run("openloop", at="cload=100p")
+        ugf_mhz, pm_deg, gm_db = needed(found, ["ugf_mhz", "pm_deg", "gain_margin_db"], "openloop")
+        frequency, loop = read_curve(os.path.join(folder, "openloop.txt"))
+        agree("gain at the unity-gain frequency", at_frequency(frequency, decibels(loop), ugf_mhz * 1e6), 0.0, 0.1)
+        agree("phase margin", 180 + at_frequency(frequency, phase_degrees(loop), ugf_mhz * 1e6), pm_deg, 0.5)
+        records.progress(f"openloop: {note}")
+        openloop_plot(frequency, loop, ugf_mhz, pm_deg, gm_db)
+    except (CurveError, records.LogError) as error:
+        problems.append(f"openloop: {error}")
+
+    # Supply rejection
+    try:
+        found, folder, note = run("psrr")
+        (at_100k,) = needed(found, ["psrr_100k_db"], "psrr")
+        frequency, supply_gain = read_curve(os.path.join(folder, "psrr.txt"))
+        agree("rejection at 100 kHz", -at_frequency(frequency, decibels(supply_gain), 100e3), at_100k, 0.05)
+        records.progress(f"psrr: {note}")
+        psrr_plot(frequency, supply_gain, at_100k, least)
+    except (CurveError, records.LogError) as error:
+        problems.append(f"psrr: {error}")
+
+    return records.exit_status(problems)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
