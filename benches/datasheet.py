@@ -123,7 +123,7 @@ def load_section(cases, limits):
 
     text = records.heading("Stable load range", "-")
     text += f"""
-The phase margin (PM), gain margin (GM) and unity-gain frequency (UGF) come from the openloop bench, which opens the loop at DC through 1 GH and loads the output with 20 kOhm and the load shown (0 pF is a 0 F capacitor, which leaves the 20 kOhm alone). The last row is the crossing of fast transistors, low supply, 85 C and best-case passives that ``{records.CONFIG}`` adds. {source_sentence(chosen)}
+The phase margin (PM), gain margin (GM) and unity-gain frequency (UGF) come from the openloop bench, which closes the loop at DC through 1 GH, opens it in AC and loads the output with 20 kOhm and the load shown (0 pF is a 0 F capacitor, which leaves the 20 kOhm alone). The last row is the crossing of fast transistors, low supply, 85 C and best-case passives that ``{records.CONFIG}`` adds. {source_sentence(chosen)}
 
 """
     text += records.table(["Corner", "Load", "PM (deg)", "GM (dB)", "UGF (MHz)"], rows)
