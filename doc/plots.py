@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Datasheet plots at typical"""
 
+import bisect
+import cmath
 import math
 import os
 import shutil
 import sys
-
-import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -49,27 +49,35 @@ def read_curve(path):
         rows.append(row)
     if len(rows) < 2:
         raise CurveError(f"{path}: {len(rows)} points")
-    data = numpy.array(rows)
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+    frequency = [row[0] for row in rows]
+    if frequency[0] <= 0 or any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
         raise CurveError(f"{path}: the frequencies do not rise from above 0 Hz")
-    return frequency, data[:, 1] + 1j * data[:, 2]
+    return frequency, [complex(row[1], row[2]) for row in rows]
 
 
 def decibels(values):
-    return 20 * numpy.log10(numpy.abs(values))
+    if any(value == 0 for value in values):
+        raise CurveError("a point of the curve is exactly 0")
+    return [20 * math.log10(abs(value)) for value in values]
 
 
 def phase_degrees(values):
     """Unwrapped phase from the first point, as the bench's cph gives it."""
-    return numpy.degrees(numpy.unwrap(numpy.angle(values)))
+    phases = [cmath.phase(values[0])]
+    for value in values[1:]:
+        step = cmath.phase(value) - phases[-1]
+        phases.append(phases[-1] + step - 2 * math.pi * round(step / (2 * math.pi)))
+    return [math.degrees(phase) for phase in phases]
 
 
 def at_frequency(frequency, curve, point):
     """The curve at one frequency, interpolated on a log frequency axis."""
     if not frequency[0] <= point <= frequency[-1]:
         raise CurveError(f"{point:g} Hz is outside {frequency[0]:g} to {frequency[-1]:g} Hz")
-    return float(numpy.interp(math.log10(point), numpy.log10(frequency), curve))
+    upper = min(max(bisect.bisect_left(frequency, point), 1), len(frequency) - 1)
+    lower = upper - 1
+    fraction = math.log(point / frequency[lower]) / math.log(frequency[upper] / frequency[lower])
+    return curve[lower] + fraction * (curve[upper] - curve[lower])
 
 
 def agree(label, got, want, tolerance):

@@ -141,6 +141,7 @@ def test_curve_bad_input():
         frequency, values = plots.read_curve(path)
         close(values[1].imag, -0.5, 1e-12, "imaginary part")
         fails(lambda: plots.read_curve(os.path.join(folder, "none.txt")), "missing file", (plots.CurveError,))
+        fails(lambda: plots.decibels([1.0, 0j]), "a point at exactly 0", (plots.CurveError,))
         for label, text in broken.items():
             path = os.path.join(folder, label.replace(" ", "_") + ".txt")
             with open(path, "w") as handle:
