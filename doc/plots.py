@@ -163,7 +163,7 @@ def openloop_plot(frequency, loop, ugf_mhz, pm_deg, gm_db):
 
 def psrr_plot(frequency, supply_gain, at_100k, least):
     plt = pyplot()
-    rejection = -decibels(supply_gain)
+    rejection = [-value for value in decibels(supply_gain)]
 
     # Draw the rejection with the 100 kHz point and the specification's line
     figure, axis = plt.subplots(figsize=SIZE)
