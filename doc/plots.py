@@ -185,6 +185,56 @@ def psrr_plot(frequency, supply_gain, at_100k, least):
     plt.close(figure)
 
 
+def settle_plot(transistor, model, transistor_us, model_us):
+    plt = pyplot()
+
+    # Draw both steps, and below them their error against the final level
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    for (time, level), label, color in ((transistor, f"transistors, settled in {transistor_us:.3f} us", "tab:blue"),
+                                        (model, f"model, settled in {model_us:.3f} us", "tab:orange")):
+        final = sum(v for t, v in zip(time, level) if t >= time[-1] - 0.5e-6) / \
+            sum(1 for t in time if t >= time[-1] - 0.5e-6)
+        shown = [(t * 1e6 - 1, v) for t, v in zip(time, level) if 0.9e-6 <= t <= 1.6e-6]
+        upper.plot([point[0] for point in shown], [point[1] for point in shown], color=color, label=label)
+        lower.plot([point[0] for point in shown], [(point[1] - final) * 1e3 for point in shown], color=color)
+    lower.axhspan(-0.2, 0.2, color="gray", alpha=0.2)
+    lower.set_ylim(-2, 2)
+    upper.set_ylabel("OUT (V)")
+    lower.set_ylabel("Error (mV)")
+    lower.set_xlabel("Time from the input's edge (us), band of 0.1% shaded")
+    for axis in (upper, lower):
+        axis.grid(True, linewidth=0.3)
+    upper.legend(loc="lower right")
+    upper.set_title("0.2 V step onto mid-rail into 100 pF and 20 kOhm\n"
+                    "Transistors (extracted core, bias from its schematic) and model, tt, 1.2 V, 27 C",
+                    fontsize=10)
+    figure.tight_layout()
+    save(figure, "settle_model.png")
+    plt.close(figure)
+
+
+def read_columns(path, columns):
+    """Rows of `columns` numbers from a written wave, or raise CurveError."""
+    if not os.path.isfile(path):
+        raise CurveError(f"no wave {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise CurveError(f"{path}, line {number}: '{line.strip()}' is not numbers") from None
+            if len(row) != columns:
+                raise CurveError(f"{path}, line {number}: {len(row)} fields, not {columns}")
+            rows.append(row)
+    if len(rows) < 2:
+        raise CurveError(f"{path}: {len(rows)} points")
+    return rows
+
+
 def main():
     limits = records.load_limits()
     least = next(row["min"] for row in limits["spec"] if row["name"] == "psrr_100k")
@@ -212,6 +262,22 @@ def main():
         psrr_plot(frequency, supply_gain, at_100k, least)
     except (CurveError, records.LogError) as error:
         problems.append(f"psrr: {error}")
+
+    # Settle step of the transistors and of the model
+    try:
+        out = os.path.join(OUT, "model")
+        shutil.rmtree(out, ignore_errors=True)
+        code, output = records.simulate("model", CORNER, out, config=CONFIG)
+        records.progress(f"model {CORNER}: signoff exit {code}")
+        folder = os.path.join(out, "spec", "model", CORNER)
+        text = records.read_log(os.path.join(folder, "command.log"))
+        transistor_us, model_us = needed(records.figures(text, folder),
+                                         ["transistor_settle_us", "model_settle_us"], "model")
+        transistor = [(row[0], row[3]) for row in read_columns(os.path.join(folder, "settle.txt"), 4)]
+        model = [(row[0], row[2]) for row in read_columns(os.path.join(folder, "model", "wave.txt"), 3)]
+        settle_plot(list(zip(*transistor)), list(zip(*model)), transistor_us, model_us)
+    except (CurveError, records.LogError) as error:
+        problems.append(f"model: {error}")
 
     return records.exit_status(problems)
 
