@@ -27,36 +27,46 @@ hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail o
 
 ## Results
 
-The amplifier core is drawn (`layout/hiprailbuffer_core.py`) and every figure below comes from its extracted netlist, with the bias block simulated from its schematic, by `signoff` with the kit's models. signoff labels such a run "met on the schematic", because one cell of the bench is still a schematic. The only exception is the offset row, which is also given from the schematic, as the specification states it.
+The datasheet, `doc/datasheet.rst`, is the user guide: ports, operating conditions, every row with its limit, typical and worst figure, the input range and the stable load range at each corner, the supply current at each corner with its mismatch spread, the area, the model and what changed from the original TCFC design. Its plots are made by `make plots` and `make layout-plot`.
 
-The typical column comes from single-bench runs such as `make bench-hold` (`signoff sim signoff/hiprailbuffer.toml BENCH --corner tt_1p20V_27C`). The worst-corner column is the worst of the five corners of the locked limits, from `make crossings` (`doc/crossings.rst`) for openloop, hold, psrr and swing, and from `signoff sim signoff/hiprailbuffer.toml BENCH --corner CORNER` at each corner for settle and noise.
+Every figure carries a tag. **extracted** is the core's netlist as signoff extracts it from the drawn layout, with the bias block simulated from its schematic, which signoff labels "met on the schematic" because one cell of the bench is still a schematic. **schematic** is both blocks from their schematics, and **model** is the real-number model fitted at the same corner. The runs are named as in the datasheet:
 
-| Row | Limit | Typical (tt, 1.2 V, 27 C) | Worst corner | Bench |
-|---|---|---|---|---|
-| Follower error at mid-rail | at most 1 mV | 0.097 mV | 0.177 mV, ss, 1.14 V, -20 C | hold |
-| Supply current (IREF included) | at most 220 uA | 192.6 uA | typical only (260.6 uA at ff, 1.32 V, 85 C) | hold |
-| Open-loop DC gain, 100 pF | at least 85 dB | 97.1 dB | 95.0 dB, ss, 1.14 V, 85 C | openloop |
-| Unity-gain frequency, 100 pF | at least 3 MHz | 4.78 MHz | 3.48 MHz, ss, 1.14 V, 85 C | openloop |
-| Phase margin, 100 pF / 20 pF | at least 50 deg | 61.3 / 63.8 deg | 56.2 deg, ff, 1.32 V, 85 C, 100 pF | openloop |
-| Gain margin, 100 pF / 20 pF | no row | 12.7 / 20.7 dB | 10.4 dB, ff, 1.32 V, -20 C, 100 pF | openloop |
-| Supply rejection at DC | at least 60 dB | 70.5 dB | 67.6 dB, ss, 1.14 V, -20 C | psrr |
-| Supply rejection at 100 kHz | at least 26 dB | 63.4 dB | 59.6 dB, ss, 1.14 V, 85 C | psrr |
-| 0.1% settling, 0.2 V step, 100 pF | at most 1.5 us | 0.271 us | 0.372 us, ss, 1.14 V, 85 C | settle |
-| Gain, output at 0.15 V, 1.14 V | at least 60 dB | 90.4 dB | 86.5 dB, ff, 85 C | swing |
-| Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 96.2 dB | 91.5 dB, ff, 85 C | swing |
-| Offset sigma, 50 samples | at most 2 mV | 0.614 mV (schematic 0.797 mV) | typical only | offset |
-| Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 23.9 nV/rtHz | 28.5 nV/rtHz, ss, 1.14 V, 85 C | noise |
-| Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 36.4 mVpp, missed | typical only | ripple |
-| Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | | 56.2 deg, ff, 1.32 V, 85 C, 100 pF | openloop in `signoff/hiprailbuffer_core.toml` |
-| Model settling against the transistors | within 15% | not built | | model |
+| Run | Command |
+|---|---|
+| R1 | `signoff sim signoff/hiprailbuffer.toml BENCH --corner tt_1p20V_27C` (`make bench-BENCH`) |
+| R2 | `make crossings` (`doc/crossings.rst`) |
+| R3 | `signoff sim signoff/hiprailbuffer.toml BENCH --corner CORNER` at each of the five corners |
+| R4 | `make datasheet-records` (`doc/operating_range.rst`) |
+| R5 | `make mismatch` (`doc/mismatch.rst`) |
+| R6 | `signoff run signoff/hiprailbuffer_core.toml` |
+| R7 | `signoff sim signoff/hiprailbuffer.toml model --corner CORNER` at each of the five corners |
 
-The drawn core measures 137.6 um by 145.6 um, and signoff gives `hiprailbuffer_core.area_um2` = 20029 um2 (`signoff run signoff/hiprailbuffer_core.toml`, which also shows DRC clean and LVS matched). The three MIM capacitors take about a third of it.
+| Row | Limit | Typical (tt, 1.2 V, 27 C) | Worst corner | Tag | Run |
+|---|---|---|---|---|---|
+| Follower error at mid-rail | at most 1 mV | 0.097 mV | 0.177 mV, ss, 1.14 V, -20 C | extracted | R1, R2 |
+| Supply current (IREF included) | at most 220 uA | 192.6 uA | typical only (260.6 uA at ff, 1.32 V, 85 C) | extracted | R1, R4 |
+| Open-loop DC gain, 100 pF | at least 85 dB | 97.1 dB | 95.0 dB, ss, 1.14 V, 85 C | extracted | R1, R2 |
+| Unity-gain frequency, 100 pF | at least 3 MHz | 4.78 MHz | 3.48 MHz, ss, 1.14 V, 85 C | extracted | R1, R2 |
+| Phase margin, 100 pF / 20 pF | at least 50 deg | 61.3 / 63.8 deg | 56.2 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R1, R2 |
+| Gain margin, 100 pF / 20 pF | no row | 12.7 / 20.7 dB | 10.4 dB, ff, 1.32 V, -20 C, 100 pF | extracted | R1, R2 |
+| Supply rejection at DC | at least 60 dB | 70.5 dB | 67.6 dB, ss, 1.14 V, -20 C | extracted | R1, R2 |
+| Supply rejection at 100 kHz | at least 26 dB | 63.4 dB | 59.6 dB, ss, 1.14 V, 85 C | extracted | R1, R2 |
+| 0.1% settling, 0.2 V step, 100 pF | at most 1.5 us | 0.271 us | 0.372 us, ss, 1.14 V, 85 C | extracted | R1, R3 |
+| Gain, output at 0.15 V, 1.14 V | at least 60 dB | 90.4 dB | 86.5 dB, ff, 85 C | extracted | R1, R2 |
+| Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 96.2 dB | 91.5 dB, ff, 85 C | extracted | R1, R2 |
+| Offset sigma, 50 samples | at most 2 mV | 0.614 mV (0.797 mV schematic) | typical only | extracted, schematic | R1 |
+| Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | | 56.2 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R6 |
+| Model settling against the transistors | within 15% | 6.5% | 10.9%, ss, 1.14 V, -20 C | model against extracted | R7 |
+| Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 23.9 nV/rtHz | 28.5 nV/rtHz, ss, 1.14 V, 85 C | extracted | R1, R3 |
+| Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 36.4 mVpp, missed | typical only | extracted | R1 |
 
-The four crossings that `benches/crossings.toml` adds (ss at -20 C with bcs passives, ff at 1.14 V and 85 C with both passive sets, ff at 1.32 V and -20 C with res wcs) miss no row. There the project's own margins are tightest: gain margin 9.37 dB (ff, 1.32 V, -20 C, res wcs) and phase margin 55.8 degrees (ff, 1.14 V, 85 C, bcs) with 100 pF, and DC gain 93.9 dB (ff, 1.14 V, 85 C). `doc/saturation.rst` shows every device at or above VDSAT at every corner and crossing, and the pair's VSG plus the tail's VDSAT at 523 mV at ss, 1.14 V, -20 C, from the schematic's operating point. `doc/mismatch.rst` gives the spread over 20 samples: DC supply rejection at least 64.7 dB at ss, 1.14 V, -20 C, and supply current at typical with a sigma of 11.6 uA, one sample reading 222.6 uA.
+The circuits and the layout script are those of commit 63c41da in every run. The drawn core measures 137.6 um by 145.6 um, and signoff gives `hiprailbuffer_core.area_um2` = 20029 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 9.86 um and no wide-metal spacing below its rule on the built core.
 
-Not covered yet: the bias block is not drawn and keeps estimated wire loads on its four lines. Mismatch is judged only for the offset row, at typical, as the specification states it. The model, its settling row, the halved-tail fault and the project's own kit-rule scripts are not built. ngspice's pole search does not converge on this circuit, so `make pz` records the closed-loop peaking instead (see `doc/design_notes.rst`).
+The model's settling agrees with the extracted transistors within 10.9% at every corner. It is early at every corner, and with the tail current halved it still agrees within 3.2% at typical (0.475 us against 0.491 us).
 
-The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistance. The gain margin is printed by the openloop bench and has no row of its own. What is still open is listed in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
+Not covered yet: the bias block is not drawn and keeps estimated wire loads on its four lines. Mismatch is judged only for the offset row, at typical, as the specification states it, and the supply current over mismatch reaches 222.6 uA in 1 sample of 20 at typical (R5). The gain margin falls below 8 dB above 150 pF at ff, 1.32 V, -20 C (R4). ngspice's pole search does not converge on this circuit, so `make pz` records the closed-loop peaking instead (see `doc/design_notes.rst`).
+
+The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistance. What is still open is listed in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
 
 ## Layout
 
@@ -72,7 +82,7 @@ The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistanc
 
 The pair is common-centroid over its two rows (ABBA over BAAB), with a dummy tied to TAIL at each row end, and it sits in its own n-well on TAIL. MD1 and MD3 share diffusion with the last finger of MP and MN, and MD2 and MD4 sit beside MB1 and MB2. Each net runs on a Metal2 track in the channel beside its band and on a Metal3 spine at the right where it joins another band or a capacitor. Cm1, Cm2 and BPC's capacitor are stacked at the right, with their top plates on the high-impedance nodes. Every port is labelled on Metal2, and every device group has a substrate or well tap at each end, so no diffusion is more than 20 um from a tap.
 
-`signoff/hiprailbuffer_core.toml` (kind analog) judges the drawn core alone: DRC, LVS, the extraction and the row `core_phase_margin`. `signoff/hiprailbuffer.toml` gives the core its layout, so that every row there runs on the extracted core. Each configuration plants one fault: the pair's n-well strapped to VDD, which LVS must catch, and Cm1 landed on the mirror diode in the schematic and the layout script alike, which the hold row must catch.
+`signoff/hiprailbuffer_core.toml` (kind analog) judges the drawn core alone: DRC, LVS, the extraction and the row `core_phase_margin`. `signoff/hiprailbuffer.toml` gives the core its layout, so that every row there runs on the extracted core. The faults are planted by patch in a copy. In the core's configuration the pair's n-well is strapped to VDD, which LVS must catch. In the buffer's configuration Cm1 is landed on the mirror diode in the schematic and the layout script alike, which the hold row must catch, and the bias block's tail mirror diode is drawn twice as wide, which halves the tail current and must fail the unity-gain frequency row.
 
 ## Set-up
 
@@ -82,9 +92,11 @@ You need the tools below on the PATH and the IHP SG13G2 kit under `PDK_ROOT` (de
 |---|---|
 | `signoff` | the project's sign-off command, which runs every bench at every corner and judges the locked limits |
 | ngspice (45) | every bench and test |
-| Python 3 | the layout script, the tests, the records and the `.pz` record |
+| Python 3 with numpy | the layout script, the kit-rule script, the model's fit and runner, the tests, the records and the `.pz` record; `.ci/run` installs numpy from PyPI where Python lacks it |
+| Icarus Verilog (`iverilog`, `vvp`) | the real-number model; `.ci/run` installs the `iverilog` package where it is missing |
 | KLayout's Python module (`klayout.db`) | the layout script, with the kit's PCells; `.ci/run` installs the `klayout` package from PyPI where Python lacks it |
 | KLayout (`klayout`) | only the layout picture, `make layout-plot` |
+| matplotlib | only the datasheet's plots, `make plots`, which installs it from PyPI where it is missing |
 | GNU make | the targets below |
 
 Run the main job, the follower at the typical corner, which prints its figures:
@@ -93,7 +105,7 @@ Run the main job, the follower at the typical corner, which prints its figures:
 make follower
 ```
 
-Run the tests, which are the known-answer test of the openloop bench and the tests of the records' parsing and statistics, then draw the core (`make layout`, which writes `build/gds/hiprailbuffer_core.gds`), run `signoff run` on each configuration in `signoff/`, and print `signoff/pending`:
+Run the tests, which are the known-answer test of the openloop bench, the tests of the records, of the model and its settle measure, of the model's fit, of the input-range bench and the plots' curve reading, and of the kit-rule script (which then measures the built core), then draw the core (`make layout`, which writes `build/gds/hiprailbuffer_core.gds`), run `signoff run` on each configuration in `signoff/`, and print `signoff/pending`:
 
 ```
 make test
@@ -101,12 +113,13 @@ make test
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. That took 2 min 47 s on 8 cores. The longest parts are the Cm1 fault, which rebuilds the layout and reruns hold at every corner (112 s), and the rows of `signoff/hiprailbuffer.toml` (41 s).
 
-Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, `make pz` prints the closed follower's pole record for both second-stage ratios, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS.
+Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, `make pz` prints the closed follower's pole record for both second-stage ratios, `make plots` redraws the datasheet's open-loop, supply-rejection and settle plots from runs at typical, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS. `signoff sim signoff/hiprailbuffer.toml model --corner CORNER` fits the model at one corner and prints both settlings, and leaves the fitted parameter file `hiprailbuffer.params` in its run folder.
 
 These records are run by hand, outside CI, and each rewrites its page under `doc/`:
 
 - `make crossings` runs openloop (20, 100 and 150 pF), hold, psrr and swing at the five corners and at the crossings that `benches/crossings.toml` adds, and writes `doc/crossings.rst` with the rows' verdicts and the project's own margins (about 100 s).
 - `make saturation` writes `benches/saturation.sp` from the devices in `circuit/`, runs it at the same corners, and writes VDS - VDSAT of every MOS device and the input headroom to `doc/saturation.rst` (about 5 s).
+- `make datasheet-records` runs the input-range bench, the openloop bench at 0, 20, 100, 150 and 200 pF, and hold's supply current at the five corners, and writes `doc/operating_range.rst` (about 60 s).
 - `make mismatch` runs 20 mismatch samples of psrr and of hold's supply current at their worst corners and at typical, and writes `doc/mismatch.rst` (about 250 s).
 
 ## Layout of the repository
@@ -114,8 +127,9 @@ These records are run by hand, outside CI, and each rewrites its page under `doc
 | Folder | Contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block, with the top `hiprailbuffer.sp` |
-| `layout/` | the script that draws the core and the script that pictures it |
-| `benches/` | ngspice decks, one a bench, the `.pz` record script, the small module that runs ngspice at typical outside `signoff`, and the scripts and configuration of the records |
+| `layout/` | the script that draws the core, the script that pictures it, and `rules.py`, which measures LU.b and the wide-metal spacing on a built GDS |
+| `model/` | the real-number SystemVerilog model, its step testbench, its runner and settle measure, the fit, and an example parameter file |
+| `benches/` | ngspice decks, one a bench, the model's command bench with its decks in `benches/model/`, the `.pz` record script, the small module that runs ngspice at typical outside `signoff`, and the scripts and configuration of the records |
 | `signoff/` | the configurations of the buffer and of the drawn core, the locked limits and the pending list |
-| `tests/` | the known-answer test of the openloop bench, the tests of the records, their test cells, and the planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table and the generated records |
+| `tests/` | the project's own tests, their test cells in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, its plots, design notes, the design review table and the generated records |
