@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
 """Latch-up and wide-metal spacing of a drawn layout"""
 
-# Sources, all under $PDK_ROOT/ihp-sg13g2:
-#   libs.doc/doc/SG13G2_os_layout_rules.pdf, "SG13G2 Layout Rules" Rev. 0.4,
-#     section 4.2 (Special Layer Configuration), 5.16 (Metal1), 5.17 (Metal(n=2-5)),
-#     5.25 (TopMetal2) and 7.2.2 (Additional Rules for Substrate and NWell Ties)
-#   libs.tech/klayout/tech/drc/ihp-sg13g2.drc, common derivations (pwell, nactiv, ptap, nact_fet)
-#   libs.tech/klayout/tech/drc/rule_decks/feol/7_2_latchup.drc (LU.b)
-#   libs.tech/klayout/tech/drc/rule_decks/beol/5_16_metal1.drc (M1.e, M1.f),
-#     5_17_metaln.drc (Mn.e, Mn.f), 5_25_topmetal2.drc (TM2.bR)
-#   libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json (values)
-#   libs.tech/klayout/tech/drc/rule_decks/layers_def.drc and tech/sg13g2.lyp (layer numbers)
+# The rules follow "SG13G2 Layout Rules" (Rev. 0.4), sections 4.2 (Special Layer
+# Configuration), 5.16 (Metal1), 5.17 (Metal(n=2-5)), 5.25 (TopMetal2) and 7.2.2
+# (Additional Rules for Substrate and NWell Ties). The layer derivations (pwell, nactiv,
+# ptap), the values and the layer numbers are those of the kit's own KLayout DRC deck.
 
 import argparse
 import math
