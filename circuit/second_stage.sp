@@ -10,7 +10,7 @@ XM23A X DG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2        ; two copies of M22 giv
 XM23B X DG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 
 * Cascode, which is gmf
-XM24 GP BPC X VDD sg13_lv_pmos w=40u l=0.5u ng=4         ; weak inversion, gmf 0.40 mS against gm2 0.24 mS at typical
+XM24 GP BPC X VDD sg13_lv_pmos w=40u l=0.5u ng=4         ; twice the current of M21, gmf 0.40 mS against gm2 0.24 mS at typical
 
 * Hold the cascode gate to VSS
 XCB BPC VSS cap_cmim w=26u l=26u                        ; 1 pF; BPC alone is 30 kOhm and rings with M24 near 17 MHz

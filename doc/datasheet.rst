@@ -25,7 +25,7 @@ Bias distribution      hiprailbuffer_bias   takes 5 uA at IREF and makes BP, BN,
 Input stage            input_stage          PMOS pair (80 um / 1 um) on a 10 uA tail, NMOS mirror load, pair n-well on its sources
 Second stage           second_stage         common-source M21 with the cascode M24, which is gmf, and Cm2 on M24's source (X)
 Class-AB control       classab_control      floating pair MB1, MB2 between GP and GN, biased by translinear diode stacks
-Output stage           output_stage         common-source MP (96 um / 0.2 um) and MN (30 um / 0.2 um), idle at about 100 uA
+Output stage           output_stage         common-source MP (96 um / 0.2 um) and MN (30 um / 0.2 um), idle at 110 uA
 =====================  ===================  ===================================================================
 
 The outer Miller capacitor Cm1 with its rppd nulling resistor Rz runs from OUT to V1 and sets the dominant pole. Cm2 runs from OUT to X, the source of M24, so the second stage's cascode feeds the output's signal back as a current. GP is referred to VDD and GN to VSS, which is what gives the output stage its supply rejection. The four amplifier blocks form the drawn core, ``hiprailbuffer_core``. The bias block is not drawn yet.
@@ -49,7 +49,7 @@ Using the buffer
 
 Tie INN to OUT and drive INP with the voltage that OUT must hold, normally VDD/2 from a divider or a reference. Feed IREF with 5 uA from a current reference. The benches use a 5 uA source with 10 MOhm across it. The buffer has no power-down pin and no self-biased loop, so it starts whenever VDD and IREF are present. The hold bench ramps VDD and IREF up in 10 us, and the follower settles into its held state at every corner.
 
-Keep INP within the input range below. The output swings from rail to rail, but the PMOS input pair stops following between 256 and 405 mV below VDD, depending on the corner. The load may be any capacitance from 0 to 200 pF. Beyond 150 pF the gain margin falls below 8 dB at the fast, cold corner.
+Keep INP within the input range below. The output swings from rail to rail, but the PMOS input pair stops following between 256 and 405 mV below VDD, depending on the corner. The load may be any capacitance from 0 to 200 pF. Above 100 pF the gain margin thins, as the stability table shows.
 
 Operating conditions
 --------------------
@@ -96,11 +96,14 @@ R2   ``make crossings``, which writes ``doc/crossings.rst`` (openloop, hold, psr
 R3   ``signoff sim signoff/hiprailbuffer.toml BENCH --corner CORNER`` at each of the five corners
 R4   ``make datasheet-records``, which writes ``doc/operating_range.rst``
 R5   ``make mismatch``, which writes ``doc/mismatch.rst`` (20 fixed-seed samples)
-R6   ``signoff run signoff/hiprailbuffer_core.toml`` (DRC, LVS, extraction, area and the core's row)
+R6   ``signoff run signoff/hiprailbuffer_core.toml`` (DRC, LVS, extraction, area and the core's row), and its openloop bench at typical
 R7   ``signoff sim signoff/hiprailbuffer.toml model --corner CORNER`` at each of the five corners
+R8   R7 at tt_1p20V_27C on a copy of the project with ``tests/faults/halved_tail.patch`` applied
+R9   ``make plots`` and ``make layout-plot``, which draw the plots from runs at tt_1p20V_27C
+R10  ``make pz``, the closed follower's peaking for both second-stage ratios at typical
 ===  ========================================================================================================
 
-The circuits and the layout script are those of commit 63c41da for every run. R1 to R6 were run on that commit or later ones that changed no circuit, bench figure or layout, and R7 after the model was added. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner.
+The devices and connections of the circuits and the layout script are those of commit 63c41da for every run. R1 to R6 were run on that commit or later ones that changed no circuit, bench figure or layout, and R7 after the model was added. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner.
 
 Electrical characteristics
 --------------------------
@@ -113,9 +116,10 @@ Row                                                Limit            Typical     
 Follower error at mid-rail (hold)                  at most 1 mV     0.097 mV       0.177 mV                ss_1p14V_m20C       extracted  R1, R2
 Supply current, IREF included (supply_current)     at most 220 uA   192.6 uA       typical only            tt_1p20V_27C        extracted  R1
 Open-loop DC gain, 100 pF (dc_gain)                at least 85 dB   97.1 dB        95.0 dB                 ss_1p14V_85C        extracted  R1, R2
-Unity-gain frequency, 100 pF                       at least 3 MHz   4.78 MHz       3.48 MHz                ss_1p14V_85C        extracted  R1, R2
+Unity-gain frequency, 100 pF                       at least 3 MHz   4.77 MHz       3.48 MHz                ss_1p14V_85C        extracted  R1, R2
 Phase margin, 20 pF                                at least 50 deg  63.8 deg       59.1 deg                ff_1p32V_85C        extracted  R1, R2
 Phase margin, 100 pF                               at least 50 deg  61.3 deg       56.2 deg                ff_1p32V_85C        extracted  R1, R2
+Gain margin, 100 pF (no row)                       none             12.7 dB        10.4 dB                 ff_1p32V_m20C       extracted  R1, R2
 Supply rejection at DC (psrr_dc)                   at least 60 dB   70.5 dB        67.6 dB                 ss_1p14V_m20C       extracted  R1, R2
 Supply rejection at 100 kHz (psrr_100k)            at least 26 dB   63.4 dB        59.6 dB                 ss_1p14V_85C        extracted  R1, R2
 0.1% settling, 0.2 V step onto mid-rail            at most 1.5 us   0.271 us       0.372 us                ss_1p14V_85C        extracted  R1, R3
@@ -123,13 +127,15 @@ Gain, output at 0.15 V, VDD 1.14 V                 at least 60 dB   90.4 dB     
 Gain, output at VDD - 0.15 V, VDD 1.14 V           at least 60 dB   96.2 dB        91.5 dB                 ff, 85 C            extracted  R1, R2
 Offset sigma, 50 samples (offset_sigma)            at most 2 mV     0.614 mV       typical only            tt_1p20V_27C        extracted  R1
 Offset sigma, 50 samples                           at most 2 mV     0.797 mV       typical only            tt_1p20V_27C        schematic  R1 with ``--schematic``
-Core phase margin, 20 pF and 100 pF                at least 50 deg                 56.2 deg                ff_1p32V_85C        extracted  R6
+Core phase margin, 20 pF and 100 pF                at least 50 deg  61.3 deg       56.2 deg                ff_1p32V_85C        extracted  R6
 Model settling against the transistors             within 15%       6.5%           10.9%                   ss_1p14V_m20C       model      R7
 Input noise at 100 kHz, nV/rtHz (stretch)          at most 40       23.9           28.5                    ss_1p14V_85C        extracted  R1, R3
 Output ripple, 50 mV 10 MHz on VDD (stretch)       at most 3 mVpp   36.4 mVpp      typical only, missed    tt_1p20V_27C        extracted  R1
 =================================================  ===============  =============  ======================  ==================  =========  ==========
 
 The gain rows at 0.15 V from each rail are judged at 1.14 V, so their corners are ss and ff at 85 C and at -20 C, all at 1.14 V. The offset row is the sigma of the signed offset over 50 fixed-seed mismatch samples at typical. The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source. Every row except the stretch ripple row is met at every corner it states.
+
+Over 20 mismatch samples at typical (R5, extracted) the follower error has a mean of 0.80 mV, and 7 of the 20 samples read above 1 mV, the largest 1.7 mV. Each sample's error includes its own input offset, which the offset row judges, while the hold row judges the nominal part.
 
 The ripple row is a stretch row and is missed. A 50 mV, 10 MHz square on VDD through 1 Ohm puts 36.4 mVpp on OUT at typical, against 3 mVpp. Above the unity-gain frequency the loop no longer corrects GP, and MP's VSG follows the supply through the floating class-AB pair, so MP drives the supply step into the load. Meeting it needs a supply-referred drive of GP, which is a change of architecture (see ``doc/design_notes.rst``).
 
@@ -165,7 +171,7 @@ ff_1p32V_m20C  89              1007             313
 ff_1p32V_85C   142             1064             256
 =============  ==============  ===============  ====================
 
-Both ends are set by the input stage. At the top, the tail leaves saturation as the pair's sources rise toward VDD. At the bottom, the pair leaves saturation because its drains sit at the VGS of the NMOS mirror. Mid-rail lies inside the range at every corner, with at least 165 mV to spare at ss, 1.14 V, -20 C. At that corner the pair's VSG plus the tail's VDSAT is 523 mV against the 570 mV that fits below mid-rail (``doc/saturation.rst``, schematic).
+Both ends are set by the input stage. At the top, the tail leaves saturation as the pair's sources rise toward VDD. At the bottom, the pair leaves saturation because its drains sit at the VGS of the NMOS mirror. Mid-rail lies inside the range at every corner, with at least 165 mV to spare at ss, 1.14 V, -20 C. At that corner the pair's VSG plus the tail's VDSAT is 523 mV, inside the project's budget of 545 mV and the specification's 0.57 V (``doc/saturation.rst``, schematic).
 
 Stability against load
 ----------------------
@@ -182,7 +188,7 @@ ff_1p32V_m20C  64.0 / 22.6   63.3 / 18.4   60.2 / 10.4   57.7 / 7.9    54.7 / 6.
 ff_1p32V_85C   59.7 / 25.2   59.1 / 21.1   56.2 / 13.0   54.1 / 10.3   51.6 / 8.4
 =============  ============  ============  ============  ============  ============
 
-The phase margin stays above 50 degrees from 0 to 200 pF at every corner. The gain margin is smallest at ff, 1.32 V, -20 C, where it falls to 7.9 dB at 150 pF and 6.1 dB at 200 pF. The specification states 20 pF and 100 pF only. At the crossings that the specification's ranges allow (``doc/crossings.rst``) the gain margin with 100 pF is at least 9.37 dB (ff, 1.32 V, -20 C with wcs resistors), and the phase margin with 150 pF is 53.4 degrees at ff, 1.14 V, 85 C with bcs passives.
+The phase margin stays above 50 degrees from 0 to 200 pF at every corner. The gain margin is smallest at ff, 1.32 V, -20 C, where it falls to 7.9 dB at 150 pF and 6.1 dB at 200 pF. The specification states 20 pF and 100 pF only. At the crossings that the specification's ranges allow (``doc/crossings.rst``, R2) the gain margin is at least 9.37 dB with 100 pF and 6.92 dB with 150 pF, and the phase margin with 150 pF is at least 53.4 degrees. The crossings were not run at 0 or 200 pF.
 
 .. image:: openloop_100pf.png
 
@@ -239,7 +245,7 @@ ff_1p32V_m20C  0.1892                 0.1856            1.9%          6.728 / 6.
 ff_1p32V_85C   0.2691                 0.2505            6.9%          4.849 / 4.856               56.18 / 56.24
 =============  =====================  ================  ============  ==========================  =========
 
-The transistors are tagged extracted and the model model, both from R7. The model settles early at every corner. At typical the transistors leave slewing later than the model's hard slew limit does (``doc/design_notes.rst``). With the tail current halved (the planted fault ``tests/faults/halved_tail.patch``) the model's settling at typical moves from 0.254 to 0.475 us and the transistors' from 0.271 to 0.491 us.
+The transistors are tagged extracted and the model model, both from R7. The model settles early at every corner. Where the two waveforms were compared, at typical, the transistors leave slewing later than the model's hard slew limit does (``doc/design_notes.rst``). With the tail current halved by the planted fault ``tests/faults/halved_tail.patch``, the model's settling at typical moves from 0.254 to 0.475 us and the transistors' from 0.271 to 0.491 us, and the bench prints an error of 3.2% (model against extracted, R8).
 
 .. image:: settle_model.png
 
@@ -248,20 +254,30 @@ What changed from the original TCFC design
 
 The TCFC amplifier was first built in a 0.35 um CMOS process, where it reached 2.9 MHz of gain-bandwidth with 150 pF at 45 uW, as quoted in the TCFC supplement of "Nested Miller and multistage frequency compensation". This design carries it to sg13_lv devices and a receiver's common-mode buffer. The changes and their reasons are these.
 
-**The supply.** At 1.14 to 1.32 V only a few hundred mV are left for each stack, against PMOS thresholds of 0.36 to 0.47 V. The second stage's cascode M24, the output devices and the upper class-AB diode run in weak or moderate inversion, long channels are used where the kit gives them a lower threshold, and the n-wells of the pair, of MB1 and of the lower PMOS diode of the class-AB control sit on their own sources to remove the body effect.
+**The supply.** At 1.14 to 1.32 V only a few hundred mV are left for each stack, against typical PMOS thresholds of 0.36 V (10 um by 10 um) to 0.47 V (10 um by 0.13 um) as the SG13G2 process specification gives them in section 2. The second stage's cascode M24, the output devices and the upper class-AB diode run in weak or moderate inversion, long channels are used where the kit gives them a lower threshold, and the n-wells of the pair, of MB1 and of the lower PMOS diode of the class-AB control sit on their own sources to remove the body effect.
 
 **The headroom.** Headroom binds at 1.14 V, ss, -20 C, where the pair's VSG plus the tail's VDSAT must fit within 0.57 V so that the input reaches mid-rail. The pair is 80 um wide at L = 1 um to lower its VSG, and the tail runs at 0.125 uA/um, which gives 523 mV. The price is an input range that ends 256 to 405 mV below VDD, which a mid-rail buffer does not need.
 
-**The class-AB output.** A floating class-AB control, MB1 and MB2 between GP and GN with translinear diode stacks, sets MP and MN at about 100 uA idle and keeps the idle device on while the other drives the load. GP is referred to VDD and GN to VSS, so the output stage's gates follow their own rails and low-frequency supply noise does not reach OUT through the output devices.
+**The class-AB output.** A floating class-AB control, MB1 and MB2 between GP and GN with translinear diode stacks, sets MP and MN at 110 uA idle at typical (schematic operating point) and keeps the idle device on while the other drives the load. GP is referred to VDD and GN to VSS, so the output stage's gates follow their own rails and low-frequency supply noise does not reach OUT through the output devices.
 
-**The load.** The load is 100 pF of decoupling in parallel with 20 kOhm to mid-rail, rather than a capacitance alone. The resistor draws about 23 uA with the output 0.15 V from a rail and lowers the output stage's gain, so the gain rows are judged with it. The outer Miller capacitor Cm1 and the inner Cm2 were sized for 100 pF, with Rz in series with Cm1, and the follower stays stable from 0 to 200 pF.
+**The load.** The load is 100 pF of decoupling in parallel with 20 kOhm to mid-rail, rather than a capacitance alone. The resistor draws 21 uA at 1.14 V with the output 0.15 V from a rail and lowers the output stage's gain, so the gain rows are judged with it. The outer Miller capacitor Cm1 and the inner Cm2 were sized for 100 pF, with Rz in series with Cm1, and the follower stays stable from 0 to 200 pF.
 
-**The second-stage ratio.** The specification writes k = gm2/gmf = 2. In this circuit the second stage's signal current enters X, where Cm2 lands, and passes through gmf, so the local loop at X needs gmf above gm2, and with gm2 = 2 gmf the four-node small-signal model of the plan put the follower's poles at +3.5 +/- j14.5 MHz with 100 pF, in the right half plane (``doc/design_review.rst``, finding 1). The built ratio is the inverse, gmf = 2 gm2 by design, with M21 in moderate inversion and M24 in weak inversion at the same branch current. In the operating point at typical gmf is 0.40 mS and gm2 0.24 mS, a ratio of 1.65 (schematic). The bound that the specification writes, wu < (gm3/CL) Cm2/(Cp2 k), becomes wu < (gm3/CL)(Cm2/Cp2)(1 - gm2/gmf) here, which is the same at a ratio of 2. ``make pz`` records both ratios at typical. ngspice's pole search does not converge on this circuit, so the record is the closed loop's peaking: with gmf = 2 gm2 the follower peaks by 0.02 dB at 2.45 MHz with 100 pF (pair damping 0.68), and with gm2 = 2 gmf it peaks by 12.7 dB at 10.7 MHz (damping about 0.12), schematic. ``doc/design_notes.rst`` gives the record in full.
+**The second-stage ratio.** The specification writes k = gm2/gmf = 2. In this circuit the signal current of the second stage enters X, where Cm2 lands, and passes through gmf. The local loop at X then needs gmf above gm2. With gm2 = 2 gmf, the four-node small-signal model used to review the plan put the follower's poles at +3.5 +/- j14.5 MHz with 100 pF, in the right half plane (``doc/design_review.rst``, finding 1). The built ratio is therefore the inverse, gmf = 2 gm2 by design. It is set mainly by the 1:2 PMOS mirror, which gives M24 twice the current of M21. In the operating point at typical gmf is 0.40 mS and gm2 0.24 mS, a ratio of 1.65 (schematic). The bound that the specification writes, wu < (gm3/CL) Cm2/(Cp2 k), becomes wu < (gm3/CL)(Cm2/Cp2)(1 - gm2/gmf) for this connection, and the two agree at a ratio of 2.
+
+``make pz`` (R10) records both ratios at typical, each simulated on the schematic. ngspice's pole search does not converge on this circuit, so the record is the peaking of the closed follower with 100 pF:
+
+===============  ===================  =============
+Ratio            Closed-loop peak     Pair damping
+===============  ===================  =============
+gmf = 2 gm2      0.02 dB at 2.45 MHz  0.68
+gm2 = 2 gmf      12.7 dB at 10.7 MHz  0.12
+===============  ===================  =============
+
+The built ratio is the one that keeps the follower damped. ``doc/design_notes.rst`` gives the record at 20 pF as well.
 
 Known limitations
 -----------------
 
 - The bias block is not drawn. Its four lines carry 5 fF of estimated wire load each, and every extracted figure runs it from its schematic.
-- Mismatch is judged by signoff only on the offset row, at typical. The supply current over mismatch at typical reaches 222.6 uA in 1 sample of 20.
-- The ripple stretch row is missed by a factor of 12.
-- The gain margin falls below 8 dB above 150 pF at ff, 1.32 V, -20 C.
+- Mismatch is judged by signoff only on the offset row, at typical. The spreads of the supply current, the follower error and the supply rejection are records (R5), not rows.
+- The gain margin is below 8 dB from 150 pF at ff, 1.32 V, -20 C (7.9 dB) and at 200 pF at ss, 1.14 V, -20 C (7.6 dB), and 6.9 dB at 150 pF at the crossing of ss, 1.14 V, -20 C with bcs passives. No crossing was run at 200 pF.

@@ -147,7 +147,7 @@ Model settled 24% early
 
 The first fit gave a model settling of 0.207 us against 0.271 us on the transistors at typical (0.2 V step, extracted core with the bias block's schematic). Two parts of the fit were wrong. The slew rates were the largest rate of the output over any 10 ns, which picked up the fast feedthrough at each edge of the 0.8 V step (3.9 V/us rising and 7.0 V/us falling), while the output slews at 2.25 and 2.58 V/us for most of the edge. The poles were fitted from a tenth of the unity-gain frequency to three times it, which gave a phase margin of 63.1 degrees against the measured 61.3, so the model rang less and left the 0.1% band one ring earlier.
 
-The slew rates are now the mean slope of each edge between 20% and 80% of its swing, which a slew-limited edge holds and a linear edge stays below. The two upper poles are fitted from 0.3 to 1.5 times the unity-gain frequency, the band that sets the follower's ringing, with each pole's search window narrowed on its own. The fitted phase margin now matches the measured one within 0.1 degree at typical. A complex pair in place of the two real poles was tried on the same data, and its best fit had a Q of about 0.5, so it gave nothing over two real poles. With the fixes the error is 6.5% at typical and 10.9% at ss, 1.14 V, -20 C (``signoff sim signoff/hiprailbuffer.toml model``), where the transistors leave slewing later than the model. The model is early at every corner that was run.
+The slew rates are now the mean slope of each edge between 20% and 80% of its swing, which a slew-limited edge holds and a linear edge stays below. The two upper poles are fitted from 0.3 to 1.5 times the unity-gain frequency, the band that sets the follower's ringing, with each pole's search window narrowed on its own. The fitted phase margin now matches the measured one within 0.1 degree at typical. A complex pair in place of the two real poles was tried on the same data, and its best fit had a Q of about 0.5, so it gave nothing over two real poles. With the fixes the error is 6.5% at typical and 10.9% at ss, 1.14 V, -20 C (``signoff sim signoff/hiprailbuffer.toml model``). The model is early at every corner. At typical, where the two waveforms were compared, the transistors leave slewing later than the model.
 
 Halved tail and the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -19,7 +19,7 @@ Figures in this table are from the first schematic, with estimated wire loads.
      - Covering test or run
      - Test exists
    * - 1
-     - The second stage's signal current enters X, where Cm2 lands, so it passes through gmf. With gm2 = 2 gmf the local loop at X needs gmf > gm2, and the follower has right-half-plane poles.
+     - The second stage's signal current enters X, where Cm2 lands, so it passes through gmf. With gm2 = 2 gmf the local loop at X needs gmf > gm2, and the follower has right-half-plane poles, at +3.5 +/- j14.5 MHz with 100 pF and +5.3 +/- j29 MHz with 20 pF at typical in the four-node model.
      - blocks phase_margin, settling, hold
      - gmf is M24, the second stage's cascode, sized as the stronger device (gmf = 2 gm2 by design, 1.65 in the operating point), M21 in moderate and M24 in weak inversion at the same branch current.
      - ``make pz`` at 20 pF and 100 pF, typical, both ratios; hold at every corner
@@ -111,7 +111,7 @@ The first circuit met every row at the five corners. It was run at the crossings
      - no row; the user's load range
      - The fix of 12. The stable load range at each corner goes in the datasheet.
      - openloop at 150 pF in ``make crossings``; 0 and 200 pF with the datasheet
-     - Partly. At 150 pF the phase margin is at least 53.4 degrees (ff, 1.14 V, 85 C, bcs) and the gain margin at least 6.9 dB (ss, 1.14 V, -20 C, bcs). 0 and 200 pF are not run yet.
+     - Yes. At 150 pF the phase margin is at least 53.4 degrees (ff, 1.14 V, 85 C, bcs) and the gain margin at least 6.9 dB (ss, 1.14 V, -20 C, bcs). ``make datasheet-records`` adds 0 and 200 pF at the five corners: the phase margin stays at least 51.6 degrees, and the gain margin falls to 6.1 dB at 200 pF at ff, 1.32 V, -20 C. The datasheet states the range.
    * - 14
      - DC supply rejection of 61.0 dB at ss, 1.14 V, -20 C, 1 dB above its limit.
      - risks psrr_dc on the extracted core and in mismatch

@@ -1,6 +1,6 @@
 # hiprailbuffer
 
-hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail output, built from IHP SG13G2 low-voltage (sg13_lv) devices. It holds the mid-rail common mode of a receiver's I/Q baseband while it drives 100 pF of decoupling in parallel with 20 kOhm, on a 1.14 to 1.32 V supply that it shares with digital logic, from -20 to 85 C. Its frequency compensation is transconductance with capacitances feedback (TCFC): the outer Miller capacitor Cm1 with an rppd nulling resistor sets the dominant pole, and Cm2 lands on the source of M24, the second stage's cascode, which is gmf.
+hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail output, built from IHP SG13G2 low-voltage (sg13_lv) devices. It holds the mid-rail common mode of a receiver's I/Q baseband while it drives 100 pF of decoupling in parallel with 20 kOhm, on a 1.14 to 1.32 V supply that it shares with digital logic, from -20 to 85 C. Its frequency compensation is transconductance with capacitances feedback (TCFC). The outer Miller capacitor Cm1 with an rppd nulling resistor sets the dominant pole, and Cm2 lands on the source of M24, the cascode of the second stage, which is gmf.
 
 ```
             V1            X   M24 (gmf)  GP               OUT
@@ -27,7 +27,7 @@ hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail o
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, is the user guide: ports, operating conditions, every row with its limit, typical and worst figure, the input range and the stable load range at each corner, the supply current at each corner with its mismatch spread, the area, the model and what changed from the original TCFC design. Its plots are made by `make plots` and `make layout-plot`.
+The datasheet, `doc/datasheet.rst`, is the user guide. It gives every row with its limit, typical and worst figure, the input range and stable load range at each corner, the supply current with its mismatch spread, the model, and what changed from the original TCFC design. Its plots are made by `make plots` and `make layout-plot`.
 
 Every figure carries a tag. **extracted** is the core's netlist as signoff extracts it from the drawn layout, with the bias block simulated from its schematic, which signoff labels "met on the schematic" because one cell of the bench is still a schematic. **schematic** is both blocks from their schematics, and **model** is the real-number model fitted at the same corner. The runs are named as in the datasheet:
 
@@ -46,7 +46,7 @@ Every figure carries a tag. **extracted** is the core's netlist as signoff extra
 | Follower error at mid-rail | at most 1 mV | 0.097 mV | 0.177 mV, ss, 1.14 V, -20 C | extracted | R1, R2 |
 | Supply current (IREF included) | at most 220 uA | 192.6 uA | typical only (260.6 uA at ff, 1.32 V, 85 C) | extracted | R1, R4 |
 | Open-loop DC gain, 100 pF | at least 85 dB | 97.1 dB | 95.0 dB, ss, 1.14 V, 85 C | extracted | R1, R2 |
-| Unity-gain frequency, 100 pF | at least 3 MHz | 4.78 MHz | 3.48 MHz, ss, 1.14 V, 85 C | extracted | R1, R2 |
+| Unity-gain frequency, 100 pF | at least 3 MHz | 4.77 MHz | 3.48 MHz, ss, 1.14 V, 85 C | extracted | R1, R2 |
 | Phase margin, 100 pF / 20 pF | at least 50 deg | 61.3 / 63.8 deg | 56.2 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R1, R2 |
 | Gain margin, 100 pF / 20 pF | no row | 12.7 / 20.7 dB | 10.4 dB, ff, 1.32 V, -20 C, 100 pF | extracted | R1, R2 |
 | Supply rejection at DC | at least 60 dB | 70.5 dB | 67.6 dB, ss, 1.14 V, -20 C | extracted | R1, R2 |
@@ -55,16 +55,16 @@ Every figure carries a tag. **extracted** is the core's netlist as signoff extra
 | Gain, output at 0.15 V, 1.14 V | at least 60 dB | 90.4 dB | 86.5 dB, ff, 85 C | extracted | R1, R2 |
 | Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 96.2 dB | 91.5 dB, ff, 85 C | extracted | R1, R2 |
 | Offset sigma, 50 samples | at most 2 mV | 0.614 mV (0.797 mV schematic) | typical only | extracted, schematic | R1 |
-| Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | | 56.2 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R6 |
+| Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | 63.8 / 61.3 deg | 56.2 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R6 |
 | Model settling against the transistors | within 15% | 6.5% | 10.9%, ss, 1.14 V, -20 C | model against extracted | R7 |
 | Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 23.9 nV/rtHz | 28.5 nV/rtHz, ss, 1.14 V, 85 C | extracted | R1, R3 |
 | Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 36.4 mVpp, missed | typical only | extracted | R1 |
 
-The circuits and the layout script are those of commit 63c41da in every run. The drawn core measures 137.6 um by 145.6 um, and signoff gives `hiprailbuffer_core.area_um2` = 20029 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 9.86 um and no wide-metal spacing below its rule on the built core.
+The devices and connections of the circuits and the layout script are those of commit 63c41da in every run. The drawn core measures 137.6 um by 145.6 um, and signoff gives `hiprailbuffer_core.area_um2` = 20029 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 9.86 um and no wide-metal spacing below its rule on the built core.
 
-The model's settling agrees with the extracted transistors within 10.9% at every corner. It is early at every corner, and with the tail current halved it still agrees within 3.2% at typical (0.475 us against 0.491 us).
+The model's settling agrees with the extracted transistors within 10.9% at every corner. It is early at every corner, and with the tail current halved it still agrees within 3.2% at typical (0.475 us against 0.491 us, on a patched copy).
 
-Not covered yet: the bias block is not drawn and keeps estimated wire loads on its four lines. Mismatch is judged only for the offset row, at typical, as the specification states it, and the supply current over mismatch reaches 222.6 uA in 1 sample of 20 at typical (R5). The gain margin falls below 8 dB above 150 pF at ff, 1.32 V, -20 C (R4). ngspice's pole search does not converge on this circuit, so `make pz` records the closed-loop peaking instead (see `doc/design_notes.rst`).
+The bias block is not drawn yet and keeps estimated wire loads on its four lines. Mismatch is judged only for the offset row, at typical, as the specification states it, and the supply current over mismatch reaches 222.6 uA in 1 sample of 20 at typical (R5). The gain margin is below 8 dB from 150 pF at ff, 1.32 V, -20 C (7.9 dB, R4) and is 6.9 dB at 150 pF at the crossing of ss, 1.14 V, -20 C with bcs passives (R2). ngspice's pole search does not converge on this circuit, so `make pz` records the closed-loop peaking instead (see `doc/design_notes.rst`).
 
 The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistance. What is still open is listed in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
 
