@@ -71,6 +71,15 @@ def simulate(name, folder):
     return data
 
 
+def step_of(time, inp):
+    """First and last input level, and the time of the first crossing of their midpoint."""
+    start, stop = float(inp[0]), float(inp[-1])
+    crossings = fit.crossing_times(time, inp, (start + stop) / 2)
+    if not crossings:
+        raise fit.FitError("the input has no step")
+    return start, stop, crossings[0][0]
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     corner = environment("SIGNOFF_CORNER")
@@ -92,7 +101,7 @@ def main():
     values = {}
     poles = fit.fit_openloop(*fit.complex_response(simulate("openloop", folder)))
     values.update(poles)
-    values.update(fit.fit_supply(*fit.complex_response(simulate("supply", folder))))
+    values.update(fit.fit_supply(*fit.complex_response(simulate("supply", folder)), poles))
     time, inp, out = fit.two_signals(simulate("slew", folder))
     values.update(fit.slew_rates(time, inp, out))
     _, _, out = fit.two_signals(simulate("limits", folder))
@@ -105,16 +114,24 @@ def main():
     time, inp, out = fit.two_signals(simulate("settle", folder))
     band = STEP * 1e-3
     transistor = run.settle_time(time, inp, out, band)
+    steps = [step_of(time, inp)]
     progress("running the model")
     time, inp, out = run.simulate(parameters, os.path.join(folder, "model"), vdd=vdd,
                                   v_from=vdd / 2 - STEP, v_to=vdd / 2)
     model = run.settle_time(time, inp, out, band)
+    steps.append(step_of(time, inp))
+
+    # Hold both runs to the same step
+    (start, stop, half), (model_start, model_stop, model_half) = steps
+    if abs(start - model_start) > 1e-3 or abs(stop - model_stop) > 1e-3 or abs(half - model_half) > 1e-9:
+        raise fit.FitError(f"the steps differ: transistors {start:.4f} to {stop:.4f} V at {half * 1e6:.5f} us, "
+                           f"model {model_start:.4f} to {model_stop:.4f} V at {model_half * 1e6:.5f} us")
 
     error = 100 * abs(model - transistor) / transistor
     print(f"transistor_settle_us = {transistor * 1e6:.4f}")
     print(f"model_settle_us = {model * 1e6:.4f}")
     print(f"settle_error_pct = {error:.3f}")
-    for key in ("ugf_mhz", "pm_deg", "fit_ugf_mhz", "fit_pm_deg"):
+    for key in ("ugf_mhz", "pm_deg", "fit_ugf_mhz", "fit_pm_deg", "psrr_100k_db", "fit_psrr_100k_db"):
         print(f"{key} = {values[key]:.4g}")
 
 

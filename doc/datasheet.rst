@@ -128,7 +128,7 @@ Gain, output at VDD - 0.15 V, VDD 1.14 V           at least 60 dB   96.2 dB     
 Offset sigma, 50 samples (offset_sigma)            at most 2 mV     0.614 mV       typical only            tt_1p20V_27C        extracted  R1
 Offset sigma, 50 samples                           at most 2 mV     0.797 mV       typical only            tt_1p20V_27C        schematic  R1 with ``--schematic``
 Core phase margin, 20 pF and 100 pF                at least 50 deg  61.3 deg       56.2 deg                ff_1p32V_85C        extracted  R6
-Model settling against the transistors             within 15%       6.5%           10.9%                   ss_1p14V_m20C       model      R7
+Model settling against the transistors             within 15%       6.1%           8.7%                    ss_1p14V_m20C       model      R7
 Input noise at 100 kHz, nV/rtHz (stretch)          at most 40       23.9           28.5                    ss_1p14V_85C        extracted  R1, R3
 Output ripple, 50 mV 10 MHz on VDD (stretch)       at most 3 mVpp   36.4 mVpp      typical only, missed    tt_1p20V_27C        extracted  R1
 =================================================  ===============  =============  ======================  ==================  =========  ==========
@@ -211,11 +211,12 @@ The model
 
 ``model/hiprailbuffer.sv`` is a real-number SystemVerilog model for Icarus (``iverilog -g2012``). It is an open-loop amplifier with real ports VDD, VSS, INP, INN and OUT, stepped every 0.1 ns, and you close its loop outside, as for the transistors. Its equations are:
 
-- the input error e = INP - INN + p, where p is the supply path below
-- a dominant pole, x1 following A0 e with the pole f1, whose rate is held between -sr_fall and +sr_rise, and whose level is held within the output limits
+- the input error e = INP - INN + supply_in (1 + s/wz) / (1 + s/w3) (VDD - VDD0), where wz = 2 pi supply_zero_hz (negative for a right-half-plane zero) and VDD0 is VDD at the start
+- a dominant pole, x1 following A0 e with the pole f1, with its rate held to sr_rise tanh(r/sr_rise) rising and sr_fall tanh(r/sr_fall) falling, where r is the rate of the unlimited pole, and its level held within the output limits
 - two more poles, x2 following x1 with f2 and x3 following x2 with f3
-- OUT = x3, held between VSS + out_low_v and VDD - out_high_v
-- a supply path referred to the input, p = k0 (1 + s/(2 pi psr_zero_hz)) / (1 + s/(2 pi f3)) (VDD - VDD0), with k0 = 10^(psr_dc_db/20), so the closed follower passes k0 of a supply step at DC and more above the zero
+- OUT = x3 + supply_out s/(s + wo) (VDD - VDD0), with wo = 2 pi supply_out_hz, held between VSS + out_low_v and VDD - out_high_v
+
+With the loop closed, the gain from VDD to OUT is (input path A + direct path) / (1 + A). The input path sets it at low frequency, and the direct path above the unity-gain frequency.
 
 The model reads a parameter file of ``name = value`` lines. A missing file, an unknown, repeated or missing key, a value that is not a number, or a value out of range stops the run with a message and a non-zero exit. ``model/typical.params`` is an example for the tests, not a fit.
 
@@ -225,27 +226,32 @@ Key                Meaning                                          Fitted at ty
 a0_db              open-loop DC gain                                97.14 dB
 f1_hz              dominant pole                                    71.6 Hz
 f2_hz, f3_hz       upper poles                                      12.85 MHz, 32.86 MHz
-sr_rise_v_per_us   rising slew rate                                 2.25 V/us
-sr_fall_v_per_us   falling slew rate                                2.58 V/us
+sr_rise_v_per_us   rising slew rate                                 2.33 V/us
+sr_fall_v_per_us   falling slew rate                                2.48 V/us
 out_high_v         output limit below VDD                           1.0 mV
 out_low_v          output limit above VSS                           23.8 mV
-psr_dc_db          closed-loop gain from VDD to OUT at DC           -70.47 dB
-psr_zero_hz        zero of the supply path                          51.3 kHz
+supply_in          supply gain referred to the input, signed        -2.99e-4
+supply_zero_hz     zero of the input path, negative in the RHP      -75.9 kHz
+supply_out         direct supply gain to OUT, signed                0.283
+supply_out_hz      corner of the direct path's high-pass            2.19 MHz
 =================  ===============================================  ===========================
 
-The ``model`` bench of ``signoff/hiprailbuffer.toml`` fits the parameters at each corner from simulations of the blocks at that corner (``benches/model_bench.py`` with the decks in ``benches/model/``). A0 and f1 come from the open-loop response with 100 pF, and f2 and f3 from a fit of the same response between 0.3 and 1.5 times the unity-gain frequency. The slew rates are the mean slope between 20% and 80% of each edge of a 0.8 V step. The output limits come from a DC sweep of the follower from rail to rail, and the supply path from an AC run with the ripple on VDD. The bench then runs the model and the transistors on the settle bench's 0.2 V step and compares their 0.1% settling.
+The ``model`` bench of ``signoff/hiprailbuffer.toml`` fits the parameters at each corner from simulations of the blocks at that corner (``benches/model_bench.py`` with the decks in ``benches/model/``). A0 and f1 come from the open-loop response with 100 pF, and f2 and f3 from a fit of the same response between 0.3 and 1.5 times the unity-gain frequency. The slew rates are the mean slope between 20% and 80% of each edge of a 0.5 V step that stays inside the input range. The output limits come from a DC sweep of the follower from rail to rail, and the supply paths from a fit of the AC gain from VDD to OUT up to 10 MHz. The bench then runs the model and the transistors on the settle bench's 0.2 V step and compares their 0.1% settling. It fails, with no figure, when a simulation fails, when a fit lands on the edge of its search, when the fitted poles miss the unity-gain frequency by 3% or the phase margin by 1.5 degrees, or when the fitted supply paths miss by 1 dB or 10 degrees at DC or 100 kHz.
 
-=============  =====================  ================  ============  ==========================  =========
-Corner         Transistors (us)       Model (us)        Error         UGF, bench / fit (MHz)      PM, bench / fit (deg)
-=============  =====================  ================  ============  ==========================  =========
-tt_1p20V_27C   0.2712                 0.2536            6.5%          4.775 / 4.781               61.31 / 61.32
-ss_1p14V_m20C  0.2385                 0.2126            10.9%         4.747 / 4.744               65.09 / 65.19
-ss_1p14V_85C   0.3724                 0.3515            5.6%          3.483 / 3.486               61.35 / 61.33
-ff_1p32V_m20C  0.1892                 0.1856            1.9%          6.728 / 6.633               60.18 / 60.97
-ff_1p32V_85C   0.2691                 0.2505            6.9%          4.849 / 4.856               56.18 / 56.24
-=============  =====================  ================  ============  ==========================  =========
+=============  ===========  ===========  ======  ==================  ==================  ==================
+Corner         Transistors  Model        Error   UGF, bench / fit    PM, bench / fit     PSRR 100 kHz,
+               (us)         (us)                 (MHz)               (deg)               bench / fit (dB)
+=============  ===========  ===========  ======  ==================  ==================  ==================
+tt_1p20V_27C   0.2712       0.2547       6.1%    4.775 / 4.781       61.31 / 61.32       63.41 / 63.33
+ss_1p14V_m20C  0.2385       0.2179       8.7%    4.747 / 4.744       65.09 / 65.19       62.32 / 62.23
+ss_1p14V_85C   0.3724       0.3546       4.8%    3.483 / 3.486       61.35 / 61.33       59.62 / 59.49
+ff_1p32V_m20C  0.1892       0.1864       1.5%    6.728 / 6.633       60.18 / 60.97       67.27 / 67.23
+ff_1p32V_85C   0.2691       0.2585       3.9%    4.849 / 4.856       56.18 / 56.24       63.95 / 63.85
+=============  ===========  ===========  ======  ==================  ==================  ==================
 
-The transistors are tagged extracted and the model model, both from R7. The model settles early at every corner. Where the two waveforms were compared, at typical, the transistors leave slewing later than the model's hard slew limit does (``doc/design_notes.rst``). With the tail current halved by the planted fault ``tests/faults/halved_tail.patch``, the model's settling at typical moves from 0.254 to 0.475 us and the transistors' from 0.271 to 0.491 us, and the bench prints an error of 3.2% (model against extracted, R8).
+The transistors are tagged extracted and the model model, both from R7. The model settles early at every corner. With the tail current halved by the planted fault ``tests/faults/halved_tail.patch``, the model's settling at typical moves from 0.255 to 0.470 us and the transistors' from 0.271 to 0.491 us, and the bench prints an error of 4.3% (model against extracted, R8).
+
+The model has no input range. The transistors stop following 256 to 405 mV below VDD (see the input range), but the model follows INP up to VDD - out_high_v. Its supply paths are fitted up to 10 MHz, its poles around the unity-gain frequency, and its slew rates with 100 pF, so use it with the specification's load.
 
 .. image:: settle_model.png
 

@@ -147,12 +147,23 @@ Model settled 24% early
 
 The first fit gave a model settling of 0.207 us against 0.271 us on the transistors at typical (0.2 V step, extracted core with the bias block's schematic). Two parts of the fit were wrong. The slew rates were the largest rate of the output over any 10 ns, which picked up the fast feedthrough at each edge of the 0.8 V step (3.9 V/us rising and 7.0 V/us falling), while the output slews at 2.25 and 2.58 V/us for most of the edge. The poles were fitted from a tenth of the unity-gain frequency to three times it, which gave a phase margin of 63.1 degrees against the measured 61.3, so the model rang less and left the 0.1% band one ring earlier.
 
-The slew rates are now the mean slope of each edge between 20% and 80% of its swing, which a slew-limited edge holds and a linear edge stays below. The two upper poles are fitted from 0.3 to 1.5 times the unity-gain frequency, the band that sets the follower's ringing, with each pole's search window narrowed on its own. The fitted phase margin now matches the measured one within 0.1 degree at typical. A complex pair in place of the two real poles was tried on the same data, and its best fit had a Q of about 0.5, so it gave nothing over two real poles. With the fixes the error is 6.5% at typical and 10.9% at ss, 1.14 V, -20 C (``signoff sim signoff/hiprailbuffer.toml model``). The model is early at every corner. At typical, where the two waveforms were compared, the transistors leave slewing later than the model.
+The slew rates are now the mean slope of each edge between 20% and 80% of its swing, which a slew-limited edge holds and a linear edge stays below. The two upper poles are fitted from 0.3 to 1.5 times the unity-gain frequency, the band that sets the follower's ringing, with each pole's search window narrowed on its own. The fitted phase margin now matches the measured one within 0.1 degree at typical. A complex pair in place of the two real poles was tried on the same data, and its best fit had a Q of about 0.5, so it gave nothing over two real poles. With the fixes the error was 6.5% at typical and 10.9% at ss, 1.14 V, -20 C (``signoff sim signoff/hiprailbuffer.toml model``). The model was early at every corner. At typical, where the two waveforms were compared, the transistors leave slewing later than the model.
+
+Model slew and supply path wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A review of the model bench found three more faults, each shown on the typical run.
+
+- The 0.8 V slew step ran to 1.0 V, above the input range at typical (862 mV), so the rising edge bent and crept from 0.74 V on. Its 80% point fell in the bend, and the fitted rising rate was 2.25 V/us while the edge holds 2.33 V/us. The step now runs 0.5 V, from 0.4 V below mid-rail to 0.1 V above it, inside the input range at every corner. With the true rate the error at ss, 1.14 V, -20 C grew to 13.5%.
+- The model's slew limit was a hard clamp on the dominant pole's rate, so the model left slewing as soon as the linear rate fell below the limit. The input pair steers its tail gradually, as tanh of the error. The rate is now held as the limit times tanh of the linear rate over the limit, which is linear for small errors and the slew rate for large ones. The error is 6.1% at typical and 8.7% at ss, 1.14 V, -20 C, and the model is still early at every corner.
+- The supply path was fitted to the magnitude only, with a zero in the left half plane. The transistors' gain from VDD to OUT is negative (-2.99e-4 at DC, so a positive supply step moves OUT down), and above 10 kHz it rises while its phase lags, which no left-half-plane zero gives. The model now has two paths. One is referred to the input, with its sign and a zero that may lie in either half plane (it fits at -76 kHz, a right-half-plane zero). The other runs straight to OUT through a high-pass (0.28 at 2.2 MHz at typical), which the loop takes out at low frequency. Both gains come from a least-squares fit of the complex response up to 10 MHz, which now matches the transistors within 0.3 dB and 2 degrees up to 3 MHz at typical. The fit fails when it lands on the edge of its search, or when it misses the transistors by more than 1 dB or 10 degrees at DC or 100 kHz.
+
+The open-loop fit now also fails when its unity-gain frequency is more than 3% or its phase margin more than 1.5 degrees from the transistors', and its unity-gain frequency is the last downward crossing, as in the openloop bench.
 
 Halved tail and the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The planted fault ``tests/faults/halved_tail.patch`` draws the tail mirror diode XMP1 twice as wide, so the tail and every copy of BP carry half their current. At typical the unity-gain frequency with 100 pF falls from 4.78 to 2.63 MHz (1.93 MHz at ss, 1.14 V, 85 C), below the row's 3 MHz, and the fitted slew rates fall from 2.25 and 2.58 V/us to 1.17 and 1.27 V/us. The model's printed ``model_settle_us`` moves from 0.254 to 0.475 us, and the transistors' from 0.271 to 0.491 us, so the model still agrees within 3.2% on the faulty circuit (one run of the model bench at tt, 1.2 V, 27 C on a patched copy).
+The planted fault ``tests/faults/halved_tail.patch`` draws the tail mirror diode XMP1 twice as wide, so the tail and every copy of BP carry half their current. At typical the unity-gain frequency with 100 pF falls from 4.77 to 2.63 MHz (1.93 MHz at ss, 1.14 V, 85 C), below the row's 3 MHz, and the fitted slew rates fall from 2.33 and 2.48 V/us to 1.19 and 1.25 V/us. The model's printed ``model_settle_us`` moves from 0.255 to 0.470 us, and the transistors' from 0.271 to 0.491 us, so the model still agrees within 4.3% on the faulty circuit (one run of the model bench at tt, 1.2 V, 27 C on a patched copy, with the model as it stands).
 
 Gaps in the kit's own rule deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

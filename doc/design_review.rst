@@ -77,7 +77,7 @@ Figures in this table are from the first schematic, with estimated wire loads.
      - faults check fails
      - Plant Cm1 on the mirror diode, which fails hold at every corner, and a halved tail mirror, which moves the unity-gain frequency and the model's settling.
      - ``signoff run`` with both ``[[fault]]`` entries
-     - Yes. Both are ``[[fault]]`` entries of ``signoff/hiprailbuffer.toml``. The Cm1 fault must fail ``spec:hold``. ``tests/faults/halved_tail.patch`` draws the tail mirror diode twice as wide and must fail ``spec:unity_gain_frequency``: 2.63 MHz at typical and 1.93 MHz at ss_1p14V_85C on a patched copy, and it moves the model's settling at typical from 0.254 to 0.475 us.
+     - Yes. Both are ``[[fault]]`` entries of ``signoff/hiprailbuffer.toml``. The Cm1 fault must fail ``spec:hold``. ``tests/faults/halved_tail.patch`` draws the tail mirror diode twice as wide and must fail ``spec:unity_gain_frequency``: 2.63 MHz at typical and 1.93 MHz at ss_1p14V_85C on a patched copy, and it moves the model's settling at typical from 0.255 to 0.470 us.
    * - 11
      - A 60 us power-up in each of 50 mismatch samples is too slow for CI.
      - CI time

@@ -53,7 +53,7 @@ def complex_response(path):
 def two_signals(path):
     """Sweep and two signals from a wrdata file of two real vectors on one scale."""
     table = read_columns(path, 4)
-    if not np.allclose(table[:, 0], table[:, 2]):
+    if not np.array_equal(table[:, 0], table[:, 2]):
         raise FitError(f"{path}: the two signals are on different scales")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise FitError(f"{path}: the sweep does not rise")
@@ -66,9 +66,10 @@ def three_poles(frequency, a0, f1, f2, f3):
 
 
 def unity_crossing(frequency, response):
-    """First frequency where the gain falls through 1, interpolated in log frequency."""
+    """Last frequency where the gain falls through 1, interpolated in log frequency, as the
+    openloop bench takes its unity-gain frequency."""
     magnitude = np.abs(response)
-    for index in range(len(magnitude) - 1):
+    for index in reversed(range(len(magnitude) - 1)):
         if magnitude[index] >= 1 > magnitude[index + 1]:
             upper, lower = math.log(magnitude[index]), math.log(magnitude[index + 1])
             fraction = upper / (upper - lower)
@@ -124,7 +125,7 @@ def fit_openloop(frequency, response):
     centre = [math.log(crossing * 20)] * 2
     half = math.log(60)
     best = None
-    for _ in range(6):
+    for step in range(6):
         grid2 = np.linspace(centre[0] - half, centre[0] + half, 41)
         grid3 = np.linspace(centre[1] - half, centre[1] + half, 41)
         for x2 in grid2:
@@ -132,42 +133,115 @@ def fit_openloop(frequency, response):
                 value = cost(math.exp(x2), math.exp(x3))
                 if best is None or value < best[0]:
                     best = (value, x2, x3)
+        if step == 0 and (best[1] == grid2[0] or best[2] == grid3[-1]):
+            raise FitError(f"the pole fit lands on the edge of its search "
+                           f"({math.exp(best[1]):.3g} and {math.exp(best[2]):.3g} Hz)")
         centre = [best[1], best[2]]
         half /= 4
     f2, f3 = math.exp(best[1]), math.exp(best[2])
     model = three_poles(frequency, a0, f1, f2, f3)
+
+    # Refuse a fit that misses the crossing that sets the follower's settling
+    fit_crossing = unity_crossing(frequency, model)
+    margin, fit_margin = phase_margin(frequency, response), phase_margin(frequency, model)
+    if abs(fit_crossing / crossing - 1) > 0.03 or abs(fit_margin - margin) > 1.5:
+        raise FitError(f"three real poles miss the response: unity gain at {fit_crossing / 1e6:.3f} "
+                       f"against {crossing / 1e6:.3f} MHz, phase margin {fit_margin:.2f} against "
+                       f"{margin:.2f} deg")
     return {
         "a0_db": 20 * math.log10(a0),
         "f1_hz": f1,
         "f2_hz": f2,
         "f3_hz": f3,
         "ugf_mhz": crossing / 1e6,
-        "pm_deg": phase_margin(frequency, response),
-        "fit_ugf_mhz": unity_crossing(frequency, model) / 1e6,
-        "fit_pm_deg": phase_margin(frequency, model),
+        "pm_deg": margin,
+        "fit_ugf_mhz": fit_crossing / 1e6,
+        "fit_pm_deg": fit_margin,
         "fit_rms_error": math.sqrt(best[0] / np.count_nonzero(band)),
     }
 
 
-def fit_supply(frequency, response, corner_hz=100e3):
-    """Fit k0 (1 + jf/fz) to the closed-loop gain from VDD to OUT, up to corner_hz."""
+def closed_loop_supply(frequency, poles, supply):
+    """The follower's gain from VDD to OUT with the model's two supply paths.
+
+    The input-referred path is supply_in (1 + s/wz) / (1 + s/w3), and the direct path to OUT is
+    supply_out s / (s + wo), so the closed loop gives
+    (input path A + direct path) / (1 + A).
+    """
+    jf = 1j * np.asarray(frequency, dtype=float)
+    loop = three_poles(frequency, 10 ** (poles["a0_db"] / 20), poles["f1_hz"], poles["f2_hz"],
+                       poles["f3_hz"])
+    into = supply["supply_in"] * (1 + jf / supply["supply_zero_hz"]) / (1 + jf / poles["f3_hz"])
+    direct = supply["supply_out"] * jf / (jf + supply["supply_out_hz"])
+    return (into * loop + direct) / (1 + loop)
+
+
+def fit_supply(frequency, response, poles, top_hz=10e6):
+    """Fit the model's supply paths to the follower's gain from VDD to OUT, up to top_hz.
+
+    The gain is linear in supply_in and supply_out, so for each pair of corners (the zero,
+    either sign, and the direct path's high-pass) they come from least squares on the relative
+    error. The corners are searched on a log grid, refined once about the best pair.
+    """
     frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(response, dtype=complex))
+    response = np.asarray(response, dtype=complex)
     if frequency[0] > 10:
         raise FitError(f"the supply sweep starts at {frequency[0]:g} Hz")
-    if frequency[-1] < corner_hz:
-        raise FitError(f"the supply sweep ends below {corner_hz:g} Hz")
-    k0 = magnitude[0]
-    if not 0 < k0 < 1:
-        raise FitError(f"the DC supply gain is {k0:g}, not between 0 and 1")
-    band = frequency <= corner_hz
+    if frequency[-1] < top_hz:
+        raise FitError(f"the supply sweep ends below {top_hz:g} Hz")
+    if not 0 < abs(response[0]) < 1:
+        raise FitError(f"the DC supply gain is {abs(response[0]):g}, not between 0 and 1")
+    band = frequency <= top_hz
+    count = np.count_nonzero(band)
+    target = np.concatenate([np.ones(count), np.zeros(count)])
+
+    def solve(zero, corner):
+        unit_in = closed_loop_supply(frequency[band], poles, {"supply_in": 1.0, "supply_zero_hz": zero,
+                                                              "supply_out": 0.0, "supply_out_hz": corner})
+        unit_out = closed_loop_supply(frequency[band], poles, {"supply_in": 0.0, "supply_zero_hz": zero,
+                                                               "supply_out": 1.0, "supply_out_hz": corner})
+        basis = [unit_in / response[band], unit_out / response[band]]
+        matrix = np.vstack([np.concatenate([part.real, part.imag]) for part in basis]).T
+        gains, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        return float(np.sum((matrix @ gains - target) ** 2)), gains
+
+    # Search both signs of the zero and the direct corner on a log grid
+    low, high = math.log(1e3), math.log(1e9)
+    grid = np.linspace(low, high, 61)
     best = None
-    for zero in np.exp(np.linspace(math.log(10), math.log(1e9), 801)):
-        model = k0 * np.sqrt(1 + (frequency[band] / zero) ** 2)
-        value = float(np.sum(np.log(model / magnitude[band]) ** 2))
-        if best is None or value < best[0]:
-            best = (value, zero)
-    return {"psr_dc_db": 20 * math.log10(k0), "psr_zero_hz": float(best[1])}
+    for sign in (1, -1):
+        for x_zero in grid:
+            for x_corner in grid:
+                value, gains = solve(sign * math.exp(x_zero), math.exp(x_corner))
+                if best is None or value < best[0]:
+                    best = (value, sign, x_zero, x_corner, gains)
+    step = grid[1] - grid[0]
+    for edge in (best[2], best[3]):
+        if min(abs(edge - low), abs(edge - high)) < step / 2:
+            raise FitError(f"the supply fit lands on the edge of its search, at {math.exp(edge):.3g} Hz")
+    _, sign, x_zero, x_corner, _ = best
+    for x_zero_fine in np.linspace(x_zero - step, x_zero + step, 21):
+        for x_corner_fine in np.linspace(x_corner - step, x_corner + step, 21):
+            value, gains = solve(sign * math.exp(x_zero_fine), math.exp(x_corner_fine))
+            if value < best[0]:
+                best = (value, sign, x_zero_fine, x_corner_fine, gains)
+    value, sign, x_zero, x_corner, gains = best
+    result = {"supply_in": float(gains[0]), "supply_zero_hz": sign * math.exp(x_zero),
+              "supply_out": float(gains[1]), "supply_out_hz": math.exp(x_corner)}
+
+    # Check the fit where the rows judge the buffer
+    for label, point in (("dc", frequency[0]), ("100k", 100e3)):
+        index = int(np.argmin(np.abs(np.log(frequency / point))))
+        measured = response[index]
+        fitted = closed_loop_supply(frequency[index:index + 1], poles, result)[0]
+        result[f"psrr_{label}_db"] = -20 * math.log10(abs(measured))
+        result[f"fit_psrr_{label}_db"] = -20 * math.log10(abs(fitted))
+        apart = math.degrees(abs(np.angle(fitted / measured)))
+        if abs(result[f"psrr_{label}_db"] - result[f"fit_psrr_{label}_db"]) > 1 or apart > 10:
+            raise FitError(f"the supply fit misses at {frequency[index]:g} Hz: "
+                           f"{result[f'fit_psrr_{label}_db']:.2f} dB against "
+                           f"{result[f'psrr_{label}_db']:.2f} dB, {apart:.1f} degrees apart")
+    return result
 
 
 def crossing_times(time, signal, level):
@@ -225,7 +299,7 @@ def output_limits(out, vdd):
 
 def write_parameters(path, values, title):
     keys = ["a0_db", "f1_hz", "f2_hz", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us",
-            "out_high_v", "out_low_v", "psr_dc_db", "psr_zero_hz"]
+            "out_high_v", "out_low_v", "supply_in", "supply_zero_hz", "supply_out", "supply_out_hz"]
     with open(path, "w") as handle:
         handle.write(f"# {title}\n")
         for key in keys:

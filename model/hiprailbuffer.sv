@@ -11,7 +11,7 @@ module hiprailbuffer (
 );
 
     localparam real PI = 3.141592653589793;
-    localparam int COUNT = 10;
+    localparam int COUNT = 12;
 
     string path;
     real dt_ns = 0.1;
@@ -25,13 +25,13 @@ module hiprailbuffer (
     real a0_db, f1_hz, f2_hz, f3_hz;
     real sr_rise_v_per_us, sr_fall_v_per_us;
     real out_high_v, out_low_v;
-    real psr_dc_db, psr_zero_hz;
+    real supply_in, supply_zero_hz, supply_out, supply_out_hz;
 
-    real a0, k0, lead_ratio;
-    real weight1, weight2, weight3, ramp_gain3;
+    real a0;
+    real weight1, weight2, weight3, weight_out, lead_gain;
     real rise_step_v, fall_step_v;
 
-    real vdd0, supply, supply_last, high_pass, p, e, high, low, change;
+    real demand, vdd0, supply, supply_last, lead, direct_low, e, high, low, change;
     real x1, x2, x3;
 
     function automatic string trim(string text);
@@ -81,7 +81,8 @@ module hiprailbuffer (
         real number;
 
         names = '{"a0_db", "f1_hz", "f2_hz", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us",
-                  "out_high_v", "out_low_v", "psr_dc_db", "psr_zero_hz"};
+                  "out_high_v", "out_low_v", "supply_in", "supply_zero_hz", "supply_out",
+                  "supply_out_hz"};
         foreach (counts[index]) counts[index] = 0;
 
         if (!$value$plusargs("params=%s", path)) begin
@@ -133,8 +134,10 @@ module hiprailbuffer (
         sr_fall_v_per_us = setting("sr_fall_v_per_us");
         out_high_v = setting("out_high_v");
         out_low_v = setting("out_low_v");
-        psr_dc_db = setting("psr_dc_db");
-        psr_zero_hz = setting("psr_zero_hz");
+        supply_in = setting("supply_in");
+        supply_zero_hz = setting("supply_zero_hz");
+        supply_out = setting("supply_out");
+        supply_out_hz = setting("supply_out_hz");
 
         // Check the ranges
         require(a0_db >= 20 && a0_db <= 200, "a0_db", "from 20 to 200");
@@ -146,8 +149,11 @@ module hiprailbuffer (
         require(sr_fall_v_per_us > 0 && sr_fall_v_per_us <= 1e4, "sr_fall_v_per_us", "above 0 and at most 1e4");
         require(out_high_v >= 0 && out_high_v <= 0.6, "out_high_v", "from 0 to 0.6");
         require(out_low_v >= 0 && out_low_v <= 0.6, "out_low_v", "from 0 to 0.6");
-        require(psr_dc_db >= -200 && psr_dc_db <= 0, "psr_dc_db", "from -200 to 0");
-        require(psr_zero_hz > 0, "psr_zero_hz", "above 0");
+        require(supply_in >= -0.1 && supply_in <= 0.1, "supply_in", "from -0.1 to 0.1");
+        require(supply_zero_hz >= 1 && supply_zero_hz <= 1e12 || supply_zero_hz <= -1 && supply_zero_hz >= -1e12,
+                "supply_zero_hz", "from 1 to 1e12 in size, negative for a right-half-plane zero");
+        require(supply_out >= -2 && supply_out <= 2, "supply_out", "from -2 to 2");
+        require(supply_out_hz > 0 && supply_out_hz <= 1e12, "supply_out_hz", "above 0 and at most 1e12");
     endtask
 
     // Set up and run the fixed step
@@ -165,12 +171,11 @@ module hiprailbuffer (
         end
 
         a0 = 10.0 ** (a0_db / 20.0);
-        k0 = 10.0 ** (psr_dc_db / 20.0);
-        lead_ratio = f3_hz / psr_zero_hz;
         weight1 = weight(f1_hz);
         weight2 = weight(f2_hz);
         weight3 = weight(f3_hz);
-        ramp_gain3 = weight3 / (2.0 * PI * f3_hz * dt_ns * 1e-9);
+        weight_out = weight(supply_out_hz);
+        lead_gain = weight3 * (1.0 / supply_zero_hz - 1.0 / f3_hz) / (2.0 * PI * dt_ns * 1e-9);
         rise_step_v = sr_rise_v_per_us * dt_ns * 1e-3;
         fall_step_v = sr_fall_v_per_us * dt_ns * 1e-3;
 
@@ -178,7 +183,8 @@ module hiprailbuffer (
         #(dt_ns);
         vdd0 = VDD;
         supply_last = 0.0;
-        high_pass = 0.0;
+        lead = 0.0;
+        direct_low = 0.0;
         x1 = (VDD + VSS) / 2.0;
         x2 = x1;
         x3 = x1;
@@ -189,24 +195,33 @@ module hiprailbuffer (
             high = VDD - out_high_v;
             low = VSS + out_low_v;
 
-            // Supply path, a zero at psr_zero_hz and a pole at f3
-            // Treat the supply as a ramp across each step in the high-pass, because a held
-            // step loses the zero once f3 nears 1/dt.
+            // Supply, referred to the input and straight to the output
             supply = VDD - vdd0;
-            high_pass = high_pass * (1.0 - weight3) + (supply - supply_last) * ramp_gain3;
-            supply_last = supply;
-            p = k0 * (supply + (lead_ratio - 1.0) * high_pass);
 
-            // Dominant pole, slew limit and clamp
-            e = INP - INN + p;
-            change = clamp((a0 * e - x1) * weight1, -fall_step_v, rise_step_v);
+            // Input-referred path, (1 + s/wz) / (1 + s/w3), the pole at f3 keeping it finite
+            // Treat the supply as a ramp across each step, because a held step loses the zero
+            // once f3 nears 1/dt.
+            lead = lead * (1.0 - weight3) + (supply - supply_last) * lead_gain;
+            supply_last = supply;
+
+            // Direct path, high-passed at supply_out_hz
+            direct_low += (supply - direct_low) * weight_out;
+
+            // Dominant pole, its rate held softly to the slew limits, and clamp
+            // tanh stands for the input pair steering its tail, so the slewing ends gradually.
+            e = INP - INN + supply_in * (supply + lead);
+            demand = (a0 * e - x1) * weight1;
+            if (demand > 0)
+                change = rise_step_v * $tanh(demand / rise_step_v);
+            else
+                change = fall_step_v * $tanh(demand / fall_step_v);
             x1 = clamp(x1 + change, low, high);
 
             // Second and third poles
             x2 += (x1 - x2) * weight2;
             x3 += (x2 - x3) * weight3;
 
-            OUT = clamp(x3, low, high);
+            OUT = clamp(x3 + supply_out * (supply - direct_low), low, high);
         end
     end
 

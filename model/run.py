@@ -26,11 +26,9 @@ class ModelError(Exception):
 
 
 def compile_model(folder):
-    """Compile the model and testbench into folder unless it is up to date."""
+    """Compile the model and testbench into folder, every time, since it takes 0.1 s."""
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(folder, IMAGE)
-    if os.path.isfile(image) and os.path.getmtime(image) >= max(map(os.path.getmtime, SOURCES)):
-        return image
     command = ["iverilog", "-g2012", "-s", "hiprailbuffer_tb", "-o", image] + SOURCES
     try:
         result = subprocess.run(command, capture_output=True, text=True)

@@ -76,16 +76,33 @@ fails("gain below 0 dB fails", lambda: fit.fit_openloop(frequency, good * 1e-6))
 fails("no 0 dB crossing fails", lambda: fit.fit_openloop(frequency[:200], good[:200]))
 fails("sweep from 1 kHz fails", lambda: fit.fit_openloop(frequency[150:], good[150:]))
 
-# Supply path: k0 and its zero
-for k0_db, zero in ((-70.0, 50e3), (-60.0, 5e3)):
-    path = 10 ** (k0_db / 20) * (1 + 1j * frequency / zero)
-    result = fit.fit_supply(frequency, path)
-    check(f"supply path {k0_db:g} dB, zero {zero:g} Hz comes back",
-          near(result["psr_dc_db"], k0_db, 0.001) and near(result["psr_zero_hz"], zero, 0.02),
-          f"{result['psr_dc_db']:.3f} dB, {result['psr_zero_hz']:.4g} Hz")
-fails("supply gain above 1 fails", lambda: fit.fit_supply(frequency, 2 + 0 * frequency))
-fails("supply sweep ending at 10 kHz fails",
-      lambda: fit.fit_supply(frequency[:201], 1e-3 + 0 * frequency[:201]))
+# Supply paths: both gains with their signs, and both corners
+poles = {"a0_db": 97.0, "f1_hz": 70.0, "f2_hz": 13e6, "f3_hz": 33e6}
+sweep = np.logspace(0, 7, 141)
+for supply in ({"supply_in": -3e-4, "supply_zero_hz": -8e4, "supply_out": 0.28, "supply_out_hz": 2e6},
+               {"supply_in": 1e-3, "supply_zero_hz": 3e4, "supply_out": -0.1, "supply_out_hz": 5e5}):
+    for sign in (1, -1):
+        path = sign * fit.closed_loop_supply(sweep, poles, supply)
+        result = fit.fit_supply(sweep, path, poles)
+        matched = all(near(result[key], sign * supply[key] if key in ("supply_in", "supply_out") else supply[key], 0.03)
+                   for key in supply)
+        check(f"supply paths {supply['supply_in']:g} (zero {supply['supply_zero_hz']:g} Hz) and "
+              f"{supply['supply_out']:g} ({supply['supply_out_hz']:g} Hz), sign {sign:+d}, come back", matched,
+              ", ".join(f"{key} {result[key]:.4g}" for key in supply))
+falling = 1e-3 / (1 + 1j * sweep / 2e4)
+fails("a supply path with a pole fails", lambda: fit.fit_supply(sweep, falling, poles))
+fails("supply gain above 1 fails", lambda: fit.fit_supply(sweep, 2 + 0 * sweep, poles))
+fails("supply sweep ending at 1 MHz fails", lambda: fit.fit_supply(sweep[:121], falling[:121], poles))
+
+# Open loop: a complex pair that three real poles can't follow fails
+s_axis = 1j * frequency
+pair = 10 ** (97 / 20) / ((1 + s_axis / 70) * (1 + s_axis / (0.8 * 2e7) + (s_axis / 2e7) ** 2))
+fails("a peaked pair with Q 0.8 fails", lambda: fit.fit_openloop(frequency, pair))
+
+# Open loop: the last downward crossing is the unity-gain frequency, as in the openloop bench
+bumped = fit.three_poles(frequency, 1e4, 100.0, 1e12, 1e12) * (1 + 5 * np.exp(-np.log(frequency / 3e6) ** 2 / 0.02))
+crossing = fit.unity_crossing(frequency, bumped)
+check("the last of three crossings is taken", 3e6 < crossing < 4e6, f"{crossing / 1e6:.3f} MHz")
 
 # Slew rates: each edge keeps its own rate, in either order
 for rise, fall in ((2.0, 5.0), (5.0, 2.0)):
@@ -114,6 +131,19 @@ for first, second in ((2.0, 4.0), (4.0, 2.0)):
     result = fit.slew_rates(out_time, np.interp(out_time, inp_time, inp), out)
     check(f"first rising edge {first:g} V/us before {second:g}",
           near(result["sr_rise_v_per_us"], first, 0.01), f"{result['sr_rise_v_per_us']:.3f}")
+
+# Slew rates: the first falling edge counts, in either order
+for first, second in ((2.0, 4.0), (4.0, 2.0)):
+    points = [(0, 1.0), (1e-6, 1.0), (1.001e-6, 0.2), (3e-6, 0.2), (3.001e-6, 1.0), (5e-6, 1.0),
+              (5.001e-6, 0.2), (7e-6, 0.2), (7.001e-6, 1.0), (9e-6, 1.0)]
+    out_points = [(0, 1.0), (1e-6, 1.0), (1e-6 + 0.8e-6 / first, 0.2), (3e-6, 0.2),
+                  (3.2e-6, 1.0), (5e-6, 1.0), (5e-6 + 0.8e-6 / second, 0.2), (7e-6, 0.2),
+                  (7.2e-6, 1.0), (9e-6, 1.0)]
+    inp_time, inp = ramp(points)
+    out_time, out = ramp(out_points)
+    result = fit.slew_rates(out_time, np.interp(out_time, inp_time, inp), out)
+    check(f"first falling edge {first:g} V/us before {second:g}",
+          near(result["sr_fall_v_per_us"], first, 0.01), f"{result['sr_fall_v_per_us']:.3f}")
 
 # Slew rates: an output that does not follow fails
 inp_time, inp = ramp([(0, 0.2), (1e-6, 0.2), (1.001e-6, 1.0), (4e-6, 1.0), (4.001e-6, 0.2), (7e-6, 0.2)])
@@ -146,6 +176,8 @@ with tempfile.TemporaryDirectory() as folder:
         write(folder, "order.txt", "".join(reversed(rows.splitlines(True))))))
     fails("signals on two scales fail", lambda: fit.two_signals(
         write(folder, "scales.txt", " 0 0 1 0\n 1 0 2 0\n 2 0 3 0\n")))
+    fails("signals 8 ns apart fail", lambda: fit.two_signals(
+        write(folder, "apart.txt", " 0 0 8e-9 0\n 1e-6 0 1.008e-6 0\n 2e-6 0 2.008e-6 0\n")))
 
 if failures:
     print(f"test_fit: {len(failures)} failed: {', '.join(failures)}")

@@ -26,12 +26,14 @@ BASE = {
     "sr_fall_v_per_us": "5",
     "out_high_v": "0.05",
     "out_low_v": "0.05",
-    "psr_dc_db": "-70",
-    "psr_zero_hz": "30e3",
+    "supply_in": "-3e-4",
+    "supply_zero_hz": "-8e4",
+    "supply_out": "0.28",
+    "supply_out_hz": "2e6",
 }
 
 SINGLE_POLE = dict(BASE, a0_db="80", f1_hz="100", f2_hz="1e11", f3_hz="1e11",
-                   sr_rise_v_per_us="1e4", sr_fall_v_per_us="1e4", psr_dc_db="-200")
+                   sr_rise_v_per_us="1e4", sr_fall_v_per_us="1e4", supply_in="0", supply_out="0")
 
 
 def close(got, want, tolerance, label):
@@ -197,6 +199,25 @@ def test_slew(folder):
         relative(rate, want, 0.03, f"slew from {v_from} V to {v_to} V")
 
 
+def test_soft_slew(folder):
+    # One pole with its rate held softly, dx/dt = SR tanh(wu e / SR), takes
+    # ln(sinh(wu ea / SR) / sinh(wu eb / SR)) / wu from an error ea to eb, about 7% more than a hard clamp
+    settings = dict(SINGLE_POLE, sr_rise_v_per_us="1", sr_fall_v_per_us="1")
+    params = write_params(folder, "soft.params", settings)
+    unity = 2 * math.pi * 100 * 10 ** (80 / 20)
+    per_volt = unity / 1e6
+    want = math.log(math.sinh(per_volt * 0.2) / math.sinh(per_volt * 0.01)) / unity
+    hard = (0.2 - 1 / per_volt) / 1e6 + math.log(1 / per_volt / 0.01) / unity
+    for v_from, v_to in ((0.3, 0.6), (0.6, 0.3)):
+        time, inp, out = run.simulate(params, folder, v_from=v_from, v_to=v_to, t_step=2e-6, t_stop=5e-6)
+        error = np.abs(v_to - out)
+        start = level_time(time, error, 0.2, 2e-6)
+        stop = level_time(time, error, 0.01, 2e-6)
+        print(f"    {v_from} V to {v_to} V: 0.2 V to 0.01 V of error in {(stop - start) * 1e9:.1f} ns "
+              f"against {want * 1e9:.1f} ns (a hard clamp gives {hard * 1e9:.1f} ns)")
+        relative(stop - start, want, 0.02, f"soft slew from {v_from} V to {v_to} V")
+
+
 def test_output_limits(folder):
     params = write_params(folder, "limits.params", dict(BASE, out_high_v="0.07", out_low_v="0.03"))
     for vdd, v_to, want in ((1.32, 1.31, 1.25), (1.2, 0.01, 0.03)):
@@ -217,39 +238,58 @@ def test_output_limits(folder):
 
 
 def test_supply_path(folder):
-    for psr_dc_db, vdd_step in ((-40, 0.05), (-70, -0.06)):
-        params = write_params(folder, "supply.params", dict(BASE, psr_dc_db=str(psr_dc_db)))
+    # Referred to the input, a supply step moves OUT by supply_in times the step, with its sign
+    for supply_in, vdd_step in ((-1e-2, 0.05), (3e-4, -0.06)):
+        settings = dict(BASE, supply_in=str(supply_in), supply_out="0")
+        params = write_params(folder, "supply.params", settings)
         time, inp, out = run.simulate(params, folder, v_from=0.6, v_to=0.6, vdd_step=vdd_step)
         shift = window_mean(time, out, 5.5e-6, 6e-6) - window_mean(time, out, 0.5e-6, 1e-6)
-        want = 10 ** (psr_dc_db / 20) * vdd_step
-        print(f"    {psr_dc_db} dB, supply step {vdd_step} V: {shift * 1e6:.4f} uV against {want * 1e6:.4f} uV")
-        relative(shift, want, 0.02, f"supply step at {psr_dc_db} dB")
+        want = supply_in * vdd_step
+        print(f"    supply_in {supply_in:g}, supply step {vdd_step} V: {shift * 1e6:.4f} uV "
+              f"against {want * 1e6:.4f} uV")
+        relative(shift, want, 0.02, f"supply step through supply_in {supply_in:g}")
 
-    # Ramp the supply so that the zero shows, less the lag of the pole and the closed loop
+    # Ramp the supply so that the zero shows, either sign, less the lag of the pole and the loop
     ramp = 2e-6
-    for name, settings in (("typical", BASE), ("single-pole", SINGLE_POLE)):
-        params = write_params(folder, "supply.params", dict(settings, psr_dc_db="-40"))
+    for zero in (30e3, -30e3):
+        settings = dict(BASE, supply_in="0.01", supply_zero_hz=str(zero), supply_out="0")
+        params = write_params(folder, "supply.params", settings)
         time, inp, out = run.simulate(params, folder, v_from=0.6, v_to=0.6, vdd_step=0.05, t_edge=ramp)
         shift = np.interp(1e-6 + ramp, time, out) - window_mean(time, out, 0.5e-6, 1e-6)
         a0 = 10 ** (float(settings["a0_db"]) / 20)
-        lead = (1 / float(settings["psr_zero_hz"]) - 1 / float(settings["f3_hz"])) / (2 * math.pi)
+        lead = (1 / zero - 1 / float(settings["f3_hz"])) / (2 * math.pi)
         lag = 1 / (2 * math.pi * float(settings["f1_hz"]) * (1 + a0))
         want = 0.01 * 0.05 * (1 + (lead - lag) / ramp)
-        print(f"    end of a {ramp * 1e6:.0f} us supply ramp, {name}: {shift * 1e6:.3f} uV "
+        print(f"    end of a {ramp * 1e6:.0f} us supply ramp, zero at {zero:g} Hz: {shift * 1e6:.3f} uV "
               f"against {want * 1e6:.3f} uV")
-        relative(shift, want, 0.01, f"supply ramp through the zero, {name}")
+        relative(shift, want, 0.01, f"supply ramp through a zero at {zero:g} Hz")
+
+    # Straight to the output, a fast step passes at once and the loop then takes it out
+    for supply_out in (0.5, -0.3):
+        settings = dict(BASE, supply_in="0", supply_out=str(supply_out), supply_out_hz="1e6")
+        params = write_params(folder, "supply.params", settings)
+        time, inp, out = run.simulate(params, folder, v_from=0.6, v_to=0.6, vdd_step=0.05, t_edge=1e-9)
+        before = window_mean(time, out, 0.5e-6, 1e-6)
+        deviation = out - before
+        peak = deviation[np.argmax(np.abs(deviation))]
+        shift = window_mean(time, out, 5.5e-6, 6e-6) - before
+        a0 = 10 ** (float(BASE["a0_db"]) / 20)
+        print(f"    supply_out {supply_out:g}, 50 mV step in 1 ns: peak {peak * 1e3:.3f} mV, "
+              f"final {shift * 1e6:.3f} uV")
+        relative(peak, supply_out * 0.05, 0.05, f"supply step through supply_out {supply_out:g}")
+        close(shift, supply_out * 0.05 / (1 + a0), 2e-6, f"supply step held by the loop, {supply_out:g}")
 
 
 def test_parameter_file(folder):
     missing = dict(BASE)
-    del missing["psr_zero_hz"]
+    del missing["supply_out"]
     cases = [
         ("text.params", BASE, "the gain is high\n", "line"),
         ("word.params", dict(BASE, a0_db="ninety"), "", "a0_db"),
         ("unit.params", dict(BASE, a0_db="97 dB"), "", "a0_db"),
         ("nan.params", dict(BASE, f2_hz="nan"), "", "f2_hz"),
         ("empty.params", dict(BASE, out_low_v=""), "", "out_low_v"),
-        ("missing.params", missing, "", "psr_zero_hz"),
+        ("missing.params", missing, "", "supply_out"),
         ("repeated.params", BASE, "f1_hz = 70\n", "f1_hz"),
         ("unknown.params", BASE, "f4_hz = 1e9\n", "f4_hz"),
         ("gain.params", dict(BASE, a0_db="250"), "", "a0_db"),
@@ -257,8 +297,10 @@ def test_parameter_file(folder):
         ("low.params", dict(BASE, out_low_v="-0.01"), "", "out_low_v"),
         ("fall.params", dict(BASE, sr_fall_v_per_us="0"), "", "sr_fall_v_per_us"),
         ("rise.params", dict(BASE, sr_rise_v_per_us="2e4"), "", "sr_rise_v_per_us"),
-        ("psr.params", dict(BASE, psr_dc_db="3"), "", "psr_dc_db"),
-        ("zero.params", dict(BASE, psr_zero_hz="0"), "", "psr_zero_hz"),
+        ("input.params", dict(BASE, supply_in="0.2"), "", "supply_in"),
+        ("output.params", dict(BASE, supply_out="-3"), "", "supply_out"),
+        ("zero.params", dict(BASE, supply_zero_hz="0.5"), "", "supply_zero_hz"),
+        ("corner.params", dict(BASE, supply_out_hz="0"), "", "supply_out_hz"),
         ("order.params", dict(BASE, f1_hz="2e7"), "", "f1_hz"),
         ("third.params", dict(BASE, f3_hz="1e7"), "", "f2_hz"),
         ("top.params", dict(BASE, f3_hz="2e12"), "", "f3_hz"),
@@ -299,7 +341,7 @@ def test_script(folder):
 
 TESTS = [test_settle_exponential, test_settle_last_exit, test_settle_first_crossing, test_settle_failures,
          test_wave_file]
-MODEL_TESTS = [test_single_pole, test_slew, test_output_limits, test_supply_path, test_parameter_file,
+MODEL_TESTS = [test_single_pole, test_slew, test_soft_slew, test_output_limits, test_supply_path, test_parameter_file,
                test_script]
 
 

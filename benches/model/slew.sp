@@ -10,8 +10,10 @@ VMID mid 0 {vdd/2}
 IREF vdd iref 5u
 RREF vdd iref 10meg
 
-* Step 0.8 V up at 1 us and back down at 4 us, 5 ns edges
-VIN in_src 0 PWL(0 {vdd/2 - 0.4} 1u {vdd/2 - 0.4} 1.005u {vdd/2 + 0.4} 4u {vdd/2 + 0.4} 4.005u {vdd/2 - 0.4})
+* Step 0.5 V up at 1 us and back down at 4 us, 5 ns edges
+* The top stays 0.1 V above mid-rail, because the input range ends 256 mV below VDD at
+* ff, 1.32 V, 85 C and the output would creep above it.
+VIN in_src 0 PWL(0 {vdd/2 - 0.4} 1u {vdd/2 - 0.4} 1.005u {vdd/2 + 0.1} 4u {vdd/2 + 0.1} 4.005u {vdd/2 - 0.4})
 RIN in_src inp 1k
 XDUT vdd 0 inp out out iref hiprailbuffer
 RL out mid 20k

@@ -56,13 +56,13 @@ Every figure carries a tag. **extracted** is the core's netlist as signoff extra
 | Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 96.2 dB | 91.5 dB, ff, 85 C | extracted | R1, R2 |
 | Offset sigma, 50 samples | at most 2 mV | 0.614 mV (0.797 mV schematic) | typical only | extracted, schematic | R1 |
 | Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | 63.8 / 61.3 deg | 56.2 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R6 |
-| Model settling against the transistors | within 15% | 6.5% | 10.9%, ss, 1.14 V, -20 C | model against extracted | R7 |
+| Model settling against the transistors | within 15% | 6.1% | 8.7%, ss, 1.14 V, -20 C | model against extracted | R7 |
 | Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 23.9 nV/rtHz | 28.5 nV/rtHz, ss, 1.14 V, 85 C | extracted | R1, R3 |
 | Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 36.4 mVpp, missed | typical only | extracted | R1 |
 
 The devices and connections of the circuits and the layout script are those of commit 63c41da in every run. The drawn core measures 137.6 um by 145.6 um, and signoff gives `hiprailbuffer_core.area_um2` = 20029 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 9.86 um and no wide-metal spacing below its rule on the built core.
 
-The model's settling agrees with the extracted transistors within 10.9% at every corner. It is early at every corner, and with the tail current halved it still agrees within 3.2% at typical (0.475 us against 0.491 us, on a patched copy).
+The model's settling agrees with the extracted transistors within 8.7% at every corner. It is early at every corner, and with the tail current halved it still agrees within 4.3% at typical (0.470 us against 0.491 us, on a patched copy, R8 in the datasheet).
 
 The bias block is not drawn yet and keeps estimated wire loads on its four lines. Mismatch is judged only for the offset row, at typical, as the specification states it, and the supply current over mismatch reaches 222.6 uA in 1 sample of 20 at typical (R5). The gain margin is below 8 dB from 150 pF at ff, 1.32 V, -20 C (7.9 dB, R4) and is 6.9 dB at 150 pF at the crossing of ss, 1.14 V, -20 C with bcs passives (R2). ngspice's pole search does not converge on this circuit, so `make pz` records the closed-loop peaking instead (see `doc/design_notes.rst`).
 
