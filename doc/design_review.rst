@@ -83,7 +83,7 @@ Figures in this table are from the first schematic, with estimated wire loads.
      - CI time
      - The offset bench ramps the supply in 1 us and runs 10 us. Only hold runs the full power-up.
      - CI time recorded in the README
-     - Yes. The whole ``make test`` in a clean clone took 27 s on 8 cores, with 86 ngspice runs.
+     - Yes. The whole ``make test`` in a clean clone took 27 s on 8 cores, with 86 ngspice runs, for the first circuit. With the extracted core, the model bench and both circuit faults it took 3 min 59 s on commit 9c4e6d7.
 
 Review of the first circuit
 ---------------------------
