@@ -103,7 +103,7 @@ R9   ``make plots`` and ``make layout-plot``, which draw the plots from runs at 
 R10  ``make pz``, the closed follower's peaking for both second-stage ratios at typical
 ===  ========================================================================================================
 
-The devices and connections of the circuits and the layout script are those of commit 63c41da for every run. R1 to R6 were run on that commit or later ones that changed no circuit, bench figure or layout, and R7 after the model was added. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner.
+The devices and connections of the circuits and the layout script are those of commit 63c41da for every run. R1 to R6 were run on that commit or later ones that changed no circuit, bench figure or layout, and R7 after the model was added. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner, and on commit 9c4e6d7 it gave the same figure for every row as the tables here, with SIGNOFF PASS for both.
 
 Electrical characteristics
 --------------------------
