@@ -30,6 +30,8 @@ def environment(name):
 
 
 def write_spiceinit(folder):
+    """Load the kit's compiled models with the settings of signoff's own runs, which a command
+    bench is not given."""
     osdi = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {os.path.join(osdi, name)}"
