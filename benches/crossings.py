@@ -33,22 +33,13 @@ def run_case(job):
     bench, corner, load = job
     out = os.path.join(OUT, bench, corner + (f"_{load}" if load else ""))
     at = f"cload={load}" if load else None
-    code, output = records.simulate(bench, corner, out, at=at)
-    case = {"bench": bench, "corner": corner, "load": load, "figures": {}, "verdicts": {},
-            "note": records.netlist_note(output), "phrases": records.verdict_phrases(output), "failed": None}
-    folders = [path for name, path in records.run_folders(out, bench).items()
-               if records.sample_number(name) is None]
-    if len(folders) != 1:
-        case["failed"] = f"{len(folders)} run folders; signoff: {records.last_line(output)}"
-    else:
-        try:
-            text = records.read_log(os.path.join(folders[0], "run.log"))
-            case["figures"] = records.figures(text, folders[0])
-        except records.LogError as error:
-            case["failed"] = str(error)
-    case["verdicts"] = records.verdicts(output)
+    run = records.run_bench(bench, corner, out, at=at)
+    output = run["output"]
+    case = {"bench": bench, "corner": corner, "load": load, "figures": run["figures"],
+            "verdicts": records.verdicts(output), "note": records.netlist_note(output),
+            "phrases": records.verdict_phrases(output), "failed": run["failed"]}
     label = f"{bench} {corner}" + (f" {load}" if load else "")
-    state = "failed: " + case["failed"] if case["failed"] else f"signoff exit {code}"
+    state = "failed: " + case["failed"] if case["failed"] else f"signoff exit {run['code']}"
     records.progress(f"{label}: {state}")
     return case
 

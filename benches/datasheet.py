@@ -43,20 +43,10 @@ def run_case(job):
     bench, corner, load = job
     out = os.path.join(OUT, bench, corner + (f"_{load}" if load else ""))
     at = f"cload={load}" if load else None
-    code, output = records.simulate(bench, corner, out, at=at)
-    case = {"bench": bench, "corner": corner, "load": load, "figures": {},
-            "note": records.netlist_note(output), "failed": None}
-    folders = [path for name, path in records.run_folders(out, bench).items()
-               if records.sample_number(name) is None]
-    if len(folders) != 1:
-        case["failed"] = f"{len(folders)} run folders; signoff: {records.last_line(output)}"
-    else:
-        try:
-            text = records.read_log(os.path.join(folders[0], "run.log"))
-            case["figures"] = records.figures(text, folders[0])
-        except records.LogError as error:
-            case["failed"] = str(error)
-    state = "failed: " + case["failed"] if case["failed"] else f"signoff exit {code}"
+    run = records.run_bench(bench, corner, out, at=at)
+    case = {"bench": bench, "corner": corner, "load": load, "figures": run["figures"],
+            "note": records.netlist_note(run["output"]), "failed": run["failed"]}
+    state = "failed: " + case["failed"] if case["failed"] else f"signoff exit {run['code']}"
     records.progress(f"{label(case)}: {state}")
     return case
 

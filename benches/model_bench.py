@@ -2,7 +2,6 @@
 """hiprailbuffer model bench"""
 
 import os
-import re
 import subprocess
 import sys
 
@@ -10,11 +9,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
+import records  # noqa: E402
 import run  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
-FAILURE = re.compile(r"^(error\b|.*\berror:|.*simulation interrupted|.*simulation\(s\) aborted"
-                     r"|.*timestep too small|.*singular matrix)", re.IGNORECASE)
 STEP = 0.2
 
 
@@ -60,13 +58,15 @@ def simulate(name, folder):
     progress(f"simulating {name}")
     result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True,
                             text=True, timeout=1200)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    failures = [line for line in log.splitlines() if FAILURE.match(line.strip())]
-    if result.returncode != 0 or failures:
-        detail = failures[0] if failures else f"exit {result.returncode}"
-        raise fit.FitError(f"{name}: ngspice failed ({detail}); see {name}.log")
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise fit.FitError(f"{name}: ngspice exited {result.returncode}; see {name}.log")
+    try:
+        records.read_log(log)
+    except records.LogError as error:
+        raise fit.FitError(f"{name}: ngspice failed ({error})") from None
     data = os.path.join(folder, name + ".txt")
     if not os.path.isfile(data):
         raise fit.FitError(f"{name}: ngspice wrote no {name}.txt")

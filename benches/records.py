@@ -18,7 +18,8 @@ ALL_CORNERS = LOCKED_CORNERS + CROSSINGS
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PROBE = re.compile(r"^\s*(@[\w.]+\[\w+\]|v\([\w.]+\))\s*=\s*(\S+)\s*$")
 VERDICT = re.compile(r"^row (\w+), (met|missed)([^:]*): (.*)$")
-FAILURE = re.compile(r"^(error\b|.*simulation interrupted|.*simulation\(s\) aborted)", re.IGNORECASE)
+FAILURE = re.compile(r"^(error\b|.*\berror:|.*simulation interrupted|.*simulation\(s\) aborted"
+                     r"|.*timestep too small|.*singular matrix)", re.IGNORECASE)
 NETLIST_NOTE = re.compile(r"^Not a sign-off\. (.*?)(; runs in .*)?$")
 
 
@@ -190,6 +191,26 @@ def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=
     with open(os.path.join(out, "signoff.out"), "w") as handle:
         handle.write(output)
     return result.returncode, output
+
+
+def run_bench(bench, corner, out, at=None, config=CONFIG, log="run.log"):
+    """Run one bench at one corner and read the figures of its nominal run.
+
+    Returns signoff's exit code and output, the run folder, the figures, and why the run
+    failed (None when it did not).
+    """
+    code, output = simulate(bench, corner, out, at=at, config=config)
+    result = {"code": code, "output": output, "folder": None, "figures": {}, "failed": None}
+    folders = [path for name, path in run_folders(out, bench).items() if sample_number(name) is None]
+    if len(folders) != 1:
+        result["failed"] = f"{len(folders)} run folders; signoff: {last_line(output)}"
+        return result
+    result["folder"] = folders[0]
+    try:
+        result["figures"] = figures(read_log(os.path.join(folders[0], log)), folders[0])
+    except LogError as error:
+        result["failed"] = str(error)
+    return result
 
 
 def run_folders(out, bench):

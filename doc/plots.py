@@ -10,7 +10,10 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fit  # noqa: E402
 import records  # noqa: E402
+import run as model_run  # noqa: E402
 
 CONFIG = "signoff/hiprailbuffer.toml"
 CORNER = "tt_1p20V_27C"
@@ -88,21 +91,18 @@ def agree(label, got, want, tolerance):
 
 # Runs
 
-def run(bench, at=None):
-    """Run one bench at typical and return its printed figures and run folder."""
+def run(bench, at=None, log="run.log"):
+    """Run one bench at typical and return its printed figures, run folder and netlist note."""
     out = os.path.join(OUT, bench)
     shutil.rmtree(out, ignore_errors=True)
-    code, output = records.simulate(bench, CORNER, out, at=at, config=CONFIG)
-    records.progress(f"{bench} {CORNER}{' ' + at if at else ''}: signoff exit {code}")
-    folders = [path for name, path in records.run_folders(out, bench).items()
-               if records.sample_number(name) is None]
-    if len(folders) != 1:
-        raise CurveError(f"{bench}: {len(folders)} run folders; signoff: {records.last_line(output)}")
-    note = records.netlist_note(output)
+    result = records.run_bench(bench, CORNER, out, at=at, config=CONFIG, log=log)
+    records.progress(f"{bench} {CORNER}{' ' + at if at else ''}: signoff exit {result['code']}")
+    if result["failed"]:
+        raise CurveError(f"{bench}: {result['failed']}")
+    note = records.netlist_note(result["output"])
     if note is None or "hiprailbuffer_core" in note:
         raise CurveError(f"{bench}: signoff did not run the extracted core ({note or 'no netlist note'})")
-    text = records.read_log(os.path.join(folders[0], "run.log"))
-    return records.figures(text, folders[0]), folders[0], note
+    return result["figures"], result["folder"], note
 
 
 def needed(found, names, bench):
@@ -213,28 +213,6 @@ def settle_plot(transistor, model, transistor_us, model_us):
     plt.close(figure)
 
 
-def read_columns(path, columns):
-    """Rows of `columns` numbers from a written wave, or raise CurveError."""
-    if not os.path.isfile(path):
-        raise CurveError(f"no wave {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise CurveError(f"{path}, line {number}: '{line.strip()}' is not numbers") from None
-            if len(row) != columns:
-                raise CurveError(f"{path}, line {number}: {len(row)} fields, not {columns}")
-            rows.append(row)
-    if len(rows) < 2:
-        raise CurveError(f"{path}: {len(rows)} points")
-    return rows
-
-
 def main():
     limits = records.load_limits()
     least = next(row["min"] for row in limits["spec"] if row["name"] == "psrr_100k")
@@ -265,18 +243,12 @@ def main():
 
     # Settle step of the transistors and of the model
     try:
-        out = os.path.join(OUT, "model")
-        shutil.rmtree(out, ignore_errors=True)
-        code, output = records.simulate("model", CORNER, out, config=CONFIG)
-        records.progress(f"model {CORNER}: signoff exit {code}")
-        folder = os.path.join(out, "spec", "model", CORNER)
-        text = records.read_log(os.path.join(folder, "command.log"))
-        transistor_us, model_us = needed(records.figures(text, folder),
-                                         ["transistor_settle_us", "model_settle_us"], "model")
-        transistor = [(row[0], row[3]) for row in read_columns(os.path.join(folder, "settle.txt"), 4)]
-        model = [(row[0], row[2]) for row in read_columns(os.path.join(folder, "model", "wave.txt"), 3)]
-        settle_plot(list(zip(*transistor)), list(zip(*model)), transistor_us, model_us)
-    except (CurveError, records.LogError) as error:
+        found, folder, note = run("model", log="command.log")
+        transistor_us, model_us = needed(found, ["transistor_settle_us", "model_settle_us"], "model")
+        time, _, out = fit.two_signals(os.path.join(folder, "settle.txt"))
+        model_time, _, model_out = model_run.read_wave(os.path.join(folder, "model", model_run.WAVE))
+        settle_plot((list(time), list(out)), (list(model_time), list(model_out)), transistor_us, model_us)
+    except (CurveError, records.LogError, fit.FitError, model_run.ModelError) as error:
         problems.append(f"model: {error}")
 
     return records.exit_status(problems)

@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+import fit
+
 MODEL = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(MODEL)
 SOURCES = [os.path.join(MODEL, "hiprailbuffer.sv"), os.path.join(MODEL, "hiprailbuffer_tb.sv")]
@@ -43,22 +45,12 @@ def compile_model(folder):
 
 def read_wave(path, t_stop=None):
     """Return time, inp and out from a written wave, or raise ModelError."""
-    if not os.path.isfile(path):
-        raise ModelError(f"no wave {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise ModelError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-            if len(values) != 3 or not all(math.isfinite(value) for value in values):
-                raise ModelError(f"{path}:{number}: expected time, inp and out in '{line.strip()}'")
-            rows.append(values)
-    if len(rows) < 10:
-        raise ModelError(f"{path}: only {len(rows)} rows")
-    time, inp, out = np.array(rows).T
+    try:
+        time, inp, out = fit.read_columns(path, 3).T
+    except fit.FitError as error:
+        raise ModelError(str(error)) from None
+    if len(time) < 10:
+        raise ModelError(f"{path}: only {len(time)} rows")
     if np.any(np.diff(time) <= 0):
         raise ModelError(f"{path}: time does not increase")
     if t_stop is not None and abs(time[-1] - t_stop) > 0.01 * t_stop:
