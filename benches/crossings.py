@@ -138,12 +138,7 @@ These margins are held beyond the specification's rows, at every corner and cros
     text += """
 A row column holds signoff's verdict on that row for the run. ``signoff sim --corner`` judges every row of the bench at the corner and load given, so a verdict marked ``(outside)`` is for a corner or load that the row does not state, and does not count against it. A run that did not complete reads ``failed`` and is listed below, and a figure that the bench did not print reads ``missing``.
 """
-    failed = [case for case in cases if case["failed"]]
-    if failed:
-        text += "\n" + records.heading("Failed runs", "-") + "\n"
-        text += records.table(["Bench", "Corner", "Load", "Reason"],
-                              [[case["bench"], case["corner"], case["load"] or "-", case["failed"]]
-                               for case in failed])
+    text += records.failed_section(cases)
     return text
 
 

@@ -263,6 +263,16 @@ def table(header, rows):
     return "\n".join(lines) + "\n"
 
 
+def failed_section(cases):
+    """A table of the runs that did not complete, or nothing when every run did."""
+    failed = [case for case in cases if case["failed"]]
+    if not failed:
+        return ""
+    text = "\n" + heading("Failed runs", "-") + "\n"
+    return text + table(["Bench", "Corner", "Load", "Reason"],
+                        [[case["bench"], case["corner"], case["load"] or "-", case["failed"]] for case in failed])
+
+
 def write_page(name, text):
     path = os.path.join(ROOT, "doc", name)
     with open(path, "w") as handle:
