@@ -1,23 +1,31 @@
 * Bias distribution
 
-.subckt hiprailbuffer_bias VDD VSS IREF BP BN BPC BNC
+.subckt hiprailbuffer_bias VDD VSS IREF BP BN BPC BNC BPS
 * Take IREF into the NMOS reference
-XMR IREF BN VSS VSS sg13_lv_nmos w=4u l=2u ng=1          ; 1.25 uA/um keeps MS1 out of triode at ss, 1.14 V, -20 C
+XMR YR BN VSS VSS sg13_lv_nmos w=4u l=2u ng=4            ; 1 um fingers, the unit of every BN copy
+XMRT IREF BN YR VSS sg13_lv_nmos w=32u l=2u ng=4         ; self-cascode at 8 times the W/L, so every BN copy holds its ratio at any VDS
+
 * Drive BN from a follower so that IREF and BN stay separate nets
 XMF VDD IREF BN VSS sg13_lv_nmos w=2u l=1u ng=1
 XMFS BN BN VSS VSS sg13_lv_nmos w=1u l=2u ng=1           ; about 1 uA keeps the follower on
 
-* Make BP for the tail and the NMOS stack feed
-XMN1 BP BN VSS VSS sg13_lv_nmos w=4u l=2u ng=1          ; 5 uA
-XMN2 BP BN VSS VSS sg13_lv_nmos w=4u l=2u ng=1          ; second 5 uA, repeated for its own mismatch
-XMP1 BP BP VDD VDD sg13_lv_pmos w=80u l=2u ng=8         ; 10 uA, same size and current as the tail
+* Make BP for the tail and the GN sink feed
+XMN1 Y1 BN VSS VSS sg13_lv_nmos w=4u l=2u ng=4           ; 5 uA
+XMN1T BP BN Y1 VSS sg13_lv_nmos w=32u l=2u ng=4
+XMP1 BP BP VDD VDD sg13_lv_pmos w=40u l=2u ng=4          ; 5 uA, half the tail
 
 * Make BNC for the long GN sink
-XMP2 BNC BP VDD VDD sg13_lv_pmos w=40u l=2u ng=4        ; 5 uA
+XMP2 BNC BP VDD VDD sg13_lv_pmos w=25u l=2u ng=5         ; about 3.9 uA at its larger VSD
 XMR2 BNC BNC VSS VSS sg13_lv_nmos w=3.5u l=4u ng=1      ; L of the GN sink, so its ratio holds
 
 * Make BPC for the second-stage cascode
-XMN3 BPC BN VSS VSS sg13_lv_nmos w=2u l=2u ng=1         ; 2.5 uA
-XMP3 BPC BPC VDD VDD sg13_lv_pmos w=0.6u l=1u ng=1      ; splits VSG(MP) between M23 and M24, both saturated from ss, -20 C to ff, 85 C
+XMN3 Y3 BN VSS VSS sg13_lv_nmos w=2u l=2u ng=2           ; 2.5 uA
+XMN3T BPC BN Y3 VSS sg13_lv_nmos w=16u l=2u ng=2
+XMP3 BPC BPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1       ; splits VSG(MP) between M23 and M24, both saturated from ss, -20 C to ff, 85 C
 
+* Make BPS for the NMOS stack feed
+XMN4 Y4 BN VSS VSS sg13_lv_nmos w=3u l=2u ng=3           ; 3.75 uA
+XMN4T BPS BN Y4 VSS sg13_lv_nmos w=24u l=2u ng=3
+XMP4 YP4 BPS VDD VDD sg13_lv_pmos w=8u l=2u ng=2         ; self-cascoded diode, the reference of MS2
+XMP4T BPS BPS YP4 VDD sg13_lv_pmos w=32u l=2u ng=4
 .ends hiprailbuffer_bias

@@ -5,17 +5,17 @@
 .include classab_control.sp
 .include output_stage.sp
 
-.subckt hiprailbuffer_core VDD VSS INP INN OUT BP BN BPC BNC
+.subckt hiprailbuffer_core VDD VSS INP INN OUT BP BN BPC BNC BPS
 XIN VDD VSS INP INN V1 BP input_stage
 XSECOND VDD VSS V1 X GP BPC second_stage
-XCLASSAB VDD VSS GP GN BP BN BNC classab_control
+XCLASSAB VDD VSS GP GN BP BN BNC BPS classab_control
 XOUT VDD VSS GP GN OUT output_stage
 
 * Outer Miller capacitor with its nulling resistor
-XRZ V1 Z VSS rppd w=1u l=10.4u b=0                        ; 2.7 kOhm, more trades gain margin for phase margin
-XCM1 Z OUT cap_cmim w=52u l=52u                           ; 4.06 pF, wu = gm1/Cm1 about 4.8 MHz
+XRZ V1 Z VSS rppd w=1u l=9.2u b=0                         ; 2.4 kOhm, more trades gain margin for phase margin
+XCM1 Z OUT cap_cmim w=54u l=54u                           ; 4.4 pF, wu = gm1/Cm1 about 4.4 MHz, 3.3 MHz at ss, 85 C
 
 * TCFC capacitor into the source of gmf
-XCM2 X OUT cap_cmim w=58u l=58u                           ; 5.05 pF, for 8 dB of gain margin at ff, -20 C with 100 pF
+XCM2 X OUT cap_cmim w=64u l=64u                           ; 6.2 pF, for 8 dB of gain margin at ff, -20 C with 100 pF
 
 .ends hiprailbuffer_core

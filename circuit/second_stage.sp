@@ -2,15 +2,15 @@
 
 .subckt second_stage VDD VSS V1 X GP BPC
 * Input device
-XM21 DG V1 VSS VSS sg13_lv_nmos w=8u l=4u ng=2           ; 10 uA, the density of M3, so V1 rests at VGS(M3)
+XM21 DG V1 VSS VSS sg13_lv_nmos w=10u l=4u ng=2          ; 16 uA; wider would lift gm2 toward gmf and cost gain margin
 
 * PMOS mirror 1:2
-XM22 DG DG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2        ; 0.5 uA/um, weak inversion
-XM23A X DG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2        ; two copies of M22 give 20 uA
-XM23B X DG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
+XM22 DG DG VDD VDD sg13_lv_pmos w=30u l=0.5u ng=3        ; 0.5 uA/um, weak inversion
+XM23A X DG VDD VDD sg13_lv_pmos w=30u l=0.5u ng=3        ; two copies of M22 give the 32 uA branch
+XM23B X DG VDD VDD sg13_lv_pmos w=30u l=0.5u ng=3
 
 * Cascode, which is gmf
-XM24 GP BPC X VDD sg13_lv_pmos w=40u l=0.5u ng=4         ; twice the current of M21, gmf 0.40 mS against gm2 0.24 mS at typical
+XM24 GP BPC X VDD sg13_lv_pmos w=60u l=0.5u ng=6         ; twice the current of M21, gmf larger than gm2
 
 * Hold the cascode gate to VSS
 XCB BPC VSS cap_cmim w=26u l=26u                        ; 1 pF; BPC alone is 30 kOhm and rings with M24 near 17 MHz
