@@ -16,7 +16,7 @@ RL out mid 20k
 CL out 0 100p
 
 .control
-save v(out) v(inp)
+save v(out) v(inp) i(vsup)
 tran 5n 10u
 
 * Mean of OUT - INP over the last microsecond
@@ -24,5 +24,10 @@ let diff = v(out) - v(inp)
 meas tran off avg diff from=9u to=10u
 let offset_mv = off * 1000
 print offset_mv
+
+* Supply current over the same microsecond, IREF included
+meas tran isup avg i(vsup) from=9u to=10u
+let idd_ua = -1e6 * isup
+print idd_ua
 .endc
 .end
