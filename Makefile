@@ -32,7 +32,7 @@ datasheet-records: layout
 saturation: layout
 	python3 benches/saturation.py
 
-# Record the mismatch spread of supply rejection and supply current
+# Record the mismatch spread of offset, supply current and supply rejection
 mismatch: layout
 	python3 benches/mismatch.py
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Mismatch spread of supply rejection and supply current"""
+"""Mismatch spread of offset, supply current and supply rejection"""
 
+import argparse
+import math
 import os
 import re
 import shutil
@@ -10,16 +12,22 @@ from concurrent.futures import ThreadPoolExecutor
 
 import records
 
-SAMPLES = 20
 OUT = os.path.join(records.WORK, "mismatch")
+TYPICAL = "tt_1p20V_27C"
 
-# Bench, corner and the figures to spread; each bench at its worst corner and at typical
+# Runs, longest first: (key, bench, corner, samples, schematic, figures)
 RUNS = [
-    ("psrr", "ss_1p14V_m20C", ["psrr_dc_db", "psrr_100k_db"]),
-    ("psrr", "tt_1p20V_27C", ["psrr_dc_db", "psrr_100k_db"]),
-    ("hold", "ff_1p32V_85C", ["idd_ua", "error_mv"]),
-    ("hold", "tt_1p20V_27C", ["idd_ua", "error_mv"]),
+    ("offset_extracted", "offset", TYPICAL, 200, False, ["offset_mv", "idd_ua"]),
+    ("offset_schematic", "offset", TYPICAL, 200, True, ["offset_mv", "idd_ua"]),
+    ("psrr", "psrr", "ss_1p14V_m20C", 20, False, ["psrr_dc_db", "psrr_100k_db"]),
 ]
+NETLISTS = {"offset_extracted": "extracted core", "offset_schematic": "schematic"}
+
+# The offset row's own sample count in the locked limits, and the supply current against its row
+ROW_SAMPLES = 50
+CURRENT_SAMPLES = 50
+CURRENT_RUN = "offset_extracted"
+CURRENT_LIMIT_UA = 220.0
 
 # Least DC supply rejection that the project holds itself to
 PSRR_DC_MARGIN_DB = 63.0
@@ -39,40 +47,76 @@ def signoff_spread(output):
 
 
 def run(job):
-    """Run the samples of one bench at one corner and read every sample's log."""
-    bench, corner, names = job
-    out = os.path.join(OUT, bench, corner)
-    code, output = records.simulate(bench, corner, out, samples=SAMPLES)
-    result = {"bench": bench, "corner": corner, "names": names, "nominal": {}, "samples": {},
-              "failed": {}, "note": records.netlist_note(output), "signoff": signoff_spread(output)}
-    folders = records.run_folders(out, bench)
-    if not folders:
-        result["failed"]["all"] = f"no run folders; signoff: {records.last_line(output)}"
-    for name, folder in folders.items():
+    """Run the nominal circuit and the samples of one bench, and read every log."""
+    key, bench, corner, samples, schematic, names = job
+    out = os.path.join(OUT, key)
+    result = {"key": key, "bench": bench, "corner": corner, "count": samples, "schematic": schematic,
+              "names": names, "nominal": {}, "samples": {}, "failed": {}, "notes": set(), "signoff": {}}
+
+    # Run the nominal circuit
+    code, output = records.simulate(bench, corner, os.path.join(out, "nominal"), samples=0, schematic=schematic)
+    result["notes"].add(records.netlist_note(output))
+    folders = records.run_folders(os.path.join(out, "nominal"), bench)
+    nominal = [folder for name, folder in folders.items() if records.sample_number(name) is None]
+    try:
+        if len(nominal) != 1:
+            raise records.LogError(f"{len(nominal)} nominal run folders; signoff: {records.last_line(output)}")
+        result["nominal"] = records.figures(records.read_log(os.path.join(nominal[0], "run.log")), nominal[0])
+    except records.LogError as error:
+        result["failed"]["nominal"] = str(error)
+
+    # Run the samples
+    code, output = records.simulate(bench, corner, os.path.join(out, "samples"), samples=samples,
+                                    schematic=schematic)
+    result["notes"].add(records.netlist_note(output))
+    result["signoff"] = signoff_spread(output)
+    for name, folder in records.run_folders(os.path.join(out, "samples"), bench).items():
         sample = records.sample_number(name)
-        try:
-            values = records.figures(records.read_log(os.path.join(folder, "run.log")), folder)
-        except records.LogError as error:
-            result["failed"][sample if sample is not None else "nominal"] = str(error)
-            continue
         if sample is None:
-            result["nominal"] = values
-        else:
-            result["samples"][sample] = values
-    for sample in range(1, SAMPLES + 1):
+            continue
+        try:
+            result["samples"][sample] = records.figures(records.read_log(os.path.join(folder, "run.log")), folder)
+        except records.LogError as error:
+            result["failed"][sample] = str(error)
+    for sample in range(1, samples + 1):
         if sample not in result["samples"] and sample not in result["failed"]:
-            result["failed"][sample] = "no run folder"
-    records.progress(f"{bench} {corner}: {len(result['samples'])} of {SAMPLES} samples read, "
+            result["failed"][sample] = f"no run folder; signoff: {records.last_line(output)}"
+    result["notes"].discard(None)
+    records.progress(f"{key}: {len(result['samples'])} of {samples} samples read, "
                      f"{len(result['failed'])} failed, signoff exit {code}")
     return result
 
 
-def spread(result, name):
-    """Statistics of one figure over the samples that printed it, with the samples that did not."""
-    values = {sample: figures[name] for sample, figures in result["samples"].items() if name in figures}
-    missing = sorted(set(range(1, SAMPLES + 1)) - set(values))
-    stats = records.statistics(list(values.values())) if len(values) >= 2 else None
-    return values, missing, stats
+def values_of(result, name, count=None):
+    """{seed: value} of one figure over seeds 1 to count (all by default) that printed it."""
+    last = result["count"] if count is None else count
+    return {sample: figures[name] for sample, figures in result["samples"].items()
+            if sample <= last and name in figures}
+
+
+def missing_seeds(result, name, count=None):
+    last = result["count"] if count is None else count
+    return sorted(set(range(1, last + 1)) - set(values_of(result, name, count)))
+
+
+def spread(values):
+    """Statistics of the values with the 95% interval of their sigma, or None when too few."""
+    if len(values) < 2:
+        return None
+    stats = records.statistics(list(values))
+    stats["low"], stats["high"] = records.sigma_interval(stats["sigma"], len(values))
+    stats["count"] = len(values)
+    return stats
+
+
+def current_spread(values, limit):
+    """The supply current's spread against its limit: statistics, mean + 3 sigma and the count above it."""
+    stats = spread(values)
+    if stats is None:
+        raise ValueError(f"{len(values)} supply currents are too few for a spread")
+    stats["three_sigma"] = stats["mean"] + 3 * stats["sigma"]
+    stats["above"] = sum(1 for value in values if value > limit)
+    return stats
 
 
 def limit_row(limits, bench, name, corner):
@@ -87,106 +131,228 @@ def outside(row, value):
     return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
 
 
-def page(results, limits, elapsed):
-    notes = sorted({result["note"] for result in results if result["note"]})
-    text = records.heading("Mismatch", "=")
-    text += f"""
-This page is generated by ``make mismatch`` (``benches/mismatch.py``) from {records.revision()}. If you need to change it, edit the script and run the target again. Each line is ``signoff sim {records.CONFIG} BENCH --corner CORNER --samples {SAMPLES}``, which runs the nominal circuit and {SAMPLES} mismatch samples whose seeds signoff fixes (1 to {SAMPLES}). signoff reported the netlists as follows: {"; ".join(notes) if notes else "nothing"}. The {len(results)} sample runs took {elapsed:.0f} s.
+def interval_text(stats):
+    return f"{stats['low']:.3f} to {stats['high']:.3f}"
 
-Supply rejection is spread at ss_1p14V_m20C, its worst corner, and the supply current (IREF included) at ff_1p32V_85C, its worst corner. Both are spread at tt_1p20V_27C too. Sigma is the sample standard deviation (n - 1).
+
+# Page
+
+def offset_section(results, count):
+    low, high = records.sigma_interval(1.0, ROW_SAMPLES)
+    text = records.heading("Input offset", "-")
+    text += f"""
+The offset bench ramps the supply from 0 in 1 us, holds INP at mid-rail through 1 kOhm with 100 pF and 20 kOhm on the output, and averages OUT - INP over 9 to 10 us. It was run at {TYPICAL} on the schematic (``--schematic``) and on the extracted core, with {count} samples each. Sigma is the sample standard deviation (n - 1), and its interval is the 95% confidence interval for a normal population (chi-square with n - 1 degrees of freedom).
+
+The offset row in CI (at most 2 mV) is judged on {ROW_SAMPLES} samples, which are seeds 1 to {ROW_SAMPLES} of the extracted run. A sigma from {ROW_SAMPLES} samples carries about {100 / math.sqrt(2 * (ROW_SAMPLES - 1)):.0f}% of uncertainty (one standard error), and its 95% interval spans {100 * (low - 1):.0f}% to +{100 * (high - 1):.0f}% of the sigma. The extraction gives one device a finger, so the kit's mismatch draws of a seed land on other devices than in the schematic, and only the two distributions compare.
 
 """
     rows = []
     for result in results:
-        for name in result["names"]:
-            values, missing, stats = spread(result, name)
-            nominal = result["nominal"].get(name)
-            row = limit_row(limits, result["bench"], name, result["corner"])
-            beyond = "-"
-            if row is not None:
-                beyond = f"{sum(outside(row, value) for value in values.values())}"
+        if result["key"] not in NETLISTS:
+            continue
+        nominal = result["nominal"].get("offset_mv")
+        for last in sorted({min(ROW_SAMPLES, result["count"]), result["count"]}):
+            stats = spread(values_of(result, "offset_mv", last).values())
+            seeds = f"1 to {last}"
             if stats is None:
-                rows.append([result["bench"], result["corner"], name, records.fmt(nominal)]
-                            + ["missing"] * 4 + [f"{len(values)} of {SAMPLES}", beyond])
+                rows.append([NETLISTS[result["key"]], seeds, records.fmt(nominal)] + ["missing"] * 5)
                 continue
-            rows.append([result["bench"], result["corner"], name, records.fmt(nominal),
-                         records.fmt(stats["mean"]), records.fmt(stats["sigma"], 3),
-                         records.fmt(stats["min"]), records.fmt(stats["max"]),
-                         f"{len(values)} of {SAMPLES}", beyond])
-    text += records.table(["Bench", "Corner", "Figure", "Nominal", "Mean", "Sigma", "Min", "Max", "Samples",
-                           "Beyond row"], rows)
-    text += """
-Beyond row counts the samples outside the limit of the figure's row in the locked limits, where that row states the corner. signoff judges no mismatch on these rows, so the count is a guide.
-"""
+            rows.append([NETLISTS[result["key"]], seeds, records.fmt(nominal), f"{stats['count']}",
+                         f"{stats['mean']:.3f}", f"{stats['sigma']:.3f}", interval_text(stats),
+                         f"{stats['min']:.3f} to {stats['max']:.3f}"])
+    text += records.table(["Netlist", "Seeds", "Nominal (mV)", "Read", "Mean (mV)", "Sigma (mV)",
+                           "Sigma, 95% (mV)", "Range (mV)"], rows)
 
-    # Project margin on DC rejection
-    text += "\n" + records.heading("DC supply rejection margin", "-") + "\n"
-    for result in results:
-        if result["bench"] != "psrr":
-            continue
-        values = [(sample, figures["psrr_dc_db"]) for sample, figures in result["samples"].items()
-                  if "psrr_dc_db" in figures]
-        if not values:
-            text += f"At {result['corner']} no sample printed psrr_dc_db, so the margin is missing.\n\n"
-            continue
-        sample, value = records.worst(values, "min")
-        below = sum(1 for _, figure in values if figure < PSRR_DC_MARGIN_DB)
-        text += (f"At {result['corner']} the worst sample is seed {sample} with {value:.2f} dB, and {below} of "
-                 f"{len(values)} samples are below the {PSRR_DC_MARGIN_DB:.0f} dB that the project holds itself to.\n\n")
-    text += ("The hold error of a sample includes its input offset, which the offset row judges on its own, "
-             "so a sample's error_mv above 1 mV is expected here.\n")
-
-    text += "\n" + records.heading("Samples", "-")
-    for result in results:
-        text += "\n" + records.heading(f"{result['bench']} at {result['corner']}", "~") + "\n"
-        lines = []
-        for sample in range(1, SAMPLES + 1):
-            if sample in result["failed"]:
-                lines.append([sample] + ["failed"] * len(result["names"]))
-                continue
-            figures = result["samples"][sample]
-            lines.append([sample] + [records.fmt(figures.get(name)) for name in result["names"]])
-        text += records.table(["Seed"] + result["names"], lines)
-        failures = [f"{sample}: {reason}" for sample, reason in result["failed"].items()]
-        if failures:
-            text += "\nFailed runs:\n\n" + "".join(f"- {line}\n" for line in failures)
+    # Compare the two netlists over all their samples
+    full = {result["key"]: spread(values_of(result, "offset_mv").values()) for result in results
+            if result["key"] in NETLISTS}
+    extracted, schematic = full.get("offset_extracted"), full.get("offset_schematic")
+    if extracted and schematic:
+        overlap = extracted["high"] >= schematic["low"] and schematic["high"] >= extracted["low"]
+        text += (f"\nThe extracted sigma is {extracted['sigma'] / schematic['sigma']:.2f} times the schematic's. "
+                 + ("Their 95% intervals overlap, so the samples do not show that the layout changes the offset.\n"
+                    if overlap else
+                    "Their 95% intervals do not overlap.\n"))
     return text
 
 
-def main():
-    started = time.monotonic()
-    limits = records.load_limits()
+def current_section(results):
+    text = "\n" + records.heading("Supply current", "-")
+    result = next((result for result in results if result["key"] == CURRENT_RUN), None)
+    count = min(CURRENT_SAMPLES, result["count"]) if result else CURRENT_SAMPLES
+    text += f"""
+The supply current (``idd_ua``, IREF and its 10 MOhm included) is averaged by the offset bench over the same microsecond as the offset, at {TYPICAL} on the extracted core, over seeds 1 to {count}. The project holds mean + 3 sigma to at most {CURRENT_LIMIT_UA:.0f} uA, the limit of the supply-current row.
+
+"""
+    values = values_of(result, "idd_ua", count) if result else {}
+    if len(values) < 2:
+        return text + f"Only {len(values)} samples printed idd_ua, so the spread is missing.\n"
+    stats = current_spread(list(values.values()), CURRENT_LIMIT_UA)
+    state = "met" if stats["three_sigma"] <= CURRENT_LIMIT_UA else "missed"
+    text += records.table(
+        ["Samples", "Nominal (uA)", "Mean (uA)", "Sigma (uA)", "Mean + 3 sigma (uA)", "Least (uA)",
+         "Greatest (uA)", f"Above {CURRENT_LIMIT_UA:.0f} uA", "Status"],
+        [[f"{stats['count']} of {count}", records.fmt(result["nominal"].get("idd_ua")), f"{stats['mean']:.1f}",
+          f"{stats['sigma']:.2f}", f"{stats['three_sigma']:.1f}", f"{stats['min']:.1f}", f"{stats['max']:.1f}",
+          f"{stats['above']}", state]])
+    text += f"\nThe 95% interval of this sigma is {stats['low']:.2f} to {stats['high']:.2f} uA.\n"
+    return text
+
+
+def psrr_section(results, limits):
+    text = "\n" + records.heading("Supply rejection", "-")
+    rows = []
+    margins = []
+    for result in results:
+        if result["bench"] != "psrr":
+            continue
+        text += f"""
+The psrr bench was run at {result['corner']}, its worst corner, on the extracted core with {result['count']} samples.
+
+"""
+        for name in result["names"]:
+            values = values_of(result, name)
+            stats = spread(values.values())
+            row = limit_row(limits, result["bench"], name, result["corner"])
+            beyond = "-" if row is None else f"{sum(outside(row, value) for value in values.values())}"
+            if stats is None:
+                rows.append([name, records.fmt(result["nominal"].get(name))] + ["missing"] * 5
+                            + [f"{len(values)} of {result['count']}", beyond])
+                continue
+            rows.append([name, records.fmt(result["nominal"].get(name)), f"{stats['mean']:.2f}",
+                         f"{stats['sigma']:.3f}", interval_text(stats), f"{stats['min']:.2f}", f"{stats['max']:.2f}",
+                         f"{len(values)} of {result['count']}", beyond])
+
+        # Project margin on DC rejection
+        values = list(values_of(result, "psrr_dc_db").items())
+        if not values:
+            margins.append(f"No sample at {result['corner']} printed psrr_dc_db, so the margin is missing.\n")
+            continue
+        sample, value = records.worst(values, "min")
+        below = sum(1 for _, figure in values if figure < PSRR_DC_MARGIN_DB)
+        margins.append(f"The worst sample at {result['corner']} is seed {sample} with {value:.2f} dB, and {below} "
+                       f"of {len(values)} samples are below the {PSRR_DC_MARGIN_DB:.0f} dB that the project holds "
+                       "itself to.\n")
+    text += records.table(["Figure", "Nominal (dB)", "Mean (dB)", "Sigma (dB)", "Sigma, 95% (dB)", "Least (dB)",
+                           "Greatest (dB)", "Samples", "Beyond row"], rows)
+    text += ("\nBeyond row counts the samples outside the limit of the figure's row in the locked limits. "
+             "signoff judges no mismatch on these rows, so the count is a guide.\n\n")
+    text += "".join(margins)
+    return text
+
+
+def samples_section(results):
+    text = "\n" + records.heading("Samples", "-")
+    offsets = [result for result in results if result["key"] in NETLISTS]
+    if offsets:
+        text += "\nOffset (mV) and supply current (uA) of every seed at " + TYPICAL + ".\n\n"
+        header = ["Seed"]
+        for result in offsets:
+            header += [f"Offset, {NETLISTS[result['key']]}", f"IDD, {NETLISTS[result['key']]}"]
+        lines = []
+        for sample in range(1, max(result["count"] for result in offsets) + 1):
+            line = [sample]
+            for result in offsets:
+                figures = result["samples"].get(sample)
+                if figures is None:
+                    line += ["failed" if sample in result["failed"] else "-"] * 2
+                    continue
+                offset, current = figures.get("offset_mv"), figures.get("idd_ua")
+                line += ["missing" if offset is None else f"{offset:.4f}",
+                         "missing" if current is None else f"{current:.2f}"]
+            lines.append(line)
+        text += records.table(header, lines)
+    for result in results:
+        if result["key"] in NETLISTS:
+            continue
+        text += f"\n{result['bench']} at {result['corner']}:\n\n"
+        lines = []
+        for sample in range(1, result["count"] + 1):
+            figures = result["samples"].get(sample)
+            if figures is None:
+                lines.append([sample] + ["failed"] * len(result["names"]))
+                continue
+            lines.append([sample] + [records.fmt(figures.get(name)) for name in result["names"]])
+        text += records.table(["Seed"] + result["names"], lines)
+    return text
+
+
+def failed_section(results):
+    failures = [(result["key"], sample, reason) for result in results
+                for sample, reason in sorted(result["failed"].items(), key=lambda item: str(item[0]))]
+    if not failures:
+        return "\nEvery run completed and printed its figures.\n"
+    text = "\n" + records.heading("Failed runs", "-") + "\n"
+    return text + records.table(["Run", "Seed", "Reason"], [[key, sample, reason] for key, sample, reason in failures])
+
+
+def page(results, limits, elapsed, reduced):
+    notes = sorted(set().union(*(result["notes"] for result in results)))
+    text = records.heading("Mismatch", "=")
+    text += f"""
+This page is generated by ``make mismatch`` (``benches/mismatch.py``) from {records.revision()}. If you need to change it, edit the script and run the target again. Each run is ``signoff sim {records.CONFIG} BENCH --corner CORNER --samples N``, with ``--schematic`` for the schematic, which runs N mismatch samples whose seeds signoff fixes (1 to N), and the nominal circuit with ``--samples 0``. signoff reported the netlists as follows: {"; ".join(notes) if notes else "nothing"}. The runs took {elapsed:.0f} s, two at a time.
+"""
+    if reduced:
+        text += f"\nThis page was written with ``--samples {reduced}``, fewer samples than the record holds.\n"
+    text += "\n"
+    count = max((result["count"] for result in results if result["key"] in NETLISTS), default=0)
+    text += offset_section(results, count)
+    text += current_section(results)
+    text += psrr_section(results, limits)
+    text += samples_section(results)
+    text += failed_section(results)
+    return text
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Record the mismatch spread at typical and at the psrr corner.")
+    parser.add_argument("--samples", type=int, help="run at most this many samples of every bench, for a quick check")
+    options = parser.parse_args(arguments)
+    if options.samples is not None and options.samples < 2:
+        parser.error("--samples must be at least 2")
+    jobs = [(key, bench, corner, min(samples, options.samples or samples), schematic, names)
+            for key, bench, corner, samples, schematic, names in RUNS]
 
     # Run the samples, two benches at a time
+    started = time.monotonic()
+    limits = records.load_limits()
     shutil.rmtree(OUT, ignore_errors=True)
+    records.progress(f"{sum(job[3] + 1 for job in jobs)} runs in {OUT}")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(run, RUNS))
+        results = list(pool.map(run, jobs))
 
     # Compare with signoff's own summary
     for result in results:
         for name in result["names"]:
-            values, missing, stats = spread(result, name)
+            stats = spread(values_of(result, name).values())
             theirs = result["signoff"].get(name)
-            if stats and theirs and not missing:
-                least, greatest, sigma = theirs
-                if abs(stats["sigma"] - sigma) > 0.01 * abs(sigma) + 1e-3:
-                    records.progress(f"note: {result['bench']} {result['corner']} {name}: sigma {stats['sigma']:.4g} "
-                                     f"here, {sigma:.4g} from signoff")
+            if stats and theirs and not missing_seeds(result, name):
+                if abs(stats["sigma"] - theirs[2]) > 0.01 * abs(theirs[2]) + 1e-3:
+                    records.progress(f"note: {result['key']} {name}: sigma {stats['sigma']:.4g} here, "
+                                     f"{theirs[2]:.4g} from signoff")
 
     # Write the page, then report
-    records.write_page("mismatch.rst", page(results, limits, time.monotonic() - started))
+    reduced = options.samples if any(job[3] < run_[3] for job, run_ in zip(jobs, RUNS)) else None
+    records.write_page("mismatch.rst", page(results, limits, time.monotonic() - started, reduced))
     problems = []
     for result in results:
         for name in result["names"]:
-            values, missing, stats = spread(result, name)
+            stats = spread(values_of(result, name).values())
             if stats:
-                records.progress(f"{result['bench']} {result['corner']} {name}: mean {stats['mean']:.4g}, "
-                                 f"sigma {stats['sigma']:.3g}, min {stats['min']:.4g}, max {stats['max']:.4g}")
-            problems += [f"{result['bench']} {result['corner']} sample {sample}: {name} missing" for sample in missing]
-            if name not in result["nominal"]:
-                problems.append(f"{result['bench']} {result['corner']} nominal: {name} missing")
-        problems += [f"{result['bench']} {result['corner']} {sample}: failed, {reason}"
-                     for sample, reason in result["failed"].items()]
+                records.progress(f"{result['key']} {name}: mean {stats['mean']:.4g}, sigma {stats['sigma']:.3g} "
+                                 f"({stats['low']:.3g} to {stats['high']:.3g}), min {stats['min']:.4g}, "
+                                 f"max {stats['max']:.4g}, {stats['count']} samples")
+            problems += [f"{result['key']} seed {sample}: {name} missing"
+                         for sample in missing_seeds(result, name) if sample not in result["failed"]]
+            if "nominal" not in result["failed"] and name not in result["nominal"]:
+                problems.append(f"{result['key']} nominal: {name} missing")
+        problems += [f"{result['key']} {sample}: failed, {reason}" for sample, reason in result["failed"].items()]
+    current = next(result for result in results if result["key"] == CURRENT_RUN)
+    values = values_of(current, "idd_ua", min(CURRENT_SAMPLES, current["count"]))
+    if len(values) >= 2:
+        stats = current_spread(list(values.values()), CURRENT_LIMIT_UA)
+        records.progress(f"supply current over {stats['count']} samples: mean + 3 sigma {stats['three_sigma']:.1f} uA "
+                         f"against {CURRENT_LIMIT_UA:.0f} uA, {stats['above']} above")
     return records.exit_status(problems)
 
 

@@ -120,6 +120,78 @@ def statistics(values):
     return {"mean": mean, "sigma": sigma, "min": min(values), "max": max(values)}
 
 
+def regularized_gamma(shape, x):
+    """P(shape, x), the regularized lower incomplete gamma function."""
+    if shape <= 0 or x < 0:
+        raise ValueError(f"P({shape}, {x}) is undefined")
+    if x == 0:
+        return 0.0
+    front = math.exp(shape * math.log(x) - x - math.lgamma(shape))
+
+    # Sum the series below shape + 1, where it converges fast
+    if x < shape + 1:
+        term = total = 1.0 / shape
+        for step in range(1, 10000):
+            term *= x / (shape + step)
+            total += term
+            if abs(term) < 1e-16 * total:
+                return front * total
+        raise ArithmeticError(f"P({shape}, {x}): the series did not converge")
+
+    # Evaluate the continued fraction of Q above it (modified Lentz)
+    tiny = 1e-300
+    b = x + 1 - shape
+    c = 1 / tiny
+    d = 1 / b
+    fraction = d
+    for step in range(1, 10000):
+        a = -step * (step - shape)
+        b += 2
+        d = a * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + a / c
+        c = tiny if abs(c) < tiny else c
+        d = 1 / d
+        fraction *= d * c
+        if abs(d * c - 1) < 1e-16:
+            return 1 - front * fraction
+    raise ArithmeticError(f"P({shape}, {x}): the continued fraction did not converge")
+
+
+def chi_square_quantile(probability, freedom):
+    """The x at which the chi-square distribution of this many degrees of freedom reaches probability."""
+    if not 0 < probability < 1:
+        raise ValueError(f"probability {probability} is not between 0 and 1")
+    if freedom < 1:
+        raise ValueError(f"{freedom} degrees of freedom")
+
+    # Bracket the quantile, then bisect the distribution function
+    low, high = 0.0, float(freedom)
+    while regularized_gamma(freedom / 2, high / 2) < probability:
+        low, high = high, 2 * high
+    for _ in range(200):
+        middle = (low + high) / 2
+        if regularized_gamma(freedom / 2, middle / 2) < probability:
+            low = middle
+        else:
+            high = middle
+        if high - low < 1e-10 * high:
+            break
+    return (low + high) / 2
+
+
+def sigma_interval(sigma, count, confidence=0.95):
+    """Confidence interval of a normal population's sigma from the sample sigma of count values."""
+    if count < 2:
+        raise ValueError(f"{count} values are too few for a sigma")
+    if sigma < 0:
+        raise ValueError(f"sigma {sigma} is negative")
+    tail = (1 - confidence) / 2
+    freedom = count - 1
+    return (sigma * math.sqrt(freedom / chi_square_quantile(1 - tail, freedom)),
+            sigma * math.sqrt(freedom / chi_square_quantile(tail, freedom)))
+
+
 def worst(cases, sense):
     """The (key, value) pair that is worst, the least for 'min' figures and the greatest for 'max'."""
     if sense not in ("min", "max"):

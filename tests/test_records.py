@@ -146,6 +146,41 @@ def test_statistics():
     fails(lambda: records.statistics([1.0]), "one sample", (ValueError,))
 
 
+def test_regularized_gamma():
+    # Check P(1, x) = 1 - exp(-x) and P(1/2, x) = erf(sqrt(x)) on both branches
+    for x in (0.3, 1.5, 8.0):
+        close(records.regularized_gamma(1.0, x), 1 - math.exp(-x), 1e-12, f"P(1, {x})")
+        close(records.regularized_gamma(0.5, x), math.erf(math.sqrt(x)), 1e-12, f"P(1/2, {x})")
+    close(records.regularized_gamma(3.0, 0.0), 0.0, 0, "P(3, 0)")
+    fails(lambda: records.regularized_gamma(0.0, 1.0), "zero shape", (ValueError,))
+    fails(lambda: records.regularized_gamma(2.0, -1.0), "negative x", (ValueError,))
+
+
+def test_chi_square_quantile():
+    # Compare with tabulated quantiles, to 3 decimals
+    table = [(0.025, 49, 31.555), (0.975, 49, 70.222), (0.025, 199, 161.826), (0.975, 199, 239.960),
+             (0.95, 1, 3.841), (0.025, 9, 2.700), (0.975, 9, 19.023), (0.5, 2, 1.386)]
+    for probability, freedom, want in table:
+        close(records.chi_square_quantile(probability, freedom), want, 0.0015, f"chi2({probability}, {freedom})")
+    fails(lambda: records.chi_square_quantile(0.0, 9), "probability 0", (ValueError,))
+    fails(lambda: records.chi_square_quantile(1.0, 9), "probability 1", (ValueError,))
+    fails(lambda: records.chi_square_quantile(0.5, 0), "no degree of freedom", (ValueError,))
+
+
+def test_sigma_interval():
+    # Check a sigma of 2 mV from 50 and from 200 values against the tabulated quantiles
+    low, high = records.sigma_interval(2.0, 50)
+    close(low, 2.0 * math.sqrt(49 / 70.222), 1e-4, "lower bound of 50")
+    close(high, 2.0 * math.sqrt(49 / 31.555), 1e-4, "upper bound of 50")
+    low, high = records.sigma_interval(0.5, 200)
+    close(low, 0.5 * math.sqrt(199 / 239.960), 1e-5, "lower bound of 200")
+    close(high, 0.5 * math.sqrt(199 / 161.826), 1e-5, "upper bound of 200")
+    if not low < 0.5 < high:
+        raise AssertionError(f"interval {low} to {high} does not hold the sigma")
+    fails(lambda: records.sigma_interval(1.0, 1), "one value", (ValueError,))
+    fails(lambda: records.sigma_interval(-1.0, 50), "negative sigma", (ValueError,))
+
+
 def test_worst():
     cases = [("ss", 61.0), ("ff", 70.5)]
     for order in (cases, cases[::-1]):
@@ -168,6 +203,61 @@ def test_row_scope():
             raise AssertionError(f"{name} at {corner} {load}")
 
 
+# Mismatch records
+
+def fake_signoff(logs):
+    """A stand-in for records.simulate that writes the given run logs, {seed or None: text}, and no others."""
+    def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=records.CONFIG):
+        for sample, text in logs.items():
+            if (sample is None) != (samples in (None, 0)):
+                continue
+            folder = os.path.join(out, "spec", bench, corner + (f"_sample_{sample}" if sample else ""))
+            os.makedirs(folder)
+            write(folder, "run.log", text)
+        return 0, "Not a sign-off. Schematic of hiprailbuffer_bias; runs in build\n"
+    return simulate
+
+
+def test_current_spread():
+    stats = mismatch.current_spread([210.0, 230.0, 220.0, 180.0], 220.0)
+    close(stats["mean"], 210.0, 1e-9, "mean")
+    close(stats["sigma"], math.sqrt(1400 / 3), 1e-9, "sigma")
+    close(stats["three_sigma"], 210.0 + 3 * math.sqrt(1400 / 3), 1e-9, "mean + 3 sigma")
+    if stats["above"] != 1:
+        raise AssertionError(f"{stats['above']} above 220 uA, want 1 (220 itself is not above)")
+    fails(lambda: mismatch.current_spread([200.0], 220.0), "one sample", (ValueError,))
+
+
+def test_mismatch_samples():
+    logs = {None: "offset_mv = 1.0e-01\nidd_ua = 1.9e+02\n",
+            1: "offset_mv = 5.0e-01\nidd_ua = 2.0e+02\n",
+            2: "offset_mv = 2.0e-01x\nidd_ua = 2.1e+02\n",
+            3: "offset_mv = -3.0e-01\n",
+            5: "offset_mv = 1.0e-01\nidd_ua = 2.3e+02\n"}
+    keep = (records.simulate, mismatch.OUT)
+    with tempfile.TemporaryDirectory() as folder:
+        records.simulate, mismatch.OUT = fake_signoff(logs), folder
+        try:
+            result = mismatch.run(("offset_extracted", "offset", "tt_1p20V_27C", 5, False, ["offset_mv", "idd_ua"]))
+        finally:
+            records.simulate, mismatch.OUT = keep
+    if sorted(result["failed"]) != [2, 4]:
+        raise AssertionError(f"failed seeds {sorted(result['failed'])}, want the garbled 2 and the absent 4")
+    close(result["nominal"]["offset_mv"], 0.1, 1e-12, "nominal offset")
+    if mismatch.missing_seeds(result, "idd_ua") != [2, 3, 4]:
+        raise AssertionError(f"seeds missing idd_ua {mismatch.missing_seeds(result, 'idd_ua')}")
+    if sorted(mismatch.values_of(result, "idd_ua", 3)) != [1]:
+        raise AssertionError("seeds past the count were read")
+    text = mismatch.failed_section([result])
+    if "2.0e-01x" not in text or "no run folder" not in text:
+        raise AssertionError(f"the failed seeds are not listed: {text}")
+    table = mismatch.samples_section([result])
+    if not any(line.startswith("4 ") and "failed" in line for line in table.splitlines()):
+        raise AssertionError("seed 4 does not read failed in the samples table")
+    if not any(line.startswith("3 ") and "missing" in line for line in table.splitlines()):
+        raise AssertionError("seed 3 does not read missing in the samples table")
+
+
 # Pages keep failures
 
 def test_crossings_page():
@@ -188,7 +278,8 @@ def test_crossings_page():
 
 
 TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_logs, test_signoff_output,
-         test_statistics, test_worst, test_row_scope, test_crossings_page]
+         test_statistics, test_regularized_gamma, test_chi_square_quantile, test_sigma_interval, test_worst,
+         test_row_scope, test_current_spread, test_mismatch_samples, test_crossings_page]
 
 
 def main():
