@@ -16,14 +16,20 @@ BENCHES = {
     "psrr": ["psrr_dc_db", "psrr_100k_db"],
     "swing": ["gain_low_db", "gain_high_db"],
 }
-LOADS = {"openloop": ["20p", "100p", "150p"]}
+# A load of 0 is a 0 F capacitor, which ngspice takes in AC and which leaves the 20 kOhm alone
+LOADS = {"openloop": ["0", "20p", "100p", "150p", "200p"]}
 
-# Margins held beyond the specification's rows: (bench, figure, load, least value, label)
+# Margins held beyond the specification's rows: (bench, figure, load or None for every load, least value, label)
 MARGINS = [
     ("openloop", "gain_margin_db", "100p", 8.0, "Gain margin with 100 pF, at least 8 dB"),
     ("openloop", "pm_deg", "100p", 55.0, "Phase margin with 100 pF, at least 55 deg"),
+    ("openloop", "gain_margin_db", None, 6.0, "Gain margin at every load from 0 to 200 pF, at least 6 dB"),
+    ("openloop", "pm_deg", None, 50.0, "Phase margin at every load from 0 to 200 pF, at least 50 deg"),
     ("psrr", "psrr_dc_db", None, 63.0, "Supply rejection at DC, at least 63 dB"),
 ]
+
+# Least margins over the loads at each corner: (figure, least value, heading)
+LOAD_MINIMA = [("pm_deg", 50.0, "PM"), ("gain_margin_db", 6.0, "GM")]
 
 OUT = os.path.join(records.WORK, "crossings")
 
@@ -80,7 +86,7 @@ def bench_section(bench, cases, rows):
     columns = ["Corner"] + (["Load"] if bench in LOADS else []) + BENCHES[bench]
     columns += [row["name"] for row in rows]
     margins = [margin for margin in MARGINS if margin[0] == bench]
-    columns += [f"{margin[1]} >= {margin[3]:g}" for margin in margins]
+    columns += [f"{margin[1]} >= {margin[3]:g}" + (f" at {margin[2]}" if margin[2] else "") for margin in margins]
     lines = []
     for case in cases:
         line = [case["corner"]] + ([case["load"]] if bench in LOADS else [])
@@ -111,6 +117,51 @@ def margin_summary(cases):
     return records.table(["Margin", "Worst", "Where", "Status"], lines)
 
 
+def load_minima(cases, figure):
+    """For each corner, the least value of a figure over the loads and its load, with the count of loads read.
+
+    Returns {corner: (load, value, read, run)}, where load and value are None when no load printed the figure.
+    """
+    runs, read, triples = {}, {}, []
+    for case in cases:
+        if case["bench"] != "openloop":
+            continue
+        runs[case["corner"]] = runs.get(case["corner"], 0) + 1
+        value = None if case["failed"] else case["figures"].get(figure)
+        if value is not None:
+            read[case["corner"]] = read.get(case["corner"], 0) + 1
+            triples.append((case["corner"], case["load"], value))
+    least = records.worst_by_group(triples, "min") if triples else {}
+    return {corner: least.get(corner, (None, None)) + (read.get(corner, 0), count) for corner, count in runs.items()}
+
+
+def minima_state(value, least, read, count):
+    if value is None or read < count:
+        return f"{read} of {count} loads read"
+    return "met" if value >= least else "missed"
+
+
+def load_section(cases):
+    minima = {figure: load_minima(cases, figure) for figure, _, _ in LOAD_MINIMA}
+    columns = ["Corner"]
+    for figure, least, label in LOAD_MINIMA:
+        columns += [f"Least {label}", "Load", f"{label} >= {least:g}"]
+    rows = []
+    for corner in minima[LOAD_MINIMA[0][0]]:
+        row = [corner]
+        for figure, least, label in LOAD_MINIMA:
+            load, value, read, count = minima[figure][corner]
+            row += [records.fmt(value), load or "-", minima_state(value, least, read, count)]
+        rows.append(row)
+    text = "\n" + records.heading("Load range", "-")
+    loads = [load.removesuffix("p") for load in LOADS["openloop"]]
+    text += f"""
+The openloop bench was run with {", ".join(loads[:-1])} and {loads[-1]} pF on the output (a load of 0 is a 0 F capacitor, which leaves the 20 kOhm alone). The table gives the least phase margin (PM, deg) and gain margin (GM, dB) over these loads at each corner, and the load at which each falls. A corner at which a load did not complete reads the count of loads read instead of a verdict.
+
+"""
+    return text + records.table(columns, rows)
+
+
 def page(cases, limits, config, elapsed):
     notes = sorted({case["note"] for case in cases if case["note"]})
     phrases = sorted(set().union(*(case.get("phrases", set()) for case in cases)))
@@ -128,6 +179,7 @@ These margins are held beyond the specification's rows, at every corner and cros
 
 """
     text += margin_summary(cases)
+    text += load_section(cases)
     for bench in BENCHES:
         rows = [row for row in limits["spec"] if row["figure"].startswith(bench + ".")]
         text += "\n" + records.heading(bench, "-") + "\n"

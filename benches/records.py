@@ -202,6 +202,24 @@ def worst(cases, sense):
     return pick(cases, key=lambda case: case[1])
 
 
+def worst_by_group(cases, sense):
+    """The worst (key, value) of each group, from (group, key, value) triples, groups in first-seen order."""
+    groups = {}
+    for group, key, value in cases:
+        groups.setdefault(group, []).append((key, value))
+    return {group: worst(pairs, sense) for group, pairs in groups.items()}
+
+
+def ratio_within(value, typical, tolerance):
+    """The ratio of a value to its typical value, and whether it lies within the fractional tolerance."""
+    if not typical > 0:
+        raise ValueError(f"typical value {typical} is not positive")
+    if value < 0:
+        raise ValueError(f"value {value} is negative")
+    ratio = value / typical
+    return ratio, abs(ratio - 1) <= tolerance
+
+
 # Operating point
 
 def drain_source(polarity, drain, source):

@@ -192,6 +192,61 @@ def test_worst():
     fails(lambda: records.worst(cases, "mean"), "unknown sense", (ValueError,))
 
 
+def test_worst_by_group():
+    triples = [("ss", "20p", 61.0), ("ff", "0", 58.0), ("ss", "200p", 52.5), ("ff", "150p", 60.0)]
+    for order in (triples, triples[::-1]):
+        least = records.worst_by_group(order, "min")
+        if least != {"ss": ("200p", 52.5), "ff": ("0", 58.0)}:
+            raise AssertionError(f"least by group of {order}: {least}")
+        greatest = records.worst_by_group(order, "max")
+        if greatest != {"ss": ("20p", 61.0), "ff": ("150p", 60.0)}:
+            raise AssertionError(f"greatest by group of {order}: {greatest}")
+    fails(lambda: records.worst_by_group(triples, "median"), "unknown sense", (ValueError,))
+
+
+def openloop_case(corner, load, pm_deg, gain_margin_db, failed=None):
+    figures = {"pm_deg": pm_deg, "gain_margin_db": gain_margin_db}
+    return {"bench": "openloop", "corner": corner, "load": load, "note": None, "failed": failed,
+            "figures": {name: value for name, value in figures.items() if value is not None}, "verdicts": {}}
+
+
+def test_load_minima():
+    # Take each corner's least margins over the loads, in both orders
+    cases = [openloop_case("tt_1p20V_27C", "0", 64.3, 25.2), openloop_case("tt_1p20V_27C", "200p", 57.5, 8.5),
+             openloop_case("tt_1p20V_27C", "100p", 61.3, 12.7),
+             openloop_case("ss_1p14V_m20C_bcs", "20p", 62.5, 18.3),
+             openloop_case("ss_1p14V_m20C_bcs", "200p", 50.4, 5.0)]
+    for order in (cases, cases[::-1]):
+        phase = crossings.load_minima(order, "pm_deg")
+        if phase != {"tt_1p20V_27C": ("200p", 57.5, 3, 3), "ss_1p14V_m20C_bcs": ("200p", 50.4, 2, 2)}:
+            raise AssertionError(f"least phase margins {phase}")
+        gain = crossings.load_minima(order, "gain_margin_db")
+        if gain["ss_1p14V_m20C_bcs"] != ("200p", 5.0, 2, 2):
+            raise AssertionError(f"least gain margin {gain}")
+    text = crossings.load_section(cases)
+    row = [line for line in text.splitlines() if line.startswith("ss_1p14V_m20C_bcs ")][0]
+    if row.split()[3:] != ["met", "5", "200p", "missed"]:
+        raise AssertionError(f"a gain margin of 5 dB against 6 dB does not read missed: {row}")
+
+    # Read a corner with a failed load and one with a missing figure as incomplete
+    broken = cases + [openloop_case("ff_1p32V_85C", "0", None, None, failed="timestep too small"),
+                      openloop_case("ff_1p32V_85C", "200p", 51.6, 8.4),
+                      openloop_case("ff_1p32V_m20C", "0", 64.0, None),
+                      openloop_case("ff_1p32V_m20C", "200p", 54.7, 6.1)]
+    phase = crossings.load_minima(broken, "pm_deg")
+    if phase["ff_1p32V_85C"] != ("200p", 51.6, 1, 2):
+        raise AssertionError(f"a failed load is not counted: {phase['ff_1p32V_85C']}")
+    text = crossings.load_section(broken)
+    for corner in ("ff_1p32V_85C", "ff_1p32V_m20C"):
+        row = [line for line in text.splitlines() if line.startswith(corner + " ")][0]
+        if "1 of 2 loads read" not in row:
+            raise AssertionError(f"an incomplete corner reads as judged: {row}")
+    margin = ("openloop", "gain_margin_db", None, 6.0, "every load")
+    cells = [crossings.margin_cell(case, margin) for case in broken[-4:]]
+    if cells != ["failed", "met", "missing", "met"]:
+        raise AssertionError(f"margin cells {cells}")
+
+
 def test_row_scope():
     limits = records.load_limits()
     rows = {row["name"]: row for row in limits["spec"]}
@@ -279,7 +334,8 @@ def test_crossings_page():
 
 TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_logs, test_signoff_output,
          test_statistics, test_regularized_gamma, test_chi_square_quantile, test_sigma_interval, test_worst,
-         test_row_scope, test_current_spread, test_mismatch_samples, test_crossings_page]
+         test_worst_by_group, test_load_minima, test_row_scope, test_current_spread, test_mismatch_samples,
+         test_crossings_page]
 
 
 def main():
