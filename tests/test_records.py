@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tests of the design records' parsing and statistics"""
 
+import glob
 import math
 import os
 import sys
@@ -96,6 +97,75 @@ def test_flatten():
     if (joined["drain"], joined["gate"], joined["source"], joined["diode"]) != ("xdut.mid", "inp", "0", False):
         raise AssertionError(f"XSUB.XN1 nodes {joined}")
     fails(lambda: saturation.flatten(subckts, "no_such_cell", "xdut", nets), "unknown cell", (KeyError,))
+
+
+def idle_result(corner, currents, op_scale=1.0, failed=None):
+    """A saturation result with the given transient currents in uA, and operating points scaled from them."""
+    names = saturation.OUTPUT_DEVICES + saturation.STACK_DEVICES
+    return {"corner": corner, "failed": failed, "missing": [],
+            "transient": {name: {"end_ua": value, "check_ua": value} for name, value in zip(names, currents)},
+            "points": {name: {"id_ua": op_scale * value} for name, value in zip(names, currents)}}
+
+
+def test_idle_current():
+    # Check the ratio and its 25% on both sides of typical
+    close(records.ratio_within(137.4, 110.0, 0.25)[0], 137.4 / 110.0, 1e-12, "ratio")
+    for value, want in [(137.0, True), (138.0, False), (83.0, True), (82.0, False), (110.0, True)]:
+        if records.ratio_within(value, 110.0, 0.25)[1] != want:
+            raise AssertionError(f"{value} uA against 110 uA within 25% should be {want}")
+    fails(lambda: records.ratio_within(100.0, 0.0, 0.25), "zero typical", (ValueError,))
+    fails(lambda: records.ratio_within(-100.0, 110.0, 0.25), "negative current", (ValueError,))
+
+    # Take MP and MN at every corner against typical, whatever the order
+    results = [idle_result("ss_1p14V_m20C", [65.8, 66.0, 3.1, 4.0]),
+               idle_result("tt_1p20V_27C", [110.0, 110.0, 3.7, 4.5]),
+               idle_result("ff_1p32V_m20C", [137.0, 140.0, 4.0, 4.9], op_scale=1.02),
+               idle_result("ff_1p32V_85C", [], failed="timestep too small")]
+    for order in (results, results[::-1]):
+        rows = {row["corner"]: row for row in saturation.idle_rows(order)}
+        close(rows["ss_1p14V_m20C"]["ratio"]["XCORE.XOUT.XMN"], 0.6, 1e-12, "MN ratio at ss")
+        if rows["ss_1p14V_m20C"]["within"] is not False or rows["tt_1p20V_27C"]["within"] is not True:
+            raise AssertionError("ss at 0.6 of typical must be outside, typical within")
+        if rows["ff_1p32V_m20C"]["within"] is not False:
+            raise AssertionError("MN at 1.27 of typical must put the corner outside, with MP within")
+        close(rows["ff_1p32V_m20C"]["difference"], 2.0, 1e-9, "operating point against transient")
+        close(rows["tt_1p20V_27C"]["difference"], 0.0, 1e-9, "equal operating point")
+        if rows["ff_1p32V_85C"]["failed"] != "timestep too small":
+            raise AssertionError("a failed corner is not kept")
+    lines = saturation.idle_section(results).splitlines()
+    if not any(line.startswith("ff_1p32V_85C ") and line.split()[1] == "failed" for line in lines):
+        raise AssertionError("the idle table hides the failed corner")
+    if not any(line.startswith("ff_1p32V_m20C ") and line.split()[-1] == "2.00" for line in lines):
+        raise AssertionError("the idle table hides the 2% difference")
+
+    # Give no ratio without a typical run
+    rows = saturation.idle_rows([results[0], idle_result("tt_1p20V_27C", [], failed="no log")])
+    if rows[0]["within"] is not None or rows[0]["ratio"]:
+        raise AssertionError(f"a ratio without typical: {rows[0]}")
+
+
+def test_transient_currents():
+    subckts = saturation.read_subckts(glob.glob(os.path.join(ROOT, "circuit", "*.sp")))
+    devices = saturation.flatten(subckts, saturation.TOP, "xdut", saturation.TOP_NETS)
+    deck = saturation.deck(devices)
+    for name in ("tran_id_xcore_xout_xmp", "tran_id_xcore_xout_xmn", "tran_id_xcore_xclassab_xms1",
+                 "tran_id_xcore_xclassab_xms2"):
+        if f"print {name}" not in deck:
+            raise AssertionError(f"the deck does not print {name}")
+    log = "".join(f"tran_id_{key} = {value}\ntran_check_{key} = {value}\n" for key, value in
+                  [("xcore_xout_xmp", "1.101e-04"), ("xcore_xout_xmn", "1.100e-04"),
+                   ("xcore_xclassab_xms1", "3.71e-06"), ("xcore_xclassab_xms2", "4.53e-06")])
+    currents = saturation.transient_currents(records.figures(log), devices)
+    close(currents["XCORE.XOUT.XMP"]["end_ua"], 110.1, 1e-9, "MP in uA")
+    close(currents["XCORE.XCLASSAB.XMS2"]["end_ua"], 4.53, 1e-9, "MS2 in uA")
+    short = log.replace("tran_id_xcore_xout_xmn = 1.100e-04\n", "")
+    fails(lambda: saturation.transient_currents(records.figures(short), devices), "missing MN current")
+    fails(lambda: records.figures(log.replace("1.100e-04", "1.100e-04uA")), "garbled MN current")
+
+    # Refuse a circuit without the output devices
+    cell = saturation.read_subckts([os.path.join(CASES, "records_two_level.sp")])
+    small = saturation.flatten(cell, "rec_top", "xdut", saturation.TOP_NETS)
+    fails(lambda: saturation.deck(small), "no output stage", (KeyError,))
 
 
 # Logs and signoff output
@@ -332,10 +402,10 @@ def test_crossings_page():
         raise AssertionError("exit status")
 
 
-TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_logs, test_signoff_output,
-         test_statistics, test_regularized_gamma, test_chi_square_quantile, test_sigma_interval, test_worst,
-         test_worst_by_group, test_load_minima, test_row_scope, test_current_spread, test_mismatch_samples,
-         test_crossings_page]
+TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_idle_current, test_transient_currents,
+         test_logs, test_signoff_output, test_statistics, test_regularized_gamma, test_chi_square_quantile,
+         test_sigma_interval, test_worst, test_worst_by_group, test_load_minima, test_row_scope, test_current_spread,
+         test_mismatch_samples, test_crossings_page]
 
 
 def main():
