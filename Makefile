@@ -20,7 +20,7 @@ $(addprefix bench-,$(BENCHES)): bench-%: layout
 pz:
 	python3 benches/pz.py
 
-# Record the benches at the corners and crossings
+# Record the benches at the corners and crossings, openloop from 0 to 200 pF
 crossings: layout
 	python3 benches/crossings.py
 
@@ -28,7 +28,7 @@ crossings: layout
 datasheet-records: layout
 	python3 benches/datasheet.py
 
-# Record VDS - VDSAT of every MOS device at every corner and crossing
+# Record VDS - VDSAT of every MOS device and the idle currents at every corner and crossing
 saturation: layout
 	python3 benches/saturation.py
 
