@@ -310,12 +310,16 @@ The transient ramps the supply, IREF and the input from 0 in 1 us and runs to {T
     outside = [row["corner"] for row in rows if not row["failed"] and row["within"] is False]
     apart = [row["corner"] for row in rows
              if not row["failed"] and row["difference"] is not None and row["difference"] > 100 * OP_AGREEMENT]
+    unjudged = [row["corner"] for row in rows if row["failed"] or row["within"] is None or row["difference"] is None]
+    scope = "every corner that was read" if unjudged else "every corner"
     text += "\n"
     text += (f"The idle current is outside {100 * IDLE_TOLERANCE:.0f}% of typical at {', '.join(outside)}. "
-             if outside else f"The idle current is within {100 * IDLE_TOLERANCE:.0f}% of typical at every corner. ")
+             if outside else f"The idle current is within {100 * IDLE_TOLERANCE:.0f}% of typical at {scope}. ")
     text += (f"The operating point differs from the transient by more than {100 * OP_AGREEMENT:.0f}% at "
              f"{', '.join(apart)}.\n" if apart else
-             f"The operating point agrees with the transient within {100 * OP_AGREEMENT:.0f}% at every corner.\n")
+             f"The operating point agrees with the transient within {100 * OP_AGREEMENT:.0f}% at {scope}.\n")
+    if unjudged:
+        text += f"\nNo idle current or no comparison could be made at {', '.join(unjudged)}.\n"
     unsettled = unsettled_devices(results)
     if unsettled:
         text += ("\nThese currents still moved by more than 1% over the last microsecond: "

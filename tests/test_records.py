@@ -137,6 +137,8 @@ def test_idle_current():
         raise AssertionError("the idle table hides the failed corner")
     if not any(line.startswith("ff_1p32V_m20C ") and line.split()[-1] == "2.00" for line in lines):
         raise AssertionError("the idle table hides the 2% difference")
+    if "could be made at ff_1p32V_85C." not in " ".join(lines):
+        raise AssertionError("the failed corner is not named under the idle table")
 
     # Give no ratio without a typical run
     rows = saturation.idle_rows([results[0], idle_result("tt_1p20V_27C", [], failed="no log")])
