@@ -179,23 +179,27 @@ The offset row in CI (at most 2 mV) is judged on {ROW_SAMPLES} samples, which ar
 def current_section(results):
     text = "\n" + records.heading("Supply current", "-")
     result = next((result for result in results if result["key"] == CURRENT_RUN), None)
-    count = min(CURRENT_SAMPLES, result["count"]) if result else CURRENT_SAMPLES
+    total = result["count"] if result else CURRENT_SAMPLES
+    count = min(CURRENT_SAMPLES, total)
     text += f"""
-The supply current (``idd_ua``, IREF and its 10 MOhm included) is averaged by the offset bench over the same microsecond as the offset, at {TYPICAL} on the extracted core, over seeds 1 to {count}. The project holds mean + 3 sigma to at most {CURRENT_LIMIT_UA:.0f} uA, the limit of the supply-current row.
+The supply current (``idd_ua``, IREF and its 10 MOhm included) is averaged by the offset bench over the same microsecond as the offset, at {TYPICAL} on the extracted core. The project holds mean + 3 sigma over seeds 1 to {count} to at most {CURRENT_LIMIT_UA:.0f} uA, the limit of the supply-current row. All {total} seeds are given as well, because their spread is the better estimate.
 
 """
-    values = values_of(result, "idd_ua", count) if result else {}
-    if len(values) < 2:
-        return text + f"Only {len(values)} samples printed idd_ua, so the spread is missing.\n"
-    stats = current_spread(list(values.values()), CURRENT_LIMIT_UA)
-    state = "met" if stats["three_sigma"] <= CURRENT_LIMIT_UA else "missed"
+    rows = []
+    for last in sorted({count, total}):
+        values = values_of(result, "idd_ua", last) if result else {}
+        if len(values) < 2:
+            rows.append([f"1 to {last}", f"{len(values)}"] + ["missing"] * 8)
+            continue
+        stats = current_spread(list(values.values()), CURRENT_LIMIT_UA)
+        state = "met" if stats["three_sigma"] <= CURRENT_LIMIT_UA else "missed"
+        rows.append([f"1 to {last}", f"{stats['count']}", records.fmt(result["nominal"].get("idd_ua")),
+                     f"{stats['mean']:.1f}", f"{stats['sigma']:.2f}", f"{stats['low']:.2f} to {stats['high']:.2f}",
+                     f"{stats['three_sigma']:.1f}", f"{stats['min']:.1f} to {stats['max']:.1f}",
+                     f"{stats['above']}", state])
     text += records.table(
-        ["Samples", "Nominal (uA)", "Mean (uA)", "Sigma (uA)", "Mean + 3 sigma (uA)", "Least (uA)",
-         "Greatest (uA)", f"Above {CURRENT_LIMIT_UA:.0f} uA", "Status"],
-        [[f"{stats['count']} of {count}", records.fmt(result["nominal"].get("idd_ua")), f"{stats['mean']:.1f}",
-          f"{stats['sigma']:.2f}", f"{stats['three_sigma']:.1f}", f"{stats['min']:.1f}", f"{stats['max']:.1f}",
-          f"{stats['above']}", state]])
-    text += f"\nThe 95% interval of this sigma is {stats['low']:.2f} to {stats['high']:.2f} uA.\n"
+        ["Seeds", "Read", "Nominal (uA)", "Mean (uA)", "Sigma (uA)", "Sigma, 95% (uA)", "Mean + 3 sigma (uA)",
+         "Range (uA)", f"Above {CURRENT_LIMIT_UA:.0f} uA", "Status"], rows)
     return text
 
 
@@ -348,11 +352,12 @@ def main(arguments=None):
                 problems.append(f"{result['key']} nominal: {name} missing")
         problems += [f"{result['key']} {sample}: failed, {reason}" for sample, reason in result["failed"].items()]
     current = next(result for result in results if result["key"] == CURRENT_RUN)
-    values = values_of(current, "idd_ua", min(CURRENT_SAMPLES, current["count"]))
-    if len(values) >= 2:
-        stats = current_spread(list(values.values()), CURRENT_LIMIT_UA)
-        records.progress(f"supply current over {stats['count']} samples: mean + 3 sigma {stats['three_sigma']:.1f} uA "
-                         f"against {CURRENT_LIMIT_UA:.0f} uA, {stats['above']} above")
+    for last in sorted({min(CURRENT_SAMPLES, current["count"]), current["count"]}):
+        values = values_of(current, "idd_ua", last)
+        if len(values) >= 2:
+            stats = current_spread(list(values.values()), CURRENT_LIMIT_UA)
+            records.progress(f"supply current over seeds 1 to {last}: mean + 3 sigma {stats['three_sigma']:.1f} uA "
+                             f"against {CURRENT_LIMIT_UA:.0f} uA, {stats['above']} above")
     return records.exit_status(problems)
 
 

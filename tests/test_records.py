@@ -378,6 +378,9 @@ def test_mismatch_samples():
     text = mismatch.failed_section([result])
     if "2.0e-01x" not in text or "no run folder" not in text:
         raise AssertionError(f"the failed seeds are not listed: {text}")
+    current = mismatch.current_section([result]).splitlines()
+    if not any(line.startswith("1 to 5 ") and line.split()[3] == "2" for line in current):
+        raise AssertionError(f"the supply current row does not read 2 of 5 seeds: {current}")
     table = mismatch.samples_section([result])
     if not any(line.startswith("4 ") and "failed" in line for line in table.splitlines()):
         raise AssertionError("seed 4 does not read failed in the samples table")
