@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tests of the design records' parsing and statistics"""
 
+import glob
 import math
 import os
 import sys
@@ -98,6 +99,77 @@ def test_flatten():
     fails(lambda: saturation.flatten(subckts, "no_such_cell", "xdut", nets), "unknown cell", (KeyError,))
 
 
+def idle_result(corner, currents, op_scale=1.0, failed=None):
+    """A saturation result with the given transient currents in uA, and operating points scaled from them."""
+    names = saturation.OUTPUT_DEVICES + saturation.STACK_DEVICES
+    return {"corner": corner, "failed": failed, "missing": [],
+            "transient": {name: {"end_ua": value, "check_ua": value} for name, value in zip(names, currents)},
+            "points": {name: {"id_ua": op_scale * value} for name, value in zip(names, currents)}}
+
+
+def test_idle_current():
+    # Check the ratio and its 25% on both sides of typical
+    close(records.ratio_within(137.4, 110.0, 0.25)[0], 137.4 / 110.0, 1e-12, "ratio")
+    for value, want in [(137.0, True), (138.0, False), (83.0, True), (82.0, False), (110.0, True)]:
+        if records.ratio_within(value, 110.0, 0.25)[1] != want:
+            raise AssertionError(f"{value} uA against 110 uA within 25% should be {want}")
+    fails(lambda: records.ratio_within(100.0, 0.0, 0.25), "zero typical", (ValueError,))
+    fails(lambda: records.ratio_within(-100.0, 110.0, 0.25), "negative current", (ValueError,))
+
+    # Take MP and MN at every corner against typical, whatever the order
+    results = [idle_result("ss_1p14V_m20C", [65.8, 66.0, 3.1, 4.0]),
+               idle_result("tt_1p20V_27C", [110.0, 110.0, 3.7, 4.5]),
+               idle_result("ff_1p32V_m20C", [137.0, 140.0, 4.0, 4.9], op_scale=1.02),
+               idle_result("ff_1p32V_85C", [], failed="timestep too small")]
+    for order in (results, results[::-1]):
+        rows = {row["corner"]: row for row in saturation.idle_rows(order)}
+        close(rows["ss_1p14V_m20C"]["ratio"]["XCORE.XOUT.XMN"], 0.6, 1e-12, "MN ratio at ss")
+        if rows["ss_1p14V_m20C"]["within"] is not False or rows["tt_1p20V_27C"]["within"] is not True:
+            raise AssertionError("ss at 0.6 of typical must be outside, typical within")
+        if rows["ff_1p32V_m20C"]["within"] is not False:
+            raise AssertionError("MN at 1.27 of typical must put the corner outside, with MP within")
+        close(rows["ff_1p32V_m20C"]["difference"], 2.0, 1e-9, "operating point against transient")
+        close(rows["tt_1p20V_27C"]["difference"], 0.0, 1e-9, "equal operating point")
+        if rows["ff_1p32V_85C"]["failed"] != "timestep too small":
+            raise AssertionError("a failed corner is not kept")
+    lines = saturation.idle_section(results).splitlines()
+    if not any(line.startswith("ff_1p32V_85C ") and line.split()[1] == "failed" for line in lines):
+        raise AssertionError("the idle table hides the failed corner")
+    if not any(line.startswith("ff_1p32V_m20C ") and line.split()[-1] == "2.00" for line in lines):
+        raise AssertionError("the idle table hides the 2% difference")
+    if "could be made at ff_1p32V_85C." not in " ".join(lines):
+        raise AssertionError("the failed corner is not named under the idle table")
+
+    # Give no ratio without a typical run
+    rows = saturation.idle_rows([results[0], idle_result("tt_1p20V_27C", [], failed="no log")])
+    if rows[0]["within"] is not None or rows[0]["ratio"]:
+        raise AssertionError(f"a ratio without typical: {rows[0]}")
+
+
+def test_transient_currents():
+    subckts = saturation.read_subckts(glob.glob(os.path.join(ROOT, "circuit", "*.sp")))
+    devices = saturation.flatten(subckts, saturation.TOP, "xdut", saturation.TOP_NETS)
+    deck = saturation.deck(devices)
+    for name in ("tran_id_xcore_xout_xmp", "tran_id_xcore_xout_xmn", "tran_id_xcore_xclassab_xms1",
+                 "tran_id_xcore_xclassab_xms2"):
+        if f"print {name}" not in deck:
+            raise AssertionError(f"the deck does not print {name}")
+    log = "".join(f"tran_id_{key} = {value}\ntran_check_{key} = {value}\n" for key, value in
+                  [("xcore_xout_xmp", "1.101e-04"), ("xcore_xout_xmn", "1.100e-04"),
+                   ("xcore_xclassab_xms1", "3.71e-06"), ("xcore_xclassab_xms2", "4.53e-06")])
+    currents = saturation.transient_currents(records.figures(log), devices)
+    close(currents["XCORE.XOUT.XMP"]["end_ua"], 110.1, 1e-9, "MP in uA")
+    close(currents["XCORE.XCLASSAB.XMS2"]["end_ua"], 4.53, 1e-9, "MS2 in uA")
+    short = log.replace("tran_id_xcore_xout_xmn = 1.100e-04\n", "")
+    fails(lambda: saturation.transient_currents(records.figures(short), devices), "missing MN current")
+    fails(lambda: records.figures(log.replace("1.100e-04", "1.100e-04uA")), "garbled MN current")
+
+    # Refuse a circuit without the output devices
+    cell = saturation.read_subckts([os.path.join(CASES, "records_two_level.sp")])
+    small = saturation.flatten(cell, "rec_top", "xdut", saturation.TOP_NETS)
+    fails(lambda: saturation.deck(small), "no output stage", (KeyError,))
+
+
 # Logs and signoff output
 
 def test_logs():
@@ -146,6 +218,41 @@ def test_statistics():
     fails(lambda: records.statistics([1.0]), "one sample", (ValueError,))
 
 
+def test_regularized_gamma():
+    # Check P(1, x) = 1 - exp(-x) and P(1/2, x) = erf(sqrt(x)) on both branches
+    for x in (0.3, 1.5, 8.0):
+        close(records.regularized_gamma(1.0, x), 1 - math.exp(-x), 1e-12, f"P(1, {x})")
+        close(records.regularized_gamma(0.5, x), math.erf(math.sqrt(x)), 1e-12, f"P(1/2, {x})")
+    close(records.regularized_gamma(3.0, 0.0), 0.0, 0, "P(3, 0)")
+    fails(lambda: records.regularized_gamma(0.0, 1.0), "zero shape", (ValueError,))
+    fails(lambda: records.regularized_gamma(2.0, -1.0), "negative x", (ValueError,))
+
+
+def test_chi_square_quantile():
+    # Compare with tabulated quantiles, to 3 decimals
+    table = [(0.025, 49, 31.555), (0.975, 49, 70.222), (0.025, 199, 161.826), (0.975, 199, 239.960),
+             (0.95, 1, 3.841), (0.025, 9, 2.700), (0.975, 9, 19.023), (0.5, 2, 1.386)]
+    for probability, freedom, want in table:
+        close(records.chi_square_quantile(probability, freedom), want, 0.0015, f"chi2({probability}, {freedom})")
+    fails(lambda: records.chi_square_quantile(0.0, 9), "probability 0", (ValueError,))
+    fails(lambda: records.chi_square_quantile(1.0, 9), "probability 1", (ValueError,))
+    fails(lambda: records.chi_square_quantile(0.5, 0), "no degree of freedom", (ValueError,))
+
+
+def test_sigma_interval():
+    # Check a sigma of 2 mV from 50 and from 200 values against the tabulated quantiles
+    low, high = records.sigma_interval(2.0, 50)
+    close(low, 2.0 * math.sqrt(49 / 70.222), 1e-4, "lower bound of 50")
+    close(high, 2.0 * math.sqrt(49 / 31.555), 1e-4, "upper bound of 50")
+    low, high = records.sigma_interval(0.5, 200)
+    close(low, 0.5 * math.sqrt(199 / 239.960), 1e-5, "lower bound of 200")
+    close(high, 0.5 * math.sqrt(199 / 161.826), 1e-5, "upper bound of 200")
+    if not low < 0.5 < high:
+        raise AssertionError(f"interval {low} to {high} does not hold the sigma")
+    fails(lambda: records.sigma_interval(1.0, 1), "one value", (ValueError,))
+    fails(lambda: records.sigma_interval(-1.0, 50), "negative sigma", (ValueError,))
+
+
 def test_worst():
     cases = [("ss", 61.0), ("ff", 70.5)]
     for order in (cases, cases[::-1]):
@@ -157,6 +264,61 @@ def test_worst():
     fails(lambda: records.worst(cases, "mean"), "unknown sense", (ValueError,))
 
 
+def test_worst_by_group():
+    triples = [("ss", "20p", 61.0), ("ff", "0", 58.0), ("ss", "200p", 52.5), ("ff", "150p", 60.0)]
+    for order in (triples, triples[::-1]):
+        least = records.worst_by_group(order, "min")
+        if least != {"ss": ("200p", 52.5), "ff": ("0", 58.0)}:
+            raise AssertionError(f"least by group of {order}: {least}")
+        greatest = records.worst_by_group(order, "max")
+        if greatest != {"ss": ("20p", 61.0), "ff": ("150p", 60.0)}:
+            raise AssertionError(f"greatest by group of {order}: {greatest}")
+    fails(lambda: records.worst_by_group(triples, "median"), "unknown sense", (ValueError,))
+
+
+def openloop_case(corner, load, pm_deg, gain_margin_db, failed=None):
+    figures = {"pm_deg": pm_deg, "gain_margin_db": gain_margin_db}
+    return {"bench": "openloop", "corner": corner, "load": load, "note": None, "failed": failed,
+            "figures": {name: value for name, value in figures.items() if value is not None}, "verdicts": {}}
+
+
+def test_load_minima():
+    # Take each corner's least margins over the loads, in both orders
+    cases = [openloop_case("tt_1p20V_27C", "0", 64.3, 25.2), openloop_case("tt_1p20V_27C", "200p", 57.5, 8.5),
+             openloop_case("tt_1p20V_27C", "100p", 61.3, 12.7),
+             openloop_case("ss_1p14V_m20C_bcs", "20p", 62.5, 18.3),
+             openloop_case("ss_1p14V_m20C_bcs", "200p", 50.4, 5.0)]
+    for order in (cases, cases[::-1]):
+        phase = crossings.load_minima(order, "pm_deg")
+        if phase != {"tt_1p20V_27C": ("200p", 57.5, 3, 3), "ss_1p14V_m20C_bcs": ("200p", 50.4, 2, 2)}:
+            raise AssertionError(f"least phase margins {phase}")
+        gain = crossings.load_minima(order, "gain_margin_db")
+        if gain["ss_1p14V_m20C_bcs"] != ("200p", 5.0, 2, 2):
+            raise AssertionError(f"least gain margin {gain}")
+    text = crossings.load_section(cases)
+    row = [line for line in text.splitlines() if line.startswith("ss_1p14V_m20C_bcs ")][0]
+    if row.split()[3:] != ["met", "5", "200p", "missed"]:
+        raise AssertionError(f"a gain margin of 5 dB against 6 dB does not read missed: {row}")
+
+    # Read a corner with a failed load and one with a missing figure as incomplete
+    broken = cases + [openloop_case("ff_1p32V_85C", "0", None, None, failed="timestep too small"),
+                      openloop_case("ff_1p32V_85C", "200p", 51.6, 8.4),
+                      openloop_case("ff_1p32V_m20C", "0", 64.0, None),
+                      openloop_case("ff_1p32V_m20C", "200p", 54.7, 6.1)]
+    phase = crossings.load_minima(broken, "pm_deg")
+    if phase["ff_1p32V_85C"] != ("200p", 51.6, 1, 2):
+        raise AssertionError(f"a failed load is not counted: {phase['ff_1p32V_85C']}")
+    text = crossings.load_section(broken)
+    for corner in ("ff_1p32V_85C", "ff_1p32V_m20C"):
+        row = [line for line in text.splitlines() if line.startswith(corner + " ")][0]
+        if "1 of 2 loads read" not in row:
+            raise AssertionError(f"an incomplete corner reads as judged: {row}")
+    margin = ("openloop", "gain_margin_db", None, 6.0, "every load")
+    cells = [crossings.margin_cell(case, margin) for case in broken[-4:]]
+    if cells != ["failed", "met", "missing", "met"]:
+        raise AssertionError(f"margin cells {cells}")
+
+
 def test_row_scope():
     limits = records.load_limits()
     rows = {row["name"]: row for row in limits["spec"]}
@@ -166,6 +328,64 @@ def test_row_scope():
     for name, corner, load, want in checks:
         if records.row_applies(rows[name], corner, load) != want:
             raise AssertionError(f"{name} at {corner} {load}")
+
+
+# Mismatch records
+
+def fake_signoff(logs):
+    """A stand-in for records.simulate that writes the given run logs, {seed or None: text}, and no others."""
+    def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=records.CONFIG):
+        for sample, text in logs.items():
+            if (sample is None) != (samples in (None, 0)):
+                continue
+            folder = os.path.join(out, "spec", bench, corner + (f"_sample_{sample}" if sample else ""))
+            os.makedirs(folder)
+            write(folder, "run.log", text)
+        return 0, "Not a sign-off. Schematic of hiprailbuffer_bias; runs in build\n"
+    return simulate
+
+
+def test_current_spread():
+    stats = mismatch.current_spread([210.0, 230.0, 220.0, 180.0], 220.0)
+    close(stats["mean"], 210.0, 1e-9, "mean")
+    close(stats["sigma"], math.sqrt(1400 / 3), 1e-9, "sigma")
+    close(stats["three_sigma"], 210.0 + 3 * math.sqrt(1400 / 3), 1e-9, "mean + 3 sigma")
+    if stats["above"] != 1:
+        raise AssertionError(f"{stats['above']} above 220 uA, want 1 (220 itself is not above)")
+    fails(lambda: mismatch.current_spread([200.0], 220.0), "one sample", (ValueError,))
+
+
+def test_mismatch_samples():
+    logs = {None: "offset_mv = 1.0e-01\nidd_ua = 1.9e+02\n",
+            1: "offset_mv = 5.0e-01\nidd_ua = 2.0e+02\n",
+            2: "offset_mv = 2.0e-01x\nidd_ua = 2.1e+02\n",
+            3: "offset_mv = -3.0e-01\n",
+            5: "offset_mv = 1.0e-01\nidd_ua = 2.3e+02\n"}
+    keep = (records.simulate, mismatch.OUT)
+    with tempfile.TemporaryDirectory() as folder:
+        records.simulate, mismatch.OUT = fake_signoff(logs), folder
+        try:
+            result = mismatch.run(("offset_extracted", "offset", "tt_1p20V_27C", 5, False, ["offset_mv", "idd_ua"]))
+        finally:
+            records.simulate, mismatch.OUT = keep
+    if sorted(result["failed"]) != [2, 4]:
+        raise AssertionError(f"failed seeds {sorted(result['failed'])}, want the garbled 2 and the absent 4")
+    close(result["nominal"]["offset_mv"], 0.1, 1e-12, "nominal offset")
+    if mismatch.missing_seeds(result, "idd_ua") != [2, 3, 4]:
+        raise AssertionError(f"seeds missing idd_ua {mismatch.missing_seeds(result, 'idd_ua')}")
+    if sorted(mismatch.values_of(result, "idd_ua", 3)) != [1]:
+        raise AssertionError("seeds past the count were read")
+    text = mismatch.failed_section([result])
+    if "2.0e-01x" not in text or "no run folder" not in text:
+        raise AssertionError(f"the failed seeds are not listed: {text}")
+    current = mismatch.current_section([result]).splitlines()
+    if not any(line.startswith("1 to 5 ") and line.split()[3] == "2" for line in current):
+        raise AssertionError(f"the supply current row does not read 2 of 5 seeds: {current}")
+    table = mismatch.samples_section([result])
+    if not any(line.startswith("4 ") and "failed" in line for line in table.splitlines()):
+        raise AssertionError("seed 4 does not read failed in the samples table")
+    if not any(line.startswith("3 ") and "missing" in line for line in table.splitlines()):
+        raise AssertionError("seed 3 does not read missing in the samples table")
 
 
 # Pages keep failures
@@ -187,8 +407,10 @@ def test_crossings_page():
         raise AssertionError("exit status")
 
 
-TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_logs, test_signoff_output,
-         test_statistics, test_worst, test_row_scope, test_crossings_page]
+TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_idle_current, test_transient_currents,
+         test_logs, test_signoff_output, test_statistics, test_regularized_gamma, test_chi_square_quantile,
+         test_sigma_interval, test_worst, test_worst_by_group, test_load_minima, test_row_scope, test_current_spread,
+         test_mismatch_samples, test_crossings_page]
 
 
 def main():
