@@ -2,10 +2,10 @@
 
 CONFIG := signoff/hiprailbuffer.toml
 TYPICAL := tt_1p20V_27C
-BENCHES := hold openloop swing psrr settle offset noise ripple
+BENCHES := hold openloop swing psrr settle offset noise ripple bias_step
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings datasheet-records saturation mismatch plots layout layout-plot test test-openloop test-records test-model test-fit test-rules test-datasheet signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings datasheet-records saturation mismatch plots layout layout-plot test test-openloop test-bias-step test-records test-model test-fit test-rules test-datasheet signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -50,10 +50,13 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-records test-model test-fit test-rules test-datasheet signoff
+test: test-openloop test-bias-step test-records test-model test-fit test-rules test-datasheet signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
+
+test-bias-step:
+	python3 tests/test_bias_step.py
 
 test-records:
 	python3 tests/test_records.py

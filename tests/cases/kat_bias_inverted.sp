@@ -1,0 +1,15 @@
+* Test cell whose BN falls as IREF rises, ringing at 100 MHz with a damping of 0.5
+
+.subckt kat_bias_inverted VDD VSS INP INN OUT IREF
+* Follow INP
+EOUT OUT VSS INP VSS 1
+
+* Take the reference current into 100 kOhm
+RREF IREF VSS 100k
+
+* Invert it into a series RLC
+EB NB VSS VSS IREF 1
+RS NB NL 159.15
+LS NL BN 253.3n
+CS BN VSS 10p
+.ends kat_bias_inverted
