@@ -6,6 +6,7 @@ XMR IREF BN VSS VSS sg13_lv_nmos w=4u l=2u ng=1          ; 1.25 uA/um keeps MS1 
 * Drive BN from a follower so that IREF and BN stay separate nets
 XMF VDD IREF BN VSS sg13_lv_nmos w=2u l=1u ng=1
 XMFS BN BN VSS VSS sg13_lv_nmos w=1u l=2u ng=1           ; about 1 uA keeps the follower on
+XCR IREF VSS cap_cmim w=26u l=26u                         ; 1 pF damps the XMR-XMF loop, which rings near 100 MHz without it
 
 * Make BP for the tail and the NMOS stack feed
 XMN1 BP BN VSS VSS sg13_lv_nmos w=4u l=2u ng=1          ; 5 uA
