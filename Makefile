@@ -5,7 +5,7 @@ TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple bias_step
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings datasheet-records saturation mismatch plots layout layout-plot test test-openloop test-bias-step test-records test-model test-fit test-rules test-datasheet signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz ratio crossings datasheet-records saturation mismatch plots layout layout-plot test test-openloop test-bias-step test-ratio test-records test-model test-fit test-rules test-datasheet signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -19,6 +19,10 @@ $(addprefix bench-,$(BENCHES)): bench-%: layout
 # Record the closed follower's poles for both second-stage ratios
 pz:
 	python3 benches/pz.py
+
+# Record the built circuit against the variant at the specification's literal ratio
+ratio:
+	python3 benches/ratio.py
 
 # Record the benches at the corners and crossings
 crossings: layout
@@ -50,13 +54,16 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-bias-step test-records test-model test-fit test-rules test-datasheet signoff
+test: test-openloop test-bias-step test-ratio test-records test-model test-fit test-rules test-datasheet signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
 
 test-bias-step:
 	python3 tests/test_bias_step.py
+
+test-ratio:
+	python3 tests/test_ratio.py
 
 test-records:
 	python3 tests/test_records.py

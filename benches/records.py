@@ -176,8 +176,8 @@ def row_applies(row, corner, load=None):
 
 # signoff
 
-def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=CONFIG):
-    """Run one bench through signoff sim on one core and return its exit code and output."""
+def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=CONFIG, root=ROOT):
+    """Run one bench through signoff sim on one core, in the project at root, and return its exit code and output."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
     if at:
         command += ["--at", at]
@@ -185,7 +185,7 @@ def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=
         command += ["--samples", str(samples)]
     if schematic:
         command.append("--schematic")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     output = result.stdout + result.stderr
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "signoff.out"), "w") as handle:
@@ -193,13 +193,13 @@ def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=
     return result.returncode, output
 
 
-def run_bench(bench, corner, out, at=None, config=CONFIG, log="run.log"):
+def run_bench(bench, corner, out, at=None, config=CONFIG, log="run.log", schematic=False, root=ROOT):
     """Run one bench at one corner and read the figures of its nominal run.
 
     Returns signoff's exit code and output, the run folder, the figures, and why the run
     failed (None when it did not).
     """
-    code, output = simulate(bench, corner, out, at=at, config=config)
+    code, output = simulate(bench, corner, out, at=at, config=config, schematic=schematic, root=root)
     result = {"code": code, "output": output, "folder": None, "figures": {}, "failed": None}
     folders = [path for name, path in run_folders(out, bench).items() if sample_number(name) is None]
     if len(folders) != 1:

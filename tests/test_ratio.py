@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Tests of the ratio record's measurements"""
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import ratio  # noqa: E402
+
+WORK = os.path.join(ROOT, "build", "tests", "ratio")
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def device(name, diode=False):
+    return {"name": name, "instance": "n.xdut." + name.lower() + ".nsg13", "diode": diode}
+
+
+DEVICES = [device(ratio.M21), device(ratio.M22, diode=True)] + [device(name) for name in ratio.M23] \
+    + [device(ratio.M24)]
+
+
+def gm_values(gm21, gm22, gm23, gm24):
+    """Probes as the log gives them, gm in S."""
+    values = {}
+    for name, value in [(ratio.M21, gm21), (ratio.M22, gm22), (ratio.M23[0], gm23),
+                        (ratio.M23[1], gm23), (ratio.M24, gm24)]:
+        values[f"@n.xdut.{name.lower()}.nsg13[gm]"] = value
+    return values
+
+
+def close(got, want, label):
+    if abs(got - want) > 1e-9 * max(1.0, abs(want)):
+        raise AssertionError(f"{label}: {got} against {want}")
+
+
+def fails(action, kinds, label):
+    try:
+        action()
+    except kinds as error:
+        print(f"  {label}: failed as it must ({error})")
+        return
+    raise AssertionError(f"{label}: passed, but must fail")
+
+
+def test_second_stage_gm():
+    # Mirror 2:1 from the two M23 copies, so gm2 = 0.4 mS against gmf = 0.1 mS
+    got = ratio.second_stage_gm(DEVICES, gm_values(0.2e-3, 0.1e-3, 0.1e-3, 0.1e-3))
+    close(got["mirror"], 2.0, "mirror")
+    close(got["gm2_ms"], 0.4, "gm2")
+    close(got["gmf_ms"], 0.1, "gmf")
+    close(got["ratio"], 4.0, "ratio")
+
+    # Swap gm21 and gm24, which must move the ratio the other way
+    got = ratio.second_stage_gm(DEVICES, gm_values(0.1e-3, 0.1e-3, 0.1e-3, 0.2e-3))
+    close(got["ratio"], 1.0, "swapped ratio")
+
+    # A weaker mirror diode raises the mirror ratio
+    got = ratio.second_stage_gm(DEVICES, gm_values(0.1e-3, 0.05e-3, 0.1e-3, 0.1e-3))
+    close(got["mirror"], 4.0, "mirror with a weak diode")
+    print("  second-stage gm: known answers met")
+
+    values = gm_values(0.2e-3, 0.1e-3, 0.1e-3, 0.1e-3)
+    del values[f"@n.xdut.{ratio.M24.lower()}.nsg13[gm]"]
+    fails(lambda: ratio.second_stage_gm(DEVICES, values), KeyError, "missing gm of M24")
+    fails(lambda: ratio.second_stage_gm(DEVICES[:-1], gm_values(0.2e-3, 0.1e-3, 0.1e-3, 0.1e-3)),
+          KeyError, "missing device M24")
+    fails(lambda: ratio.second_stage_gm(DEVICES, gm_values(0.2e-3, 0.0, 0.1e-3, 0.1e-3)),
+          ValueError, "zero gm of M22")
+
+
+def test_smallest_margin():
+    points = {ratio.M21: {"margin_mv": 40.0}, ratio.M22: {"margin_mv": -300.0},
+              ratio.M23[0]: {"margin_mv": 12.5}, ratio.M24: {"margin_mv": 30.0}}
+    name, value = ratio.smallest_margin(DEVICES, points)
+    if (name, value) != (ratio.M23[0], 12.5):
+        raise AssertionError(f"smallest margin {name} {value}, diodes must be left out")
+    points[ratio.M24]["margin_mv"] = -1.0
+    name, value = ratio.smallest_margin(list(reversed(DEVICES)), points)
+    if (name, value) != (ratio.M24, -1.0):
+        raise AssertionError(f"smallest margin in reverse order {name} {value}")
+    fails(lambda: ratio.smallest_margin(DEVICES, {}), ValueError, "no operating point")
+    print("  smallest margin: picked in both orders, diodes left out")
+
+
+def test_margin_state():
+    cases = [(55.1, 55.0, "min", "met"), (54.9, 55.0, "min", "missed"), (55.0, 55.0, "min", "met"),
+             (1.4, 1.5, "max", "met"), (1.6, 1.5, "max", "missed"), (None, 1.5, "max", "missing")]
+    for value, bound, sense, want in cases:
+        got = ratio.margin_state(value, bound, sense)
+        if got != want:
+            raise AssertionError(f"{value} against {sense} {bound}: {got}, not {want}")
+    print("  margin states: met, missed and missing on both senses")
+
+
+def test_patch():
+    root = ratio.make_copy("literal", ratio.PATCH, base=WORK)
+    text = open(os.path.join(root, "circuit", "second_stage.sp")).read()
+    about, added = ratio.patch_summary()
+    for line in added:
+        if line.split()[0] in ("XM21", "XM24") and line not in text:
+            raise AssertionError(f"the copy lacks '{line}'")
+    if len(added) != 3 or not about.startswith("Variant"):
+        raise AssertionError(f"patch summary: {len(added)} lines, '{about[:30]}'")
+    devices = ratio.write_op_deck(root)
+    deck = open(os.path.join(root, "benches", "saturation.sp")).read()
+    for name in [ratio.M21, ratio.M22, ratio.M24] + ratio.M23:
+        instance = next(entry["instance"] for entry in devices if entry["name"] == name)
+        if f"print @{instance}[gm]" not in deck:
+            raise AssertionError(f"the deck does not print gm of {name}")
+    print(f"  patch: applies to a copy and writes {len(added)} device lines")
+
+    # Apply a patch whose removed line the circuit lacks
+    fails(lambda: ratio.make_copy("literal_twice", os.path.relpath(garbled_patch(), ratio.records.ROOT), base=WORK),
+          RuntimeError, "patch that does not match")
+
+
+def garbled_patch():
+    """The variant's patch with one removed line that the circuit does not have."""
+    os.makedirs(WORK, exist_ok=True)
+    path = os.path.join(WORK, "garbled.patch")
+    text = open(os.path.join(ROOT, ratio.PATCH)).read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("-XM24 GP BPC X VDD sg13_lv_pmos w=40u", "-XM24 GP BPC X VDD sg13_lv_pmos w=41u"))
+    return path
+
+
+def main():
+    failed = 0
+    print("ratio record measurements")
+    for test in (test_second_stage_gm, test_smallest_margin, test_margin_state, test_patch):
+        try:
+            test()
+        except (AssertionError, RuntimeError, KeyError, ValueError) as error:
+            print(f"  FAIL {test.__name__}: {error}")
+            failed += 1
+    print("ratio: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
