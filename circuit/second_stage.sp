@@ -13,5 +13,5 @@ XM23B X DG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 XM24 GP BPC X VDD sg13_lv_pmos w=40u l=0.5u ng=4         ; twice the current of M21, gmf 0.40 mS against gm2 0.24 mS at typical
 
 * Hold the cascode gate to VSS
-XCB BPC VSS cap_cmim w=26u l=26u                        ; 1 pF; BPC alone is 30 kOhm and rings with M24 near 17 MHz
+XCB BPC VSS cap_cmim w=66u l=10.2u                      ; 1 pF; BPC alone is 30 kOhm and rings with M24 near 17 MHz
 .ends second_stage

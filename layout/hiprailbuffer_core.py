@@ -1,4 +1,5 @@
 # hiprailbuffer core layout
+import argparse
 import os
 import sys
 
@@ -37,14 +38,14 @@ SIZES = [
     ("MP",   96,    0.2,  24),
     ("MN",   30,    0.2,  24),
     ("XRZ",  1,     10.4, 1),
-    ("XCM1", 52,    52,   1),
-    ("XCM2", 58,    58,   1),
-    ("XCB",  26,    26,   1),
+    ("XCM1", 66,    41,   1),
+    ("XCM2", 66,    51,   1),
+    ("XCB",  66,    10.2, 1),
 ]
 SIZE = {name: (w, l, ng) for name, w, l, ng in SIZES}
 
-# Draw M3 and M4 as two half-width fingers each, so that they interdigitate
-SPLIT = {"M3": 2, "M4": 2}
+# Draw M3 and M4 as four fingers each, two in each of the mirror's rows
+SPLIT = {"M3": 4, "M4": 4}
 
 # Terminals: type, d g s b (caps: top, bottom; resistor: ends)
 TERMINALS = {
@@ -69,7 +70,8 @@ TERMINALS = {
     "MS3": ("nmos", "GN", "BNC", "VSS", "VSS"),
     "MP": ("pmos", "OUT", "GP", "VDD", "VDD"),
     "MN": ("nmos", "OUT", "GN", "VSS", "VSS"),
-    "DUMMY": ("pmos", "TAIL", "TAIL", "TAIL", "TAIL"),
+    "DP": ("pmos", "TAIL", "TAIL", "TAIL", "TAIL"),
+    "DN": ("nmos", "VSS", "VSS", "VSS", "VSS"),
     "XRZ": ("rppd", "V1", "Z"),
     "XCM1": ("cmim", "Z", "OUT"),
     "XCM2": ("cmim", "X", "OUT"),
@@ -77,8 +79,9 @@ TERMINALS = {
 }
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "BP", "BN", "BPC", "BNC"]
 
-# Size the pair's dummies as one pair finger
-SIZE["DUMMY"] = (SIZE["M1"][0] / SIZE["M1"][2], SIZE["M1"][1], 1)
+# Size each dummy as one finger of the devices beside it, the pair's and the mirror's
+SIZE["DP"] = (SIZE["M1"][0] / SIZE["M1"][2], SIZE["M1"][1], 1)
+SIZE["DN"] = (SIZE["M3"][0] / (SIZE["M3"][2] * SPLIT["M3"]), SIZE["M3"][1], 1)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -90,7 +93,7 @@ LAYERS = {
 # Wiring dimensions (um)
 TRACK_WIDTH = 0.4
 TRACK_SPACE = 0.4
-SPINE_SPACE = 0.6
+SPINE_SPACE = 0.5
 WIDE = {"VDD": 1.0, "VSS": 1.0, "OUT": 1.0}
 VIA = 0.19
 VIA_PAD = 0.29
@@ -99,8 +102,16 @@ DEVICE_GAP = 0.5
 GROUP_GAP = 2.0
 WELL_GAP = 3.0
 TAP_GAP = 0.8
-CHANNEL_MIN = 3.0
-CAP_GAP = 3.0
+CLEAR = 0.3
+CHANNEL_MIN = 2.0
+SPINE_GAP = 1.5
+
+# Capacitor dimensions (um): Metal5 beyond the MIM, the row between two MIMs, half a TopMetal1 via stack.
+# The row keeps a stack 1.64 um (TM1.b) from the other plate's TopMetal1, which the PCell draws 0.06 to
+# 0.55 um inside the MIM depending on its size.
+PLATE_MARGIN = 0.6
+CAP_GAP = 5.0
+STACK_HALF = 0.82
 
 
 def snap(value):
@@ -133,30 +144,59 @@ def um(value):
     return f"{snap(value):g}u"
 
 
+def wire_width(net):
+    return WIDE.get(net, TRACK_WIDTH)
+
+
 class Canvas:
-    """Shapes and instances of one band, in band coordinates"""
+    """Shapes, instances and wire ends of one band, in band coordinates"""
 
     def __init__(self):
         self.shapes = []
         self.instances = []
-        self.up = []
-        self.down = []
+        self.ends = []
         self.wells = []
 
     def box(self, name, x1, y1, x2, y2):
         self.shapes.append((name, db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))))
 
     def place(self, cell, x, y):
-        self.instances.append((cell, snap(x), snap(y)))
+        self.instances.append((cell, snap(x), snap(y), False))
+
+    # Record where a wire leaves the band, upwards (+1) or downwards (-1)
+    def end(self, net, x, y, width, side):
+        self.ends.append((net, snap(x), snap(y), width, side))
+
+    def flip(self):
+        self.shapes = [(name, db.DBox(b.left, -b.top, b.right, -b.bottom)) for name, b in self.shapes]
+        self.instances = [(cell, x, -y, not mirrored) for cell, x, y, mirrored in self.instances]
+        self.ends = [(net, x, -y, width, -side) for net, x, y, width, side in self.ends]
+        self.wells = [(net, x1, -y2, x2, -y1) for net, x1, y1, x2, y2 in self.wells]
+
+    def transform(self, x, y, mirrored):
+        return db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, y))
+
+    def extent(self):
+        found = db.DBox()
+        for _, box in self.shapes:
+            found += box
+        for cell, x, y, mirrored in self.instances:
+            found += cell.dbbox().transformed(self.transform(x, y, mirrored))
+        return found
 
     def emit(self, dy):
         for name, box in self.shapes:
             top.shapes(layer[name]).insert(box.moved(0, dy))
-        for cell, x, y in self.instances:
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, snap(y + dy))))
+        for cell, x, y, mirrored in self.instances:
+            top.insert(db.DCellInstArray(cell.cell_index(), self.transform(x, snap(y + dy), mirrored)))
 
 
 # Split device chunks into PCells that share diffusion
+def kind(device):
+    w, l, ng = SIZE[device]
+    return TERMINALS[device][0], round(w / (ng * SPLIT.get(device, 1)), 4), l
+
+
 def segments(chunks):
     """Flip each chunk of fingers so that as few PCells as possible are needed."""
     options = []
@@ -164,10 +204,6 @@ def segments(chunks):
         _, d, _, s, _ = TERMINALS[device]
         options.append([[(s, d)[i % 2] for i in range(count + 1)],
                         [(d, s)[i % 2] for i in range(count + 1)]])
-
-    def kind(device):
-        w, l, ng = SIZE[device]
-        return TERMINALS[device][0], round(w / (ng * SPLIT.get(device, 1)), 4), l, device == "DUMMY"
 
     cost = [[0.0, 0.001]]
     back = [[None, None]]
@@ -201,7 +237,7 @@ def segments(chunks):
             result[-1]["gates"] += gates
             result[-1]["devices"] += [device] * count
         else:
-            mos, width, length, _ = kind(device)
+            mos, width, length = kind(device)
             result.append({"mos": mos, "width": width, "length": length,
                            "strips": list(strips), "gates": gates, "devices": [device] * count})
     return result
@@ -221,26 +257,35 @@ def draw_segment(canvas, segment, x):
     polys = boxes(cell, "GatPoly")
     assert len(strips) == fingers + 1 and len(polys) == fingers, segment["devices"]
     for net, box in zip(segment["strips"], strips):
-        canvas.up.append((net, box.center().x + shift, box.top, box.width()))
+        canvas.end(net, box.center().x + shift, box.top, box.width(), 1)
 
     # Join each run of gates on one net with a contacted poly bar
     poly_bottom = min(box.bottom for box in polys)
+    contact_y = poly_bottom - 0.21
     start = 0
     while start < fingers:
         end = start
         while end + 1 < fingers and segment["gates"][end + 1] == segment["gates"][start]:
             end += 1
+        net = segment["gates"][start]
         first, last = polys[start], polys[end]
         widen = max(0.0, 0.15 - first.width() / 2)
         canvas.box("GatPoly", first.left + shift - widen, poly_bottom - GATE_BAR,
                    last.right + shift + widen, poly_bottom)
         centers = [polys[i].center().x + shift for i in range(start, end + 1)]
-        contact_y = poly_bottom - 0.21
         for cx in centers:
             canvas.box("Cont", cx - 0.08, contact_y - 0.08, cx + 0.08, contact_y + 0.08)
         canvas.box("Metal1", centers[0] - 0.13, contact_y - 0.13, centers[-1] + 0.13, contact_y + 0.13)
-        middle = centers[len(centers) // 2]
-        canvas.down.append((segment["gates"][start], middle, contact_y, 0.26))
+
+        # Tie a bar at either end to the strip beside it when they share a net, as dummies and diodes do
+        if start == 0 and segment["strips"][0] == net:
+            strip = strips[0].center().x + shift
+            canvas.box("Metal1", strip - 0.08, contact_y - 0.13, centers[0], strips[0].bottom)
+        elif end == fingers - 1 and segment["strips"][-1] == net:
+            strip = strips[-1].center().x + shift
+            canvas.box("Metal1", centers[-1], contact_y - 0.13, strip + 0.08, strips[-1].bottom)
+        else:
+            canvas.end(net, centers[len(centers) // 2], contact_y, 0.26, -1)
         start = end + 1
     return x + (right - left)
 
@@ -248,7 +293,7 @@ def draw_segment(canvas, segment, x):
 def draw_tap(canvas, mos, net, x, height):
     cell = pcell("ntap1" if mos == "pmos" else "ptap1", w="1u", l=um(height))
     canvas.place(cell, x, 0)
-    canvas.up.append((net, x + 0.5, height - 0.18, 0.3))
+    canvas.end(net, x + 0.5, height - 0.18, 0.3, 1)
     return x + 1.0
 
 
@@ -259,8 +304,8 @@ def draw_resistor(canvas, name, x):
     canvas.place(cell, x + 0.2, 0)
     ends = boxes(cell, "Metal1")
     ends.sort(key=lambda box: box.bottom)
-    canvas.down.append((bottom_net, x + 0.2 + ends[0].center().x, ends[0].center().y, ends[0].height()))
-    canvas.up.append((top_net, x + 0.2 + ends[-1].center().x, ends[-1].top, 0.3))
+    canvas.end(bottom_net, x + 0.2 + ends[0].center().x, ends[0].center().y, ends[0].height(), -1)
+    canvas.end(top_net, x + 0.2 + ends[-1].center().x, ends[-1].top, 0.3, 1)
     return x + w + 0.4
 
 
@@ -270,12 +315,12 @@ def draw_group(canvas, group, x):
         return draw_resistor(canvas, group["resistor"], x)
     parts = segments(group["chunks"])
     mos = parts[0]["mos"]
-    body = {TERMINALS[device][4] for part in parts for device in part["devices"]}
-    assert len(body) == 1, f"one body for each group, got {body}"
-    body = group.get("well", body.pop())
+    bodies = sorted({TERMINALS[device][4] for part in parts for device in part["devices"]})
+    assert len(bodies) == 1, f"one body for each group, got {bodies}"
+    body = group.get("well", bodies[0])
     height = max(1.0, max(part["width"] for part in parts))
     width = sum(len(p["gates"]) * (p["length"] + 0.38) + 0.3 for p in parts) + DEVICE_GAP * (len(parts) - 1)
-    both_sides = width > 12
+    both_sides = group.get("taps", "both" if width > 12 else "left") == "both"
 
     start = x
     x = draw_tap(canvas, mos, body, x, height) + TAP_GAP
@@ -303,43 +348,65 @@ def group_body(group):
     return TERMINALS[first][0], group.get("well", TERMINALS[first][4])
 
 
-def centroid(a, b, count, swap):
-    order = []
-    for i in range(count):
-        pair = (a, b) if (i % 2 == 0) != swap else (b, a)
-        order += [(pair[0], 1), (pair[1], 1)]
-    return order
-
-
 def fingers(name):
     return SIZE[name][2] * SPLIT.get(name, 1)
+
+
+# One row of the pair: a device's quarter at each end, the other's half inside, a dummy at each end
+def pair_row(outer, inner):
+    quarter = fingers(outer) // 4
+    return [("DP", 1), (outer, quarter), (inner, 2 * quarter), (outer, quarter), ("DP", 1)]
+
+
+# One row of the mirror: half of each device, a dummy at each end
+def mirror_row(first, second):
+    return [("DN", 1), (first, fingers(first) // 2), (second, fingers(second) // 2), ("DN", 1)]
+
+
+# A device's row with its replica inside
+def with_replica(device, replica):
+    half = fingers(device) // 2
+    return [(device, half), (replica, fingers(replica)), (device, fingers(device) - half)]
 
 
 # Strap the pair's n-well to its common source
 PAIR_WELL = "TAIL"
 
-# Arrange the bands, bottom to top
+# Arrange the bands, bottom to top. A flipped band has its gates on top. The lists "below" and
+# "above" order a band's wires in the channel on that side, nearest the band first.
 BANDS = [
-    [{"chunks": [("MN", fingers("MN")), ("MD3", fingers("MD3"))]},
-     {"chunks": [("MB2", fingers("MB2")), ("MD4", fingers("MD4"))]},
-     {"chunks": [("MS3", fingers("MS3"))]},
-     {"resistor": "XRZ"}],
-    [{"chunks": centroid("M3", "M4", fingers("M3"), False)},
-     {"chunks": [("M21", fingers("M21"))]},
-     {"chunks": [("MS1", fingers("MS1"))]}],
-    [{"chunks": [("DUMMY", 1)] + centroid("M1", "M2", fingers("M1") // 2, False) + [("DUMMY", 1)],
-      "well": PAIR_WELL}],
-    [{"chunks": [("DUMMY", 1)] + centroid("M1", "M2", fingers("M1") // 2, True) + [("DUMMY", 1)],
-      "well": PAIR_WELL}],
-    [{"chunks": [("M0", fingers("M0"))]},
-     {"chunks": [("M23A", fingers("M23A")), ("M22", fingers("M22")), ("M23B", fingers("M23B"))]},
-     {"chunks": [("M24", fingers("M24"))]},
-     {"chunks": [("MS2", fingers("MS2"))]}],
-    [{"chunks": [("MP", fingers("MP")), ("MD1", fingers("MD1"))]},
-     {"chunks": [("MB1", fingers("MB1"))]},
-     {"chunks": [("MD2", fingers("MD2"))]}],
+    {"groups": [{"chunks": with_replica("MN", "MD3")
+                 + [("MB2", fingers("MB2")), ("MD4", fingers("MD4")),
+                    ("MS3", fingers("MS3")), ("MS1", fingers("MS1"))]}]},
+    {"flip": True,
+     "groups": [{"chunks": mirror_row("M3", "M4"), "taps": "both"},
+                {"chunks": [("M21", fingers("M21"))]}]},
+    {"groups": [{"chunks": mirror_row("M4", "M3"), "taps": "both"}]},
+    {"flip": True, "pair": True, "below": ["TAIL", "D1", "V1"], "above": ["INN", "INP"],
+     "groups": [{"chunks": pair_row("M1", "M2"), "well": PAIR_WELL, "taps": "both"}]},
+    {"pair": True, "below": ["INP", "INN"], "above": ["TAIL", "V1", "D1"],
+     "groups": [{"chunks": pair_row("M2", "M1"), "well": PAIR_WELL, "taps": "both"}]},
+    {"groups": [{"chunks": [("M0", fingers("M0"))], "taps": "both"},
+                {"chunks": [("M23A", fingers("M23A")), ("M22", fingers("M22")), ("M23B", fingers("M23B")),
+                            ("M24", fingers("M24"))]},
+                {"resistor": "XRZ"}]},
+    {"groups": [{"chunks": with_replica("MP", "MD1") + [("MS2", fingers("MS2"))]},
+                {"chunks": [("MB1", fingers("MB1"))]},
+                {"chunks": [("MD2", fingers("MD2"))]}]},
 ]
-assert fingers("M1") == fingers("M2") and fingers("M1") % 2 == 0, "the pair needs an even, equal finger count"
+assert fingers("M1") == fingers("M2") and fingers("M1") % 4 == 0, "the pair needs equal finger counts of 4n"
+assert fingers("M3") == fingers("M4") and fingers("M3") % 2 == 0, "the mirror needs equal, even finger counts"
+
+# Spines beside the pair, in groups left to right, then the others at the right edge, left to right
+PAIR_SPINES = [["INN", "INP"], ["D1", "V1"], ["TAIL"]]
+SPINES = ["BPC", "BP", "NM", "PM", "NG", "PG", "VSS", "OUT", "VDD", "GN", "GP", "X", "Z", "DG"]
+
+# Capacitors bottom to top, each with the side of its top-plate connection
+CAPS = [("XCB", "above"), ("XCM1", "below"), ("XCM2", "below")]
+
+parser = argparse.ArgumentParser(description="Draw the hiprailbuffer core")
+parser.add_argument("--gds", default=GDS, help="GDS to write")
+args = parser.parse_args()
 
 # Draw each band in its own coordinates
 canvases = []
@@ -347,7 +414,7 @@ for number, band in enumerate(BANDS):
     canvas = Canvas()
     x = 0.0
     previous = None
-    for group in band:
+    for group in band["groups"]:
         body = group_body(group)
         if previous is not None:
             x += GROUP_GAP if body == previous else WELL_GAP
@@ -361,127 +428,181 @@ for number, band in enumerate(BANDS):
             last = merged.pop()
             well = (well[0], last[1], min(last[2], well[2]), well[3], max(last[4], well[4]))
         merged.append(well)
+    canvas.wells = merged
     for net, x1, y1, x2, y2 in merged:
         canvas.box("NWell", x1, y1, x2, y2)
-    canvas.wells = merged
+    if band.get("flip"):
+        canvas.flip()
     canvas.right = x
     canvases.append(canvas)
-    print(f"band {number}: {x:.1f} um wide, {len(canvas.up)} strips, {len(canvas.down)} gates")
-
-# Stack bands with a routing channel under and over each
-def wire_width(net):
-    return WIDE.get(net, TRACK_WIDTH)
+    print(f"band {number}: {x:.1f} um wide, {len(canvas.ends)} wire ends{', flipped' if band.get('flip') else ''}")
 
 
-def add_track(net, connections, dy):
-    global edge
-    width = wire_width(net)
-    center = edge + TRACK_SPACE + width / 2
-    edge = center + width / 2
-    tracks.append({"net": net, "y": snap(center), "from": [(x, y0, w) for n, x, y0, w in connections if n == net],
-                   "dy": dy})
+# Order one side's nets in a channel, from the band outward. OUT goes nearest the band with the supplies
+# next to it, to keep the gate lines of the class-AB control off OUT's tracks.
+def side_order(nets, near):
+    first = [net for net in near + ["OUT", "VSS", "VDD"] if net in nets]
+    return first + sorted(net for net in nets if net not in first)
 
 
+# Stack the bands with a channel of tracks under, between and over them
 tracks = []
 offsets = []
 edge = 0.0
-for number, canvas in enumerate(canvases):
+for number in range(len(canvases) + 1):
+    lower = canvases[number - 1] if number else None
+    upper = canvases[number] if number < len(canvases) else None
+    rising = [end for end in lower.ends if end[4] > 0] if lower else []
+    falling = [end for end in upper.ends if end[4] < 0] if upper else []
+    low_nets = side_order({end[0] for end in rising}, BANDS[number - 1].get("above", []) if lower else [])
+    high_nets = side_order({end[0] for end in falling}, BANDS[number].get("below", []) if upper else [])[::-1]
+
+    # Give each side its own tracks, sharing one where the two sides meet on one net
+    lanes = [{"net": net, "low": [end for end in rising if end[0] == net], "high": []} for net in low_nets]
+    for net in high_nets:
+        ends = [end for end in falling if end[0] == net]
+        if lanes and lanes[-1]["net"] == net and not lanes[-1]["high"] and net == high_nets[0]:
+            lanes[-1]["high"] = ends
+        else:
+            lanes.append({"net": net, "low": [], "high": ends})
+
     start = edge
-    if number:
-        for net in sorted({net for net, *_ in canvases[number - 1].up}):
-            add_track(net, canvases[number - 1].up, offsets[-1])
-        edge += TRACK_SPACE
-    pending = len(tracks)
-    for net in sorted({net for net, *_ in canvas.down}):
-        add_track(net, canvas.down, None)
-    bottom = min(min(y0 for _, _, y0, _ in canvas.down) - 0.3, -0.6)
-    base = snap(max(edge + 0.4 - bottom, start + CHANNEL_MIN))
-    for track in tracks[pending:]:
-        track["dy"] = base
+    edge += CLEAR
+    for index, lane in enumerate(lanes):
+        width = wire_width(lane["net"])
+        center = edge + (TRACK_SPACE if index else 0) + width / 2
+        edge = center + width / 2
+        lane["y"] = snap(center)
+        lane["ends"] = [(x, y + offsets[-1], w) for _, x, y, w, _ in lane["low"]]
+        tracks.append(lane)
+    edge += CLEAR
+    if upper is None:
+        break
+
+    # Place the band above its channel
+    extent = upper.extent()
+    base = snap(max(edge, start + CHANNEL_MIN) - extent.bottom)
+    for lane in lanes:
+        lane["ends"] += [(x, y + base, w) for _, x, y, w, _ in lane["high"]]
     offsets.append(base)
-    canvas.top = max(max(y0 for _, _, y0, _ in canvas.up), max((w[4] for w in canvas.wells), default=0))
-    edge = base + canvas.top + 0.6
-for net in sorted({net for net, *_ in canvases[-1].up}):
-    add_track(net, canvases[-1].up, offsets[-1])
+    edge = extent.top + base
+print(f"{len(tracks)} tracks in {len(canvases) + 1} channels")
 
 for canvas, dy in zip(canvases, offsets):
     canvas.emit(dy)
 
-# Choose the nets that leave their channel, caps last so that they sit by the capacitors
-caps = [name for name, *_ in SIZES if TERMINALS[name][0] == "cmim"]
-cap_nets = [net for name in caps for net in TERMINALS[name][1:]]
+# Choose the nets that leave their channel
+cap_nets = [net for name, _ in CAPS for net in TERMINALS[name][1:]]
 uses = {}
 for track in tracks:
     uses[track["net"]] = uses.get(track["net"], 0) + 1
-for net in cap_nets:
-    uses[net] = uses.get(net, 0) + 1
-spined = sorted((net for net, count in uses.items() if count > 1),
-                key=lambda net: (net in cap_nets, cap_nets.index(net) if net in cap_nets else 0, net))
+spined = sorted({net for net, count in uses.items() if count > 1} | set(cap_nets))
 right = max(canvas.right for canvas in canvases)
+pair_right = max(canvas.right for canvas, band in zip(canvases, BANDS) if band.get("pair"))
+
+# Place the pair's spines side by side next to it, and the rest at the right edge
 spine_x = {}
-edge = right + 1.5
-for net in spined:
-    spine_x[net] = snap(edge + SPINE_SPACE + wire_width(net) / 2)
-    edge = spine_x[net] + wire_width(net) / 2
-print(f"{len(tracks)} tracks, {len(spined)} spines")
+edge = pair_right + SPINE_GAP
+for group in PAIR_SPINES:
+    for net in group:
+        if net in spined:
+            spine_x[net] = snap(edge + wire_width(net) / 2)
+            edge = spine_x[net] + wire_width(net) / 2 + SPINE_SPACE
+    edge += SPINE_GAP
+edge = max(edge, right + SPINE_GAP)
+others = [net for net in SPINES if net in spined and net not in spine_x]
+others += [net for net in spined if net not in spine_x and net not in others]
+for net in others:
+    spine_x[net] = snap(edge + wire_width(net) / 2)
+    edge = spine_x[net] + wire_width(net) / 2 + SPINE_SPACE
+print(f"{len(spine_x)} spines, array {edge - SPINE_SPACE:.1f} um wide")
 
 # Draw tracks on Metal2 with their Metal1 drops
-spine_y = {net: [] for net in spined}
-spine_vias = []
+spine_y = {net: [] for net in spine_x}
 labelled = set()
 for track in tracks:
-    net, ty, dy = track["net"], track["y"], track["dy"]
-    xs = [x for x, _, _ in track["from"]]
+    net, ty = track["net"], track["y"]
+    xs = [x for x, _, _ in track["ends"]]
+    assert xs, f"track of {net} with no wire"
     x1, x2 = min(xs), max(xs)
-    if net in spine_x:
-        x2 = max(x2, spine_x[net])
-        spine_y[net].append(ty)
-        spine_vias.append((net, ty))
     half = wire_width(net) / 2
-    top.shapes(layer["Metal2"]).insert(db.DBox(snap(x1 - 0.25), snap(ty - half), snap(x2 + half + 0.05), snap(ty + half)))
-    for x, y0, w in track["from"]:
-        y0 += dy
+    if net in spine_x:
+        x1, x2 = min(x1, spine_x[net]), max(x2, spine_x[net])
+        spine_y[net].append(ty)
+    cap = max(0.25, half + 0.05)
+    top.shapes(layer["Metal2"]).insert(db.DBox(snap(x1 - cap), snap(ty - half), snap(x2 + cap), snap(ty + half)))
+    for x, y0, w in track["ends"]:
         low, high = sorted((y0, ty))
         top.shapes(layer["Metal1"]).insert(db.DBox(snap(x - w / 2), snap(low), snap(x + w / 2), snap(high)))
+
+    # Land drops that meet on one track, from both sides, on one pad and via
+    clusters = []
+    for x in sorted(xs):
+        if clusters and x - clusters[-1][-1] < VIA + 0.22 + 0.05:
+            clusters[-1].append(x)
+        else:
+            clusters.append([x])
+    for cluster in clusters:
+        x = cluster[0]
         top.shapes(layer["Metal1"]).insert(db.DBox(snap(x - VIA_PAD / 2), snap(ty - VIA_PAD / 2),
-                                                   snap(x + VIA_PAD / 2), snap(ty + VIA_PAD / 2)))
+                                                   snap(cluster[-1] + VIA_PAD / 2), snap(ty + VIA_PAD / 2)))
         top.shapes(layer["Via1"]).insert(db.DBox(snap(x - VIA / 2), snap(ty - VIA / 2),
                                                  snap(x + VIA / 2), snap(ty + VIA / 2)))
     if net in PORTS and net not in labelled:
         top.shapes(layer["Metal2.label"]).insert(db.DText(net, db.DTrans(snap(xs[0]), snap(ty))))
         labelled.add(net)
 missing = set(PORTS) - labelled
-assert not missing, f"ports with no track: {missing}"
+assert not missing, f"ports with no track: {sorted(missing)}"
 
-# Stack the capacitors beside the spines
-cap_x = snap(edge + CAP_GAP)
-y = 0.0
-for name in caps:
+# Stack the capacitors over the array, the row between two of them holding the top-plate vias
+array_bottom = min(track["y"] - wire_width(track["net"]) / 2 for track in tracks) - CLEAR
+y = array_bottom + PLATE_MARGIN
+placed = []
+for name, side in CAPS:
+    w, l, _ = SIZE[name]
+    placed.append((name, side, y, y + l))
+    y += l + CAP_GAP
+cap_left = PLATE_MARGIN
+vias = []
+for index, (name, side, y1, y2) in enumerate(placed):
     w, l, _ = SIZE[name]
     _, top_net, bottom_net = TERMINALS[name]
     cell = pcell("cmim", w=um(w), l=um(l))
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(cap_x + 0.6, snap(y + 0.6))))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(cap_left, y1)))
 
-    # Bring the bottom plate out on Metal5 and the top plate on TopMetal1
-    tab = snap(y + 2.0)
-    top.shapes(layer["Metal5"]).insert(db.DBox(spine_x[bottom_net] - 0.6, tab - 1.0, cap_x + 1.0, tab + 1.0))
+    plate = boxes(cell, "TopMetal1")[0].moved(cap_left, y1)
+    for net in (top_net, bottom_net):
+        inside = plate.left + STACK_HALF <= spine_x[net] <= plate.right - STACK_HALF
+        assert inside, f"{name} does not reach the spine of {net}"
+
+    # Take the bottom plate down to its spine under the plate
     stack = pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2)
-    top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(spine_x[bottom_net], tab)))
-    spine_y[bottom_net].append(tab)
+    middle = snap((y1 + y2) / 2)
+    top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(spine_x[bottom_net], middle)))
+    spine_y[bottom_net].append(middle)
 
-    tab = snap(y + 7.0)
-    top.shapes(layer["TopMetal1"]).insert(db.DBox(spine_x[top_net] - 1.0, tab - 1.0, cap_x + 2.0, tab + 1.0))
+    # Take the top plate from the row beside it down to its spine
+    assert (side == "above" and index + 1 < len(placed)) or (side == "below" and index > 0), name
+    row = snap(y2 + CAP_GAP / 2 if side == "above" else y1 - CAP_GAP / 2)
+    x = spine_x[top_net]
     stack = pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
-    top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(spine_x[top_net], tab)))
-    spine_y[top_net].append(tab)
-    y += l + 1.2 + CAP_GAP
-    print(f"{name}: {w:g} x {l:g} um, {top_net} on top, {bottom_net} below")
+    top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(x, row)))
+    reach = plate.top - 1.0 if side == "above" else plate.bottom + 1.0
+    top.shapes(layer["TopMetal1"]).insert(db.DBox(x - STACK_HALF, min(row, reach), x + STACK_HALF, max(row, reach)))
+    spine_y[top_net].append(row)
+    for other, other_row in vias:
+        assert other_row != row or abs(spine_x[other] - x) >= 4 * STACK_HALF, f"{top_net} and {other} vias too close"
+    vias.append((top_net, row))
+    print(f"{name}: {w:g} x {l:g} um at y {y1:.1f}, {top_net} on top, {bottom_net} below")
 
 # Draw the spines on Metal3 with Via2 at each track
-for net, ys in spine_y.items():
-    x, half = spine_x[net], wire_width(net) / 2
+for net in sorted(spine_y):
+    x, half, ys = spine_x[net], wire_width(net) / 2, spine_y[net]
     top.shapes(layer["Metal3"]).insert(db.DBox(x - half, min(ys) - half - 0.2, x + half, max(ys) + half + 0.2))
-for net, ty in spine_vias:
+for track in tracks:
+    net, ty = track["net"], track["y"]
+    if net not in spine_x:
+        continue
     x = spine_x[net]
     steps = [-0.205, 0.205] if wire_width(net) >= 1.0 else [0.0]
     for dx in steps:
@@ -489,8 +610,10 @@ for net, ty in spine_vias:
             top.shapes(layer["Via2"]).insert(db.DBox(snap(x + dx - VIA / 2), snap(ty + dy - VIA / 2),
                                                      snap(x + dx + VIA / 2), snap(ty + dy + VIA / 2)))
 
-# Write the GDS
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
+# Write the GDS without timestamps, so that two builds compare by hash
+os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(args.gds, options)
 box = top.dbbox()
-print(f"wrote {os.path.relpath(GDS, ROOT)}: {box.width():.1f} x {box.height():.1f} um")
+print(f"wrote {os.path.relpath(args.gds, ROOT)}: {box.width():.1f} x {box.height():.1f} um")
