@@ -5,7 +5,7 @@ TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings datasheet-records saturation mismatch plots layout layout-plot test test-openloop test-records test-model test-fit test-rules test-datasheet signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings datasheet-records saturation mismatch plots layout layout-plot pair-caps test test-openloop test-records test-model test-fit test-rules test-pair-caps test-datasheet signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -49,8 +49,13 @@ layout:
 layout-plot: layout
 	klayout -zz -r layout/plot.py
 
+# Extract the drawn core and compare the wiring capacitance of INP and INN
+pair-caps: layout
+	signoff extract signoff/hiprailbuffer_core.toml hiprailbuffer_core
+	$(PYTHON) layout/pair_caps.py build/extracted/hiprailbuffer_core.spice
+
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-records test-model test-fit test-rules test-datasheet signoff
+test: test-openloop test-records test-model test-fit test-rules test-pair-caps test-datasheet signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
@@ -68,6 +73,11 @@ test-fit:
 test-rules: layout
 	python3 tests/test_rules.py
 	python3 layout/rules.py build/gds/hiprailbuffer_core.gds
+
+# Measure the pair's capacitance on known netlists, then on the drawn core
+test-pair-caps:
+	python3 tests/test_pair_caps.py
+	$(MAKE) pair-caps
 
 test-datasheet:
 	python3 tests/test_datasheet.py

@@ -1,0 +1,13 @@
+* Pair capacitance, known sums: INP 33 fF, INN 32.8 fF, INP-TAIL 10 fF, INN-TAIL 10.2 fF, INP-INN 3 fF
+.subckt hiprailbuffer_core VDD VSS INP INN OUT BP BN BPC BNC
+X1 xin_tail INP v1 xin_tail sg13_lv_pmos w=10u l=1u
+X2 xin_tail INN xin_d1 xin_tail sg13_lv_pmos w=10u l=1u
+Cw0 INP xin_tail 6e-15
+Cw1 xin_tail INP 4f
+Cw2 INP VSS 2.0e-14
+Cw3 INN INP 3.0e-15
+Cw4 INN xin_tail 1.02e-14
+Cw5 VSS INN 19.6f
+Cw6 xin_tail VSS 5e-14
+Cw7 OUT VSS 1e-13
+.ends hiprailbuffer_core

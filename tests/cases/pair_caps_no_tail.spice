@@ -1,0 +1,7 @@
+* Pair capacitance with no capacitor on the pair's common source
+.subckt hiprailbuffer_core VDD VSS INP INN OUT BP BN BPC BNC
+X1 xin_tail INP v1 xin_tail sg13_lv_pmos w=10u l=1u
+X2 xin_tail INN xin_d1 xin_tail sg13_lv_pmos w=10u l=1u
+Cw0 INP VSS 2e-14
+Cw1 INN VSS 2e-14
+.ends hiprailbuffer_core
