@@ -5,7 +5,7 @@ TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings datasheet-records saturation mismatch plots layout layout-plot pair-caps test test-openloop test-records test-model test-fit test-rules test-pair-caps test-datasheet signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz crossings datasheet-records saturation mismatch plots layout layout-plot pair-caps test test-openloop test-records test-model test-fit test-rules test-pair-caps test-layout-hash test-datasheet signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -55,7 +55,7 @@ pair-caps: layout
 	$(PYTHON) layout/pair_caps.py build/extracted/hiprailbuffer_core.spice
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-records test-model test-fit test-rules test-pair-caps test-datasheet signoff
+test: test-openloop test-records test-model test-fit test-rules test-pair-caps test-layout-hash test-datasheet signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
@@ -78,6 +78,10 @@ test-rules: layout
 test-pair-caps:
 	python3 tests/test_pair_caps.py
 	$(MAKE) pair-caps
+
+# Build the layout twice and compare the hashes
+test-layout-hash:
+	$(PYTHON) tests/test_layout_hash.py
 
 test-datasheet:
 	python3 tests/test_datasheet.py
