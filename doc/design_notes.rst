@@ -169,3 +169,30 @@ Gaps in the kit's own rule deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 While ``layout/rules.py`` was written, the kit's KLayout deck was run on small layouts of its own beside the script. Two of its checks are weaker than the rules that they implement. Its LU.b check flags only N+ shapes that lie wholly beyond 20 um of a tie, so an N+ strip running from 9 to 20.5 um gets no marker, although the rule limits every part of the area. Its wide-metal checks (M1.e, Mn.e, Mn.f, TM2.bR) measure each metal against its own wide part, so two wide lines 0.21 um apart on Metal1 get no M1.e marker. The project's script checks each metal against itself and keeps the pairs with a wide edge, and it flags both cases. On the drawn core both give no violation: the largest LU.b distance is 9.86 um, and the smallest space beside a wide line is 0.95 um on Metal1 and 0.40 um on Metal2.
+
+Repairs after the review of the drawn core
+------------------------------------------
+
+Idle current followed the stack sinks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output idle current ran from 65.8 uA at ss, 1.14 V, -20 C to 171.8 uA at ff, 1.32 V, 85 C around 110.1 uA at typical. Operating points at the five corners showed two causes. The stack sinks MS1 and MS2 copied BN at the reference's VDS, while PG sat 0.17 to 0.64 V above VSS and the reference drain moved the other way, so the stack currents moved by up to 30%. The floating pair MB1 and MB2 saw GP minus GN from 0.17 to 0.61 V, and their drain-induced barrier lowering moved the branch split as well. The idle current goes as the square of the stack current, so both add up. A cascode on the sinks does not fit at 1.14 V, because PG rests about 46 mV above VDSAT there.
+
+Three attempts were recorded. Plain long devices (an NMOS mirror at L = 8 um) still left the stack current moving by 7%. Self-cascode pairs, a lower device of 1 um fingers at L = 2 um under an upper one eight times as wide, hold the stack current within 2% while PG moves 0.24 to 0.75 V, and they need no headroom beyond the lower device's few tens of mV. Every BN copy in the bias block and the stack sinks MS1 and MS2 are now built so (MS2 from a new line BPS, made by a self-cascoded PMOS diode). MB2 is self-cascoded too, which took the residual spread from about 15% to about 6% with the stack feeds held ideal. A self-cascoded MB1 was tried and dropped, because its larger gate area on PG and GP cost 1.8 dB of gain margin at 100 pF.
+
+With the repairs the idle current at typical is 96.3 uA and spans -15.8% (ss, 1.14 V, -20 C) to +19.5% (ff, 1.32 V, 85 C), inside the 25% that the project holds (operating points of the schematic at the five corners). The lower devices of the self-cascode pairs are in triode by design and are listed as exempt in ``benches/saturation.py``.
+
+Idle current spread over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply-current spread at typical was dominated by the replica MD3 of MN (1.25 x 0.2 um, sigma of VT about 7.8 mV). MN and MD3 went to L = 0.3 um with MD3 in two fingers, the NMOS stack to 7.5 uA, and the idle current was lowered to about 96 uA, so the mean plus three sigma of the supply current lands at 209.9 uA (sigma 8.63 uA over 50 fixed-seed samples, ``signoff sim signoff/hiprailbuffer.toml offset --corner tt_1p20V_27C --schematic --samples 50``).
+
+Margins lost at the hot fast corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower idle current lowered gmp and gmn and with them the output pole, so the gain margin with 100 pF fell under 8 dB at ff, -20 C and the phase margin under 55 degrees at ff, 85 C. The second-stage branch went from 24 to 32 uA (M22, M23 and M24 wider, MS3 28 um), Cm1 from 52 x 52 to 54 x 54 um, Cm2 from 58 x 58 to 64 x 64 um and Rz from 2.7 to 2.4 kOhm. On the schematic the phase margin with 100 pF is then at least 58.1 degrees and the gain margin at least 9.3 dB at every corner and crossing. A wider M21 (12 um) was tried to zero the systematic offset of about +0.29 mV, but it cost 0.8 dB of gain margin and was dropped.
+
+Gain margin at 200 pF
+~~~~~~~~~~~~~~~~~~~~~
+
+The load range aims at 6 dB of gain margin up to 200 pF. With the repairs it holds at 150 pF (at least 7.1 dB), but at 200 pF the schematic gives 4.7 to 5.0 dB at ff, 1.32 V, -20 C with wcs passives and at ss, 1.14 V, -20 C with bcs passives, against about 5.4 dB before the idle current was lowered. More Cm2 moves the output pole's pair down with the load and trades the 100 pF phase margin at ff, 85 C. The datasheet states the load range that holds.
