@@ -13,9 +13,9 @@ XOUT VDD VSS GP GN OUT output_stage
 
 * Outer Miller capacitor with its nulling resistor
 XRZ V1 Z VSS rppd w=1u l=9.2u b=0                         ; 2.4 kOhm, more trades gain margin for phase margin
-XCM1 Z OUT cap_cmim w=66u l=44.2u                         ; 4.4 pF, wu = gm1/Cm1 about 4.4 MHz, 3.3 MHz at ss, 85 C; as wide as the drawn core
+XCM1 Z OUT cap_cmim w=66u l=46u                           ; 4.55 pF, wu = gm1/Cm1 about 4.1 MHz, 3.1 MHz at ss, 85 C; as wide as the drawn core
 
 * TCFC capacitor into the source of gmf
-XCM2 X OUT cap_cmim w=66u l=62.1u                         ; 6.2 pF, for 8 dB of gain margin at ff, -20 C with 100 pF
+XCM2 X OUT cap_cmim w=66u l=70u                           ; 6.9 pF, damps the output pole pair for 6 dB of gain margin with 200 pF
 
 .ends hiprailbuffer_core
