@@ -195,6 +195,6 @@ The lower idle current lowered gmp and gmn and with them the output pole, so the
 Gain margin at 200 pF
 ~~~~~~~~~~~~~~~~~~~~~
 
-The load range aims at 6 dB of gain margin up to 200 pF. With the repairs it holds at 150 pF (at least 7.1 dB), but at 200 pF the schematic gives 4.7 to 5.0 dB at ff, 1.32 V, -20 C with wcs passives and at ss, 1.14 V, -20 C with bcs passives, against about 5.4 dB before the idle current was lowered. More Cm2 damps the output pole pair, whose damping falls as the load grows, but it trades the 100 pF phase margin at ff, 85 C.
+The load range aims at 6 dB of gain margin up to 200 pF. With the repairs it holds at 150 pF (at least 7.1 dB), but at 200 pF the schematic gave 4.83 dB at ff, 1.32 V, -20 C with wcs resistors and 5.15 dB at ss, 1.14 V, -20 C with bcs passives, against about 5.4 dB before the idle current was lowered. More Cm2 damps the output pole pair, whose damping falls as the load grows, but it trades the 100 pF phase margin at ff, 85 C.
 
 Four attempts were run on the schematic (``signoff sim benches/crossings.toml openloop --corner C --schematic --at cload=L`` at the cold crossings with 200 pF and the hot corners with 100 pF). Rz at 2.0 kOhm gained at most 0.4 dB at 200 pF and cost 1.7 degrees at 100 pF. Cm2 at 66 x 70 um gained 0.7 to 1.0 dB but left 55.5 degrees at ff, 1.14 V, 85 C with 100 pF. Cm1 at 66 x 47 um gained 2.5 degrees and 0.4 dB but took the unity-gain frequency to 3.14 MHz at ss, 1.14 V, 85 C. Cm1 at 66 x 46 um with Cm2 at 66 x 70 um was adopted: with 200 pF at least 6.13 dB (ff, 1.32 V, -20 C, wcs resistors) and 50.7 degrees (ff, 1.14 V, 85 C, bcs passives), with 100 pF at least 57.1 degrees and 10.6 dB, and 3.10 MHz at ss, 1.14 V, 85 C. The unity-gain frequency at the hot slow corner and the gain margin at the cold crossings move in opposite directions with Cm1, because the pair's weak-inversion gm falls with temperature, so the 200 pF aim leaves about 3% on the 3 MHz row.
