@@ -13,73 +13,75 @@ import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 GDS = os.path.join(ROOT, "build", "gds", "hiprailbuffer_core.gds")
 
-# Device sizes (um), as in circuit/*.sp
-SIZES = [
-    # name   w      l     ng
-    ("M0",   80,    2,    8),
-    ("M1",   80,    1,    8),
-    ("M2",   80,    1,    8),
-    ("M3",   4,     4,    1),
-    ("M4",   4,     4,    1),
-    ("M21",  8,     4,    2),
-    ("M22",  20,    0.5,  2),
-    ("M23A", 20,    0.5,  2),
-    ("M23B", 20,    0.5,  2),
-    ("M24",  40,    0.5,  4),
-    ("MB1",  24,    0.5,  3),
-    ("MB2",  6,     0.5,  3),
-    ("MD1",  4,     0.2,  1),
-    ("MD2",  8,     0.5,  1),
-    ("MS1",  3.36,  2,    1),
-    ("MS2",  33.6,  2,    4),
-    ("MD3",  1.25,  0.2,  1),
-    ("MD4",  2,     0.5,  1),
-    ("MS3",  14,    4,    2),
-    ("MP",   96,    0.2,  24),
-    ("MN",   30,    0.2,  24),
-    ("XRZ",  1,     10.4, 1),
-    ("XCM1", 66,    41,   1),
-    ("XCM2", 66,    51,   1),
-    ("XCB",  66,    10.2, 1),
-]
-SIZE = {name: (w, l, ng) for name, w, l, ng in SIZES}
+CIRCUIT = os.path.join(ROOT, "circuit")
+CORE = "hiprailbuffer_core"
+MODELS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "rppd": "rppd", "cap_cmim": "cmim"}
+
+
+def microns(text):
+    assert text.endswith("u"), f"size {text} is not in um"
+    return float(text[:-1])
+
+
+# Read every subcircuit reachable from a netlist
+def read_netlist(path, subcircuits):
+    current = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            assert not words[0].startswith("+"), f"continuation lines are not read: {line.strip()}"
+            keyword = words[0].lower()
+            if keyword == ".include":
+                read_netlist(os.path.join(os.path.dirname(path), words[1].strip('"')), subcircuits)
+            elif keyword == ".subckt":
+                current = subcircuits[words[1]] = {"ports": words[2:], "lines": []}
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                current["lines"].append(words)
+    return subcircuits
+
+
+# Flatten a subcircuit into devices, named without their instance letter
+def flatten(subcircuits, name, nets, devices, internal):
+    for words in subcircuits[name]["lines"]:
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        model, nodes = nodes[-1], nodes[:-1]
+        for node in nodes:
+            if node not in nets:
+                assert internal.setdefault(node, name) == name, f"net {node} is local to {name} and {internal[node]}"
+        nodes = [nets.get(node, node) for node in nodes]
+        if model in subcircuits:
+            flatten(subcircuits, model, dict(zip(subcircuits[model]["ports"], nodes)), devices, internal)
+            continue
+        device = words[0][1:]
+        assert device not in devices, f"two devices {device}"
+        assert "m" not in params, f"{device} has m=, which the drawing does not repeat"
+        devices[device] = (MODELS[model], nodes, params)
+    return devices
+
+
+# Device sizes (um) and terminals from the netlist: MOS d g s b, capacitor top bottom, resistor ends
+subcircuits = read_netlist(os.path.join(CIRCUIT, CORE + ".sp"), {})
+PORTS = subcircuits[CORE]["ports"]
+SIZE = {}
+TERMINALS = {}
+for device, (mos, nodes, params) in flatten(subcircuits, CORE, {port: port for port in PORTS}, {}, {}).items():
+    SIZE[device] = (microns(params["w"]), microns(params["l"]), int(params.get("ng", 1)))
+    if mos == "rppd":
+        assert params.get("b", "0") == "0", f"{device} must be drawn straight"
+        nodes = nodes[:2]
+    TERMINALS[device] = (mos, *nodes)
 
 # Draw M3 and M4 as four fingers each, two in each of the mirror's rows
 SPLIT = {"M3": 4, "M4": 4}
 
-# Terminals: type, d g s b (caps: top, bottom; resistor: ends)
-TERMINALS = {
-    "M0": ("pmos", "TAIL", "BP", "VDD", "VDD"),
-    "M1": ("pmos", "D1", "INN", "TAIL", "TAIL"),
-    "M2": ("pmos", "V1", "INP", "TAIL", "TAIL"),
-    "M3": ("nmos", "D1", "D1", "VSS", "VSS"),
-    "M4": ("nmos", "V1", "D1", "VSS", "VSS"),
-    "M21": ("nmos", "DG", "V1", "VSS", "VSS"),
-    "M22": ("pmos", "DG", "DG", "VDD", "VDD"),
-    "M23A": ("pmos", "X", "DG", "VDD", "VDD"),
-    "M23B": ("pmos", "X", "DG", "VDD", "VDD"),
-    "M24": ("pmos", "GP", "BPC", "X", "VDD"),
-    "MB1": ("pmos", "GN", "PG", "GP", "GP"),
-    "MB2": ("nmos", "GP", "NG", "GN", "VSS"),
-    "MD1": ("pmos", "PM", "PM", "VDD", "VDD"),
-    "MD2": ("pmos", "PG", "PG", "PM", "PM"),
-    "MS1": ("nmos", "PG", "BN", "VSS", "VSS"),
-    "MS2": ("pmos", "NG", "BP", "VDD", "VDD"),
-    "MD3": ("nmos", "NM", "NM", "VSS", "VSS"),
-    "MD4": ("nmos", "NG", "NG", "NM", "VSS"),
-    "MS3": ("nmos", "GN", "BNC", "VSS", "VSS"),
-    "MP": ("pmos", "OUT", "GP", "VDD", "VDD"),
-    "MN": ("nmos", "OUT", "GN", "VSS", "VSS"),
-    "DP": ("pmos", "TAIL", "TAIL", "TAIL", "TAIL"),
-    "DN": ("nmos", "VSS", "VSS", "VSS", "VSS"),
-    "XRZ": ("rppd", "V1", "Z"),
-    "XCM1": ("cmim", "Z", "OUT"),
-    "XCM2": ("cmim", "X", "OUT"),
-    "XCB": ("cmim", "BPC", "VSS"),
-}
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "BP", "BN", "BPC", "BNC"]
-
 # Size each dummy as one finger of the devices beside it, the pair's and the mirror's
+TERMINALS["DP"] = ("pmos", "TAIL", "TAIL", "TAIL", "TAIL")
+TERMINALS["DN"] = ("nmos", "VSS", "VSS", "VSS", "VSS")
 SIZE["DP"] = (SIZE["M1"][0] / SIZE["M1"][2], SIZE["M1"][1], 1)
 SIZE["DN"] = (SIZE["M3"][0] / (SIZE["M3"][2] * SPLIT["M3"]), SIZE["M3"][1], 1)
 
@@ -311,6 +313,8 @@ def draw_resistor(canvas, name, x):
 
 # Draw one group: devices of one body with their taps
 def draw_group(canvas, group, x):
+    if group.get("reserve"):
+        return x + group["reserve"]
     if group.get("resistor"):
         return draw_resistor(canvas, group["resistor"], x)
     parts = segments(group["chunks"])
@@ -342,7 +346,7 @@ def draw_group(canvas, group, x):
 
 
 def group_body(group):
-    if group.get("resistor"):
+    if group.get("resistor") or group.get("reserve"):
         return None
     first = group["chunks"][0][0]
     return TERMINALS[first][0], group.get("well", TERMINALS[first][4])
@@ -365,6 +369,7 @@ def mirror_row(first, second):
 
 # A device's row with its replica inside
 def with_replica(device, replica):
+    assert kind(device) == kind(replica), f"{replica} must have the finger and L of {device}"
     half = fingers(device) // 2
     return [(device, half), (replica, fingers(replica)), (device, fingers(device) - half)]
 
@@ -372,37 +377,66 @@ def with_replica(device, replica):
 # Strap the pair's n-well to its common source
 PAIR_WELL = "TAIL"
 
+# Keep room at the right of the second band for the power-down clamps on GP, PG, GN, NG and V1. The
+# channel under that band carries all five nets.
+CLAMP_ROOM = 9.0
+
+
+# Whole devices side by side, in the order given
+def whole(*devices):
+    return [(device, fingers(device)) for device in devices]
+
+
 # Arrange the bands, bottom to top. A flipped band has its gates on top. The lists "below" and
 # "above" order a band's wires in the channel on that side, nearest the band first.
 BANDS = [
-    {"groups": [{"chunks": with_replica("MN", "MD3")
-                 + [("MB2", fingers("MB2")), ("MD4", fingers("MD4")),
-                    ("MS3", fingers("MS3")), ("MS1", fingers("MS1"))]}]},
+    {"groups": [{"chunks": with_replica("MN", "MD3")},
+                {"chunks": whole("MB2", "MB2T", "MD4T", "MD4")},
+                {"chunks": whole("MS1", "MS1T")}]},
+    {"groups": [{"chunks": whole("MS3")},
+                {"chunks": whole("M21")},
+                {"reserve": CLAMP_ROOM}]},
     {"flip": True,
-     "groups": [{"chunks": mirror_row("M3", "M4"), "taps": "both"},
-                {"chunks": [("M21", fingers("M21"))]}]},
+     "groups": [{"chunks": mirror_row("M3", "M4"), "taps": "both"}]},
     {"groups": [{"chunks": mirror_row("M4", "M3"), "taps": "both"}]},
     {"flip": True, "pair": True, "below": ["TAIL", "D1", "V1"], "above": ["INN", "INP"],
      "groups": [{"chunks": pair_row("M1", "M2"), "well": PAIR_WELL, "taps": "both"}]},
     {"pair": True, "below": ["INP", "INN"], "above": ["TAIL", "V1", "D1"],
      "groups": [{"chunks": pair_row("M2", "M1"), "well": PAIR_WELL, "taps": "both"}]},
-    {"groups": [{"chunks": [("M0", fingers("M0"))], "taps": "both"},
-                {"chunks": [("M23A", fingers("M23A")), ("M22", fingers("M22")), ("M23B", fingers("M23B")),
-                            ("M24", fingers("M24"))]},
-                {"resistor": "XRZ"}]},
-    {"groups": [{"chunks": with_replica("MP", "MD1") + [("MS2", fingers("MS2"))]},
-                {"chunks": [("MB1", fingers("MB1"))]},
-                {"chunks": [("MD2", fingers("MD2"))]}]},
+    {"groups": [{"chunks": whole("M0"), "taps": "both"},
+                {"chunks": whole("M23A", "M22", "M23B", "M24")},
+                {"resistor": "RZ"}]},
+    {"groups": [{"chunks": whole("MS2", "MS2T")}]},
+    {"groups": [{"chunks": with_replica("MP", "MD1")},
+                {"chunks": whole("MB1")},
+                {"chunks": whole("MD2")}]},
 ]
 assert fingers("M1") == fingers("M2") and fingers("M1") % 4 == 0, "the pair needs equal finger counts of 4n"
 assert fingers("M3") == fingers("M4") and fingers("M3") % 2 == 0, "the mirror needs equal, even finger counts"
 
 # Spines beside the pair, in groups left to right, then the others at the right edge, left to right
 PAIR_SPINES = [["INN", "INP"], ["D1", "V1"], ["TAIL"]]
-SPINES = ["BPC", "BP", "NM", "PM", "NG", "PG", "VSS", "OUT", "VDD", "GN", "GP", "X", "Z", "DG"]
+SPINES = ["BPC", "BP", "BPS", "NM", "PM", "NG", "PG", "VSS", "OUT", "VDD", "GN", "GP", "X", "Z", "DG"]
 
 # Capacitors bottom to top, each with the side of its top-plate connection
-CAPS = [("XCB", "above"), ("XCM1", "below"), ("XCM2", "below")]
+CAPS = [("CB", "above"), ("CM1", "below"), ("CM2", "below")]
+
+# Check that the bands and the capacitor stack hold every device of the netlist with all its fingers
+drawn = {}
+for band in BANDS:
+    for group in band["groups"]:
+        for device, count in group.get("chunks", []):
+            drawn[device] = drawn.get(device, 0) + count
+        if group.get("resistor"):
+            drawn[group["resistor"]] = 1
+drawn.pop("DP", None)
+drawn.pop("DN", None)
+wanted = {device: fingers(device) for device, terminals in TERMINALS.items()
+          if terminals[0] in ("pmos", "nmos") and device not in ("DP", "DN")}
+wanted.update({device: 1 for device, terminals in TERMINALS.items() if terminals[0] == "rppd"})
+assert drawn == wanted, f"drawn fingers {drawn} against the netlist's {wanted}"
+assert sorted(name for name, _ in CAPS) == sorted(device for device, terminals in TERMINALS.items()
+                                                  if terminals[0] == "cmim"), "a capacitor is not stacked"
 
 parser = argparse.ArgumentParser(description="Draw the hiprailbuffer core")
 parser.add_argument("--gds", default=GDS, help="GDS to write")

@@ -72,17 +72,19 @@ The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistanc
 
 ![Drawn core](doc/hiprailbuffer_core_layout.png)
 
-`layout/hiprailbuffer_core.py` draws the core with klayout.db and the kit's PCells, with the sizes of `circuit/` in one table at its top. The devices sit in six bands, from the bottom:
+`layout/hiprailbuffer_core.py` draws the core with klayout.db and the kit's PCells. It reads the devices, their sizes and their nets from `circuit/hiprailbuffer_core.sp` and the files it includes, so the drawing follows the schematic, and it stops if a device of the netlist is missing from its bands or drawn with the wrong number of fingers. The devices sit in nine bands, from the bottom:
 
-- MN with MD3, MB2 with MD4, the GN sink MS3 and Rz
-- the mirror M3/M4, interdigitated, with M21 and MS1
+- MN with MD3, MB2 and MB2T with MD4 and MD4T, and MS1 with MS1T
+- the GN sink MS3 and M21, with room at the right for the power-down clamps
+- two rows of the mirror M3/M4, with dummies at the row ends
 - two rows of the input pair
-- the tail M0, the second-stage mirror (M23A, M22, M23B), M24 and MS2
+- the tail M0, the second-stage mirror (M23A, M22, M23B) with M24, and Rz
+- the NMOS-stack feed MS2 with MS2T
 - MP with MD1, MB1 and MD2
 
-The pair is common-centroid over its two rows (ABBA over BAAB), with a dummy tied to TAIL at each row end, and it sits in its own n-well on TAIL. MD1 and MD3 share diffusion with the last finger of MP and MN, and MD2 and MD4 sit beside MB1 and MB2. Each net runs on a Metal2 track in the channel beside its band and on a Metal3 spine at the right where it joins another band or a capacitor. Cm1, Cm2 and BPC's capacitor are stacked at the right, with their top plates on the high-impedance nodes. Every port is labelled on Metal2, and every device group has a substrate or well tap at each end, so no diffusion is more than 20 um from a tap.
+The pair is common-centroid over its two rows (ABBA over BAAB), with a dummy tied to TAIL at each row end, and it sits in its own n-well on TAIL. MD1 and MD3 sit in the middle of the rows of MP and MN, with the same finger width and length, and MD4 sits beside MB2. Each net runs on a Metal2 track in the channel beside its band and on a Metal3 spine where it joins another band or a capacitor. The spines of the pair's nets run side by side next to the pair, and the others at the right. Cm1, Cm2 and BPC's capacitor are stacked over the device array, with their top plates on the high-impedance nodes and the bottom plates of Cm1 and Cm2 on OUT. Every port is labelled on Metal2, and every device group has a substrate or well tap within 20 um of each diffusion.
 
-`signoff/hiprailbuffer_core.toml` (kind analog) judges the drawn core alone: DRC, LVS, the extraction and the row `core_phase_margin`. `signoff/hiprailbuffer.toml` gives the core its layout, so that every row there runs on the extracted core. The faults are planted by patch in a copy. In the core's configuration the pair's n-well is strapped to VDD, which LVS must catch. In the buffer's configuration Cm1 is landed on the mirror diode in the schematic and the layout script alike, which the hold row must catch, and the bias block's tail mirror diode is drawn twice as wide, which halves the tail current and must fail the unity-gain frequency row.
+`signoff/hiprailbuffer_core.toml` (kind analog) judges the drawn core alone: DRC, LVS, the extraction and the row `core_phase_margin`. `signoff/hiprailbuffer.toml` gives the core its layout, so that every row there runs on the extracted core. The faults are planted by patch in a copy. In the core's configuration the pair's n-well is strapped to VDD, which LVS must catch. The buffer's configuration plants two. Cm1 is landed on the mirror diode in the schematic, which the layout script follows, and the hold row must catch it. The bias block's tail mirror diode is drawn twice as wide, which halves the tail current and must fail the unity-gain frequency row.
 
 ## Set-up
 
