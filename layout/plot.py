@@ -19,16 +19,21 @@ view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
 
-# Hide the marker layers that only clutter the picture
+# Hide the marker layers that only clutter the picture, and outline the capacitor plates so that the array
+# under them shows
 hidden = {(63, 0), (51, 0), (52, 0), (40, 0), (111, 0), (32, 0), (128, 0)}
+plates = {(36, 0), (67, 0), (125, 0), (126, 0)}
 layers = view.begin_layers()
 while not layers.at_end():
     node = layers.current()
-    if (node.source_layer, node.source_datatype) in hidden:
+    source = (node.source_layer, node.source_datatype)
+    if source in hidden:
         node.visible = False
+    elif source in plates:
+        node.dither_pattern = 1
     layers.next()
 
 # Save a small picture
 print(f"reading {os.path.relpath(GDS, ROOT)}")
-view.save_image(PNG, 1000, 1100)
+view.save_image(PNG, 640, 1160)
 print(f"wrote {os.path.relpath(PNG, ROOT)}: {os.path.getsize(PNG) // 1024} kB")
