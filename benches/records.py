@@ -9,6 +9,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "benches/crossings.toml"
 LIMITS = "signoff/hiprailbuffer.limits.toml"
+OWN_ROWS = "signoff/hiprailbuffer.toml"
 WORK = os.path.join(ROOT, "build", "records")
 
 LOCKED_CORNERS = ["tt_1p20V_27C", "ss_1p14V_m20C", "ss_1p14V_85C", "ff_1p32V_m20C", "ff_1p32V_85C"]
@@ -246,8 +247,13 @@ def saturation_margin_mv(polarity, drain, source, vdsat):
 # Limits
 
 def load_limits():
+    """The locked limits, with the project's own rows of its configuration appended to their rows."""
     with open(os.path.join(ROOT, LIMITS), "rb") as handle:
-        return tomllib.load(handle)
+        limits = tomllib.load(handle)
+    with open(os.path.join(ROOT, OWN_ROWS), "rb") as handle:
+        own = tomllib.load(handle).get("spec", [])
+    limits["spec"] = limits.get("spec", []) + own
+    return limits
 
 
 def row_applies(row, corner, load=None):

@@ -324,7 +324,10 @@ def test_row_scope():
     rows = {row["name"]: row for row in limits["spec"]}
     checks = [("supply_current", "ff_1p32V_85C", None, False), ("supply_current", "tt_1p20V_27C", None, True),
               ("phase_margin", "ff_1p32V_85C", "150p", False), ("phase_margin", "ff_1p32V_85C", "20p", True),
-              ("dc_gain", "ss_1p14V_m20C_bcs", "100p", True)]
+              ("dc_gain", "ss_1p14V_m20C_bcs", "100p", True),
+              ("gain_margin", "ff_1p32V_m20C", "200p", False), ("gain_margin", "ff_1p32V_m20C", "100p", True),
+              ("load_range_gain_margin", "ff_1p32V_m20C", "200p", True),
+              ("load_range_gain_margin", "ff_1p32V_m20C", "100p", False)]
     for name, corner, load, want in checks:
         if records.row_applies(rows[name], corner, load) != want:
             raise AssertionError(f"{name} at {corner} {load}")
