@@ -49,7 +49,18 @@ HEADROOM_CORNER = "ss_1p14V_m20C"
 HEADROOM_BUDGET_MV = 545.0
 
 # Devices allowed below VDSAT, by name, with the reason
-NOT_SATURATED = {}
+SELF_CASCODE = "lower device of a self-cascode pair, in triode by design"
+NOT_SATURATED = {
+    "XBIAS.XMR": SELF_CASCODE,
+    "XBIAS.XMN1": SELF_CASCODE,
+    "XBIAS.XMN3": SELF_CASCODE,
+    "XBIAS.XMN4": SELF_CASCODE,
+    "XBIAS.XMP4": SELF_CASCODE,
+    "XCORE.XCLASSAB.XMB2": SELF_CASCODE,
+    "XCORE.XCLASSAB.XMS1": SELF_CASCODE,
+    "XCORE.XCLASSAB.XMS2": SELF_CASCODE,
+    "XCORE.XCLASSAB.XMD4": SELF_CASCODE,
+}
 
 
 # Netlist
