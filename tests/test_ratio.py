@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tests of the ratio record's measurements"""
 
+import glob
 import os
 import sys
 
@@ -83,6 +84,38 @@ def test_smallest_margin():
     print("  smallest margin: picked in both orders, diodes left out")
 
 
+def test_exempt_devices():
+    exempt = next(iter(ratio.saturation.NOT_SATURATED))
+    devices = DEVICES + [device(exempt)]
+    points = {ratio.M21: {"margin_mv": 40.0}, ratio.M23[0]: {"margin_mv": 12.5}, exempt: {"margin_mv": -80.0}}
+    name, value = ratio.smallest_margin(devices, points)
+    if (name, value) != (ratio.M23[0], 12.5):
+        raise AssertionError(f"smallest margin {name} {value}, {exempt} must be left out")
+    print(f"  exempt devices: {exempt} below VDSAT is left out")
+
+
+def test_run_config():
+    calls = []
+
+    # Stand in for signoff and keep the arguments of each run
+    def fake_run_bench(bench, corner, out, **options):
+        calls.append(options)
+        return {"code": 0, "output": "", "folder": None, "figures": {"pm_deg": 60.0}, "failed": None}
+
+    real_run_bench = ratio.records.run_bench
+    ratio.records.run_bench = fake_run_bench
+    try:
+        ratio.run_sim(("built", WORK, "openloop", "tt_1p20V_27C", "20p"))
+    finally:
+        ratio.records.run_bench = real_run_bench
+    if calls[0].get("config") != ratio.CONFIG or calls[0].get("at") != "cload=20p":
+        raise AssertionError(f"openloop ran with {calls[0]}")
+    text = ratio.page([], 0.0)
+    if f"signoff sim {ratio.CONFIG} BENCH" not in text:
+        raise AssertionError(f"the page does not name {ratio.CONFIG}")
+    print(f"  runs: openloop and settle through {ratio.CONFIG}, as the page says")
+
+
 def test_margin_state():
     cases = [(55.1, 55.0, "min", "met"), (54.9, 55.0, "min", "missed"), (55.0, 55.0, "min", "met"),
              (1.4, 1.5, "max", "met"), (1.6, 1.5, "max", "missed"), (None, 1.5, "max", "missing")]
@@ -95,13 +128,14 @@ def test_margin_state():
 
 def test_patch():
     root = ratio.make_copy("literal", ratio.PATCH, base=WORK)
-    text = open(os.path.join(root, "circuit", "second_stage.sp")).read()
+    text = "".join(open(path).read() for path in sorted(glob.glob(os.path.join(root, "circuit", "*.sp"))))
     about, added = ratio.patch_summary()
     for line in added:
-        if line.split()[0] in ("XM21", "XM24") and line not in text:
+        if line not in text:
             raise AssertionError(f"the copy lacks '{line}'")
-    if len(added) != 3 or not about.startswith("Variant"):
-        raise AssertionError(f"patch summary: {len(added)} lines, '{about[:30]}'")
+    names = {line.split()[0] for line in added}
+    if not {"XM21", "XM24"} <= names or not about.startswith("Variant"):
+        raise AssertionError(f"patch summary: devices {sorted(names)}, '{about[:30]}'")
     devices = ratio.write_op_deck(root)
     deck = open(os.path.join(root, "benches", "saturation.sp")).read()
     for name in [ratio.M21, ratio.M22, ratio.M24] + ratio.M23:
@@ -119,16 +153,23 @@ def garbled_patch():
     """The variant's patch with one removed line that the circuit does not have."""
     os.makedirs(WORK, exist_ok=True)
     path = os.path.join(WORK, "garbled.patch")
-    text = open(os.path.join(ROOT, ratio.PATCH)).read()
+    lines = open(os.path.join(ROOT, ratio.PATCH)).read().splitlines(keepends=True)
+
+    # Widen the first removed device line, which the circuit then lacks
+    index = next(number for number, line in enumerate(lines) if line.startswith("-X"))
+    if " w=" not in lines[index]:
+        raise AssertionError(f"no width on the removed line '{lines[index].strip()}'")
+    lines[index] = lines[index].replace(" w=", " w=1", 1)
     with open(path, "w") as handle:
-        handle.write(text.replace("-XM24 GP BPC X VDD sg13_lv_pmos w=40u", "-XM24 GP BPC X VDD sg13_lv_pmos w=41u"))
+        handle.write("".join(lines))
     return path
 
 
 def main():
     failed = 0
     print("ratio record measurements")
-    for test in (test_second_stage_gm, test_smallest_margin, test_margin_state, test_patch):
+    for test in (test_second_stage_gm, test_smallest_margin, test_exempt_devices, test_run_config,
+                 test_margin_state, test_patch):
         try:
             test()
         except (AssertionError, RuntimeError, KeyError, ValueError) as error:
