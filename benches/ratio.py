@@ -64,12 +64,16 @@ def write_op_deck(root):
     paths = sorted(glob.glob(os.path.join(root, "circuit", "*.sp")))
     devices = saturation.flatten(saturation.read_subckts(paths), saturation.TOP, "xdut", saturation.TOP_NETS)
     text = saturation.deck(devices)
-    gm_lines = "* Print each device's transconductance\n"
+    gm_lines = "\n* Print each device's transconductance\n"
     gm_lines += "".join(f"print @{device['instance']}[gm]\n" for device in devices)
-    if text.count(".endc") != 1:
-        raise RuntimeError("the operating-point deck has no single .endc")
+
+    # Print gm before the power-up transient, after which @...[gm] reads its last time point
+    if text.count("\nop\n") != 1 or text.count("\ntran ") != 1:
+        raise RuntimeError("the operating-point deck has no single op and tran")
+    at = text.index("\ntran ")
+    at = text.rindex("\n\n", 0, at) + 1
     with open(os.path.join(root, saturation.DECK), "w") as handle:
-        handle.write(text.replace(".endc", gm_lines + ".endc"))
+        handle.write(text[:at] + gm_lines + text[at:])
     return devices
 
 

@@ -138,10 +138,13 @@ def test_patch():
         raise AssertionError(f"patch summary: devices {sorted(names)}, '{about[:30]}'")
     devices = ratio.write_op_deck(root)
     deck = open(os.path.join(root, "benches", "saturation.sp")).read()
+    transient = deck.index("\ntran ")
     for name in [ratio.M21, ratio.M22, ratio.M24] + ratio.M23:
         instance = next(entry["instance"] for entry in devices if entry["name"] == name)
         if f"print @{instance}[gm]" not in deck:
             raise AssertionError(f"the deck does not print gm of {name}")
+        if deck.index(f"print @{instance}[gm]") > transient:
+            raise AssertionError(f"the deck prints gm of {name} after the transient, not at the operating point")
     print(f"  patch: applies to a copy and writes {len(added)} device lines")
 
     # Apply a patch whose removed line the circuit lacks
