@@ -193,8 +193,7 @@ gm2 is gm(M21) times the small-signal mirror ratio (gm(M23A) + gm(M23B)) / gm(M2
     text += "".join(f"- ``{line}``\n" for line in added)
 
     text += "\n" + records.heading("Margins", "-")
-    text += "\nThe built circuit holds these margins at every corner. Each entry gives the worst value over the five corners.\n\n"
-    rows = []
+    rows, states, shortfalls = [], {variant: [] for variant, _ in VARIANTS}, []
     for bench, name, load, bound, sense, label in MARGINS:
         row = [label]
         for variant, _ in VARIANTS:
@@ -202,11 +201,28 @@ gm2 is gm(M21) times the small-signal mirror ratio (gm(M23A) + gm(M23B)) / gm(M2
             found = [(corner, value) for corner, value in values if value is not None]
             if len(found) < len(values):
                 row += ["missing", "-", "missing"]
+                states[variant].append("missing")
                 continue
             corner, value = records.worst(found, sense)
-            row += [records.fmt(value), corner, margin_state(value, bound, sense)]
+            state = margin_state(value, bound, sense)
+            row += [records.fmt(value), corner, state]
+            states[variant].append(state)
+            if state == "missed":
+                missed = sum(margin_state(each, bound, sense) == "missed" for _, each in found)
+                shortfalls.append(f"- {LABELS[variant]}: {label[0].lower() + label[1:]}, missed at {missed} of "
+                                  f"{len(found)} corners, by {records.fmt(abs(value - bound))} at {corner}\n")
         rows.append(row)
+    built = states[VARIANTS[0][0]]
+    if all(state == "met" for state in built):
+        text += "\nThe built circuit holds these margins at every corner."
+    elif "missed" in built:
+        text += "\nThe built circuit misses some of these margins."
+    else:
+        text += "\nSome of the built circuit's margins could not be read."
+    text += " Each entry gives the worst value over the five corners.\n\n"
     text += records.table(["Margin", "Built", "Where", "Status", "Variant", "Where", "Status"], rows)
+    if shortfalls:
+        text += "\nThese margins are missed, each by the worst corner's distance from its bound:\n\n" + "".join(shortfalls)
 
     text += "\n" + records.heading("Ratio and saturation", "-")
     text += "\ngm in mS, the smallest VDS - VDSAT of a device that must be saturated in mV.\n\n"

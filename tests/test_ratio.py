@@ -116,6 +116,34 @@ def test_run_config():
     print(f"  runs: openloop and settle through {ratio.CONFIG}, as the page says")
 
 
+def margin_cases(phase_margins):
+    """Openloop and settle runs of both circuits, every margin met but the variant's phase margins given."""
+    cases = []
+    for variant, _ in ratio.VARIANTS:
+        for number, corner in enumerate(ratio.records.LOCKED_CORNERS):
+            margin = phase_margins[number] if variant == "literal" else 60.0
+            for load in ratio.LOADS:
+                cases.append({"variant": variant, "bench": "openloop", "corner": corner, "load": load, "failed": None,
+                              "note": None, "figures": {"pm_deg": margin, "gain_margin_db": 10.0}})
+            cases.append({"variant": variant, "bench": "settle", "corner": corner, "load": None, "failed": None,
+                          "note": None, "figures": {"settle_us": 1.0}})
+    return cases
+
+
+def test_margin_page():
+    text = ratio.page(margin_cases([60.0, 52.0, 40.0, 60.0, 60.0]), 0.0)
+    if "The built circuit holds these margins at every corner" not in text:
+        raise AssertionError("the page does not say that the built circuit holds its margins")
+    for line in ("- Literal ratio: phase margin with 100 pF, at least 55 deg, missed at 2 of 5 corners, by 15 at ss_1p14V_85C",
+                 "- Literal ratio: phase margin with 20 pF, at least 50 deg, missed at 1 of 5 corners, by 10 at ss_1p14V_85C"):
+        if line not in text:
+            raise AssertionError(f"the page lacks '{line}'")
+    text = ratio.page([], 0.0)
+    if "holds these margins" in text or "could not be read" not in text:
+        raise AssertionError("the page claims margins that were not read")
+    print("  margin page: shortfalls counted and measured, no claim without runs")
+
+
 def test_margin_state():
     cases = [(55.1, 55.0, "min", "met"), (54.9, 55.0, "min", "missed"), (55.0, 55.0, "min", "met"),
              (1.4, 1.5, "max", "met"), (1.6, 1.5, "max", "missed"), (None, 1.5, "max", "missing")]
@@ -172,7 +200,7 @@ def main():
     failed = 0
     print("ratio record measurements")
     for test in (test_second_stage_gm, test_smallest_margin, test_exempt_devices, test_run_config,
-                 test_margin_state, test_patch):
+                 test_margin_state, test_margin_page, test_patch):
         try:
             test()
         except (AssertionError, RuntimeError, KeyError, ValueError) as error:
