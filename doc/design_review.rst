@@ -41,7 +41,7 @@ Figures in this table are from the first schematic, with estimated wire loads.
      - phase_margin and hold can pass falsely
      - pm_deg is the worst margin over every 0 dB crossing and gain_margin_db is printed. Hold drives followers at 20 pF and 100 pF, ends with a 10 mV step and takes the largest error over its last 5 us.
      - a planted fault with Cm1 on the mirror diode must fail hold
-     - Yes. The bench fixes caught a real oscillation (see the design notes). ``tests/faults/cm1_on_mirror.patch`` lands Cm1 on D1 in the schematic and the layout script, and hold reads 610 mV at typical with it.
+     - Yes. The bench fixes caught a real oscillation (see the design notes). ``tests/faults/cm1_on_mirror.patch`` lands Cm1 on D1 in the schematic, which the layout script follows because it reads its devices from the netlist, and hold reads 610 mV at typical with it (first circuit).
    * - 5
      - openloop never opens the loop, because INN follows OUT through M1's gate.
      - dc_gain and unity_gain_frequency misread
