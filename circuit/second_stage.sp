@@ -13,5 +13,5 @@ XM23B X DG VDD VDD sg13_lv_pmos w=30u l=0.5u ng=3
 XM24 GP BPC X VDD sg13_lv_pmos w=60u l=0.5u ng=6         ; twice the current of M21, gmf larger than gm2
 
 * Hold the cascode gate to VSS
-XCB BPC VSS cap_cmim w=66u l=10.2u                      ; 1 pF; BPC alone is 30 kOhm and rings with M24 near 17 MHz
+XCB BPC VSS cap_cmim w=66u l=10.2u                      ; 1 pF; BPC alone is about 55 kOhm (1/gm of XMP3 at 2.5 uA) and rang with M24 near 17 MHz without it
 .ends second_stage
