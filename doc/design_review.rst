@@ -142,3 +142,73 @@ The first circuit met every row at the five corners. It was run at the crossings
      - It reports the return code it received.
      - ``benches/pz.py`` run once on a copy with a broken deck
      - Yes. It stopped with "gmf_2gm2 20p: ngspice exited 1".
+
+Review of the drawn core and the model
+--------------------------------------
+
+The signed-off buffer was reviewed as netlists, layout and model, and run outside CI. Findings 19 to 27 are repaired here. Findings 28 to 31 (the known answers of the model and of the settle, psrr, hold and swing benches) are not repaired yet. They go with the power-down step, because the model changes there, and stand in ``signoff/pending`` until then. Figures in the last column are from the extracted core with the bias block's schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 10 25 20 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Done, and what it gave
+   * - 19
+     - Idle current of MP and MN from 65.8 uA (ss, 1.14 V, -20 C) to 171.8 uA (ff, 1.32 V, 85 C) around 110.1 uA, and supply current up to 260.6 uA, because the stack sinks copied BN at the wrong VDS.
+     - the part's current over PVT and its yield
+     - Self-cascode pairs for every BN copy and for the stack sinks MS1 and MS2 (MS2 from a new line BPS), MB2 self-cascoded, MN and MD3 at L = 0.3 um with MD3 in two fingers, idle current lowered to about 96 uA (``doc/design_notes.rst``). Rows ``supply_current_corners`` and ``supply_current_spread`` in ``signoff/hiprailbuffer.toml``.
+     - ``make saturation``; hold at every corner; ``make mismatch``
+     - Yes. Idle current 96.3 uA at typical, 81.1 uA (-15.8%) at ss, 1.14 V, -20 C to 115.1 uA (+19.5%) at ff, 1.32 V, 85 C, and within that at every crossing (schematic operating point). Supply current 171.9 to 204.1 uA over the corners (``make datasheet-records``). Over 50 samples at typical, mean plus three sigma is 212.7 uA (183.6 + 3 x 9.71 uA), and 212.2 uA over 200 samples.
+   * - 20
+     - BN overshoots a 10% IREF step by 55 to 58% and its transfer peaks near 100 MHz.
+     - a feedback loop without shown stability
+     - 1 pF of cap_cmim on IREF (XCR) in the bias block.
+     - bench ``bias_step`` and row ``bias_overshoot`` at every corner, source capacitance 0 and 1 pF
+     - Yes. Overshoot 5.5 to 9.1% with no source capacitance (largest at ff, 1.32 V, 85 C) and 0.18 to 0.63% with 1 pF, against 10%.
+   * - 21
+     - The record for gm2 = 2 gmf ran at 1.69 with devices out of saturation.
+     - the specification's k = 2 departed from without valid evidence
+     - A variant at the literal ratio, kept as ``benches/variants/literal_ratio.patch`` and run by ``make ratio`` on a copy.
+     - ``make ratio`` (``doc/ratio.rst``, schematic)
+     - Yes. The variant reaches gm2/gmf = 1.88 to 2.01 with every device that must be saturated above VDSAT at every corner, but with 100 pF its phase margin is negative at 4 of 5 corners and its gain margin negative at all 5, so it is not adopted. The datasheet cites that page for the built ratio (0.50 to 0.54).
+   * - 22
+     - 200 pF at the crossing ss, 1.14 V, -20 C with bcs passives gave 50.4 degrees and 5.0 dB, while the datasheet claimed 0 to 200 pF.
+     - a datasheet claim that a crossing breaks
+     - Cm1 to 4.55 pF and Cm2 to 6.9 pF after four recorded attempts; rows ``gain_margin`` (8 dB at 100 pF), ``load_range_phase_margin`` and ``load_range_gain_margin`` (50 degrees and 6 dB from 0 to 200 pF) at the five corners; ``make crossings`` runs 0, 20, 100, 150 and 200 pF.
+     - ``make crossings``; the three rows in CI
+     - Partly. From 0 to 150 pF at every corner and crossing the phase margin is at least 53.3 degrees and the gain margin at least 7.89 dB, and at 200 pF the five corners give at least 50.9 degrees and 6.35 dB. Two crossings miss at 200 pF: 5.92 dB at ff, 1.32 V, -20 C with wcs resistors and 49.6 degrees at ff, 1.14 V, 85 C with bcs passives. This stays in ``signoff/pending``.
+   * - 23
+     - The pair's tracks were sorted by name, so INP carried 44.0 fF against INN's 38.2 fF, and 23.0 fF against 10.8 fF to TAIL.
+     - systematic offset and common-mode turned differential
+     - Track order mirrored between the pair's rows and halves, with the INP and INN spines side by side.
+     - ``make pair-caps`` (``layout/pair_caps.py`` on the extracted netlist, with its known-answer tests in ``tests/test_pair_caps.py``), run by ``make test``
+     - Yes. INP 20.60 fF and INN 20.58 fF (0.05% apart), each 10.59 fF to TAIL (0.00% apart).
+   * - 24
+     - Pair dummies across a diffusion break at another pitch, no dummies for M3/M4, and the replicas MD1 and MD3 at the ends of their rows.
+     - offset and idle-current mismatch
+     - One-finger dummies on TAIL at each end of both pair rows, in the row's diffusion at its pitch, one-finger VSS dummies at each end of both mirror rows, and MD1 and MD3 in the middle of MP's and MN's rows. The script stops when a replica's finger width or L differs from its device's.
+     - LVS; ``make mismatch``
+     - Yes. LVS matches 29 devices and 10 ports. The offset sigma over 200 samples is 0.650 mV extracted (95% interval 0.592 to 0.721 mV) against 0.653 mV on the schematic.
+   * - 25
+     - A 50-sample offset sigma read as a layout gain, and builds that differed only in the GDS timestamps.
+     - a statistic read as a design result
+     - GDS written without timestamps; ``make mismatch`` gives each sigma over 200 samples with its 95% interval.
+     - ``make test-layout-hash``; ``make mismatch``
+     - Yes. Two builds give one sha256. The 50-sample extracted sigma is 0.676 mV (0.565 to 0.842 mV), inside the 200-sample interval.
+   * - 26
+     - The layout picture was one commit stale.
+     - the datasheet shows another layout
+     - ``make layout-plot`` redraws it from the built GDS, with the MIM plates as outlines so the array under them shows.
+     - ``make layout-plot``
+     - Yes. Redrawn from the GDS of the final layout.
+   * - 27
+     - A core of 20,029 um2, with the MIMs in a column of their own.
+     - area
+     - Cb, Cm1 and Cm2 stacked over the device array, with the Metal5 bottom plates of Cm1 and Cm2 on OUT. The script reads every device from the netlist and leaves 9 um by 7 um beside the second band for the power-down clamps.
+     - goal ``hiprailbuffer_core.area_um2`` at most 11,000 um2 in ``signoff/hiprailbuffer_core.toml``
+     - Yes. 9302 um2 (67.7 um by 137.4 um), DRC clean, LVS matched, ``layout/rules.py`` clean, and the layout fault caught by LVS.
