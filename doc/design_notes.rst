@@ -180,12 +180,12 @@ The output idle current ran from 65.8 uA at ss, 1.14 V, -20 C to 171.8 uA at ff,
 
 Three attempts were recorded. Plain long devices (an NMOS mirror at L = 8 um) still left the stack current moving by 7%. Self-cascode pairs, a lower device of 1 um fingers at L = 2 um under an upper one eight times as wide, hold the stack current within 2% while PG moves 0.24 to 0.75 V, and they need no headroom beyond the lower device's few tens of mV. Every BN copy in the bias block and the stack sinks MS1 and MS2 are now built so (MS2 from a new line BPS, made by a self-cascoded PMOS diode). MB2 is self-cascoded too, which took the residual spread from about 15% to about 6% with the stack feeds held ideal. A self-cascoded MB1 was tried and dropped, because its larger gate area on PG and GP cost 1.8 dB of gain margin at 100 pF.
 
-With the repairs the idle current at typical is 96.3 uA and spans -15.8% (ss, 1.14 V, -20 C) to +19.5% (ff, 1.32 V, 85 C), inside the 25% that the project holds (operating points of the schematic at the five corners). The lower devices of the self-cascode pairs are in triode by design and are listed as exempt in ``benches/saturation.py``.
+With the repairs the idle current at typical is 96.3 uA and spans -15.8% (ss, 1.14 V, -20 C) to +19.5% (ff, 1.32 V, 85 C), inside the 25% that the project holds, and within that range at every crossing (``make saturation``, schematic operating points). The lower devices of the self-cascode pairs are in triode by design and are listed as exempt in ``benches/saturation.py``.
 
 Idle current spread over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supply-current spread at typical was dominated by the replica MD3 of MN (1.25 x 0.2 um, sigma of VT about 7.8 mV). MN and MD3 went to L = 0.3 um with MD3 in two fingers, the NMOS stack to 7.5 uA, and the idle current was lowered to about 96 uA, so the mean plus three sigma of the supply current lands at 209.9 uA (sigma 8.63 uA over 50 fixed-seed samples, ``signoff sim signoff/hiprailbuffer.toml offset --corner tt_1p20V_27C --schematic --samples 50``).
+The supply-current spread at typical was dominated by the replica MD3 of MN (1.25 x 0.2 um, sigma of VT about 7.8 mV). MN and MD3 went to L = 0.3 um with MD3 in two fingers, the NMOS stack to 7.5 uA, and the idle current was lowered to about 96 uA, so the mean plus three sigma of the supply current landed at 209.9 uA on the schematic (sigma 8.63 uA over 50 fixed-seed samples, ``signoff sim signoff/hiprailbuffer.toml offset --corner tt_1p20V_27C --schematic --samples 50``). On the final extracted core it is 212.7 uA over the same 50 seeds and 212.2 uA over 200 (``make mismatch``).
 
 Margins lost at the hot fast corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -198,3 +198,25 @@ Gain margin at 200 pF
 The load range aims at 6 dB of gain margin up to 200 pF. With the repairs it holds at 150 pF (at least 7.1 dB), but at 200 pF the schematic gave 4.83 dB at ff, 1.32 V, -20 C with wcs resistors and 5.15 dB at ss, 1.14 V, -20 C with bcs passives, against about 5.4 dB before the idle current was lowered. More Cm2 damps the output pole pair, whose damping falls as the load grows, but it trades the 100 pF phase margin at ff, 85 C.
 
 Four attempts were run on the schematic (``signoff sim benches/crossings.toml openloop --corner C --schematic --at cload=L`` at the cold crossings with 200 pF and the hot corners with 100 pF). Rz at 2.0 kOhm gained at most 0.4 dB at 200 pF and cost 1.7 degrees at 100 pF. Cm2 at 66 x 70 um gained 0.7 to 1.0 dB but left 55.5 degrees at ff, 1.14 V, 85 C with 100 pF. Cm1 at 66 x 47 um gained 2.5 degrees and 0.4 dB but took the unity-gain frequency to 3.14 MHz at ss, 1.14 V, 85 C. Cm1 at 66 x 46 um with Cm2 at 66 x 70 um was adopted: with 200 pF at least 6.13 dB (ff, 1.32 V, -20 C, wcs resistors) and 50.7 degrees (ff, 1.14 V, 85 C, bcs passives), with 100 pF at least 57.1 degrees and 10.6 dB, and 3.10 MHz at ss, 1.14 V, 85 C. The unity-gain frequency at the hot slow corner and the gain margin at the cold crossings move in opposite directions with Cm1, because the pair's weak-inversion gm falls with temperature, so the 200 pF aim leaves about 3% on the 3 MHz row.
+
+The extracted core confirmed the schematic at the five corners (``make datasheet-records``): with 200 pF at least 50.9 degrees and 6.35 dB. At two crossings it falls just short (``make crossings``): 5.92 dB at ff, 1.32 V, -20 C with wcs resistors and 49.6 degrees at ff, 1.14 V, 85 C with bcs passives. The extraction took about 0.2 dB and 1 degree from the schematic's figures there. The aim stays open in ``signoff/pending``, and the datasheet states 0 to 150 pF at every corner and crossing.
+
+Offset sigma over 200 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 200 fixed-seed samples each (``make mismatch``), the final core's offset sigma is 0.650 mV extracted (95% interval 0.592 to 0.721 mV) and 0.653 mV on the schematic (0.595 to 0.724 mV). The two agree, so the drawing neither gains nor loses offset that the samples can show. The earlier 0.614 against 0.797 mV came from 50 samples each, whose intervals span about -16% to +25%.
+
+Parallel layout builds broke each other
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of both circuit faults under ``signoff run`` failed, because signoff builds the layout of each fault at the same time and the kit's PCell loader writes fixed names under the system's temporary folder. With the old script, 1 of 24 parallel builds failed. The script now points the loader at a temporary folder of its own for each build, and 24 parallel builds then passed with an unchanged GDS hash.
+
+Ratio record read gm after the transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/ratio.py`` printed gm after the saturation deck's power-up transient, where ngspice reports the last time point rather than the operating point. The built circuit is stable, so its figures did not move, but the unstable variant read ratios of 1.15 to 2.63 against 1.88 to 2.01 at its operating point. gm is now printed right after the operating point, and a test covers it.
+
+Records judged only the locked rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` listed the new ``gain_margin`` row (100 pF) as missed at 200 pF, because the records read the scope of a row from the locked limits only and took the project's own rows as stated everywhere. They now read the project's rows of ``signoff/hiprailbuffer.toml`` as well, and ``tests/test_records.py`` checks the scope of two of them.
