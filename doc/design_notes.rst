@@ -220,3 +220,8 @@ Records judged only the locked rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossings`` listed the new ``gain_margin`` row (100 pF) as missed at 200 pF, because the records read the scope of a row from the locked limits only and took the project's own rows as stated everywhere. They now read the project's rows of ``signoff/hiprailbuffer.toml`` as well, and ``tests/test_records.py`` checks the scope of two of them.
+
+Model fit on the halved tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the final circuit with ``tests/faults/halved_tail.patch`` applied, ``signoff sim signoff/hiprailbuffer.toml model --corner tt_1p20V_27C`` stops with exit 1, because the fit of the two upper poles lands on the edge of its search (4.73 MHz and 2.7 GHz). On the first circuit the same run fitted and agreed within 4.3%. The bench fails as it should rather than printing a figure, and the fault itself is caught by the unity-gain-frequency row. The fit's search range is left as it is until the model changes with power-down.
