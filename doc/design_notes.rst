@@ -225,3 +225,8 @@ Model fit on the halved tail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the final circuit with ``tests/faults/halved_tail.patch`` applied, ``signoff sim signoff/hiprailbuffer.toml model --corner tt_1p20V_27C`` stops with exit 1, because the fit of the two upper poles lands on the edge of its search (4.73 MHz and 2.7 GHz). On the first circuit the same run fitted and agreed within 4.3%. The bench fails as it should rather than printing a figure, and the fault itself is caught by the unity-gain-frequency row. The fit's search range is left as it is until the model changes with power-down.
+
+Fault patch out of date after the capacitor change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run after Cm1 and Cm2 were enlarged ended in SIGNOFF FAIL, because ``tests/faults/cm1_on_mirror.patch`` carried the old Cm1 line as context and no longer applied, and signoff reports a fault that cannot be planted as an error. The patch now carries one line of context, so the sizes of Cm1 and Cm2 are outside it, and it plants the same slip.
