@@ -119,7 +119,7 @@ Run the tests, which are the known-answer tests of the openloop and bias_step be
 make test
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. On commit 9c4e6d7 that took 3 min 59 s on 8 cores, and both configurations gave SIGNOFF PASS, with the stretch ripple row printed as missed. The longest part is the two faults of `signoff/hiprailbuffer.toml`, which rebuild the layout and rerun hold or openloop at every corner (162 s), then its rows, the model bench among them (42 s). Every row's figure in that run equals the one in the tables above.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. On commit 2b16596 that took 6 min 28 s on 8 cores, and both configurations gave SIGNOFF PASS, with the stretch ripple row printed as missed. The longest part is the two faults of `signoff/hiprailbuffer.toml`, which rebuild the layout and rerun hold or openloop at every corner (216 s), then its rows, the model bench and the openloop bench at five loads among them (118 s). Every row's figure in that run equals the one in the tables above. Later commits changed this README and the datasheet's sentence on this run only.
 
 Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, `make pz` prints the first circuit's closed-loop peaking record for both second-stage ratios, `make pair-caps` extracts the core and prints the wiring capacitance of INP and INN and their coupling to TAIL, `make plots` redraws the datasheet's open-loop, supply-rejection and settle plots from runs at typical, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS. `signoff sim signoff/hiprailbuffer.toml model --corner CORNER` fits the model at one corner and prints both settlings, and leaves the fitted parameter file `hiprailbuffer.params` in its run folder.
 
