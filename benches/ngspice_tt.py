@@ -32,3 +32,44 @@ def run(folder, text, timeout):
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
     return result.returncode, log
+
+
+def run_bench(deck, cell_file, cell, folder, required, params=None, options=None, timeout=300):
+    """Run a bench deck at typical around a test cell in place of hiprailbuffer, and return its figures.
+
+    params replaces the deck's own .param lines by name. A missing file, a failed run, an unreadable log
+    or a missing figure raises RuntimeError.
+    """
+    import records
+
+    if not os.path.isfile(deck):
+        raise RuntimeError(f"no deck {deck}")
+    if not os.path.isfile(cell_file):
+        raise RuntimeError(f"no cell {cell_file}")
+    params = params or {}
+    lines = []
+    for line in open(deck).read().splitlines()[1:]:
+        if line.startswith(".include circuit/"):
+            continue
+        words = line.split()
+        if len(words) == 2 and words[0] == ".param" and words[1].split("=")[0] in params:
+            name = words[1].split("=")[0]
+            line = f".param {name}={params[name]}"
+        if line.startswith("XDUT "):
+            line = line.replace(" hiprailbuffer", " " + cell)
+        lines.append(line)
+    text = header(f"{os.path.basename(deck)} known-answer run")
+    if options:
+        text += f".option {options}\n"
+    text += f".include {os.path.abspath(cell_file)}\n" + "\n".join(lines) + "\n"
+    code, _ = run(folder, text, timeout)
+    if code != 0:
+        raise RuntimeError(f"ngspice exited {code}")
+    try:
+        found = records.figures(records.read_log(os.path.join(folder, "run.log")))
+    except records.LogError as error:
+        raise RuntimeError(str(error)) from None
+    missing = [key for key in required if key not in found]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not printed")
+    return found

@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -13,8 +12,6 @@ import ngspice_tt  # noqa: E402
 DECK = os.path.join(ROOT, "benches", "bias_step.sp")
 CASES = os.path.join(ROOT, "tests", "cases")
 WORK = os.path.join(ROOT, "build", "tests", "bias_step")
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|-?nan|-?inf)\s*$")
 
 # Bench stimulus and the test cells' values
 STEP_A = 0.5e-6
@@ -31,40 +28,8 @@ STEP_TOL = 0.01
 
 def run_bias_step(deck, cell_file, cell, csrc, name):
     """Run the bench deck around a test cell and return its printed figures."""
-    if not os.path.isfile(deck):
-        raise RuntimeError(f"no deck {deck}")
-    if not os.path.isfile(cell_file):
-        raise RuntimeError(f"no cell {cell_file}")
-    lines = []
-    for line in open(deck).read().splitlines()[1:]:
-        if line.startswith(".include circuit/"):
-            continue
-        if line.startswith(".param csrc"):
-            line = f".param csrc={csrc}"
-        if line.startswith("XDUT "):
-            line = line.replace(" hiprailbuffer", " " + cell)
-        lines.append(line)
-    text = ngspice_tt.header("bias_step known-answer run")
-    text += f".include {os.path.abspath(cell_file)}\n" + "\n".join(lines) + "\n"
-    code, log = ngspice_tt.run(os.path.join(WORK, name), text, 300)
-    if code != 0:
-        raise RuntimeError(f"ngspice exited {code}")
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise RuntimeError("ngspice: " + errors[0])
-
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise RuntimeError(f"{match.group(1)} is {match.group(2)}")
-            figures[match.group(1)] = value
-    for key in ("bn_step_mv", "overshoot_pct"):
-        if key not in figures:
-            raise RuntimeError(f"{key} not printed")
-    return figures
+    return ngspice_tt.run_bench(deck, cell_file, cell, os.path.join(WORK, name), ("bn_step_mv", "overshoot_pct"),
+                                params={"csrc": csrc})
 
 
 def expected(shape, sign, csrc):

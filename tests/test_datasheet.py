@@ -38,33 +38,10 @@ def fails(action, label, kinds):
 
 def run_cmrange(deck, cell, name):
     """Run the bench deck around a test cell with signoff's options and return its figures."""
-    if not os.path.isfile(deck):
-        raise RuntimeError(f"no deck {deck}")
-    cell_file = os.path.join(CASES, cell + ".sp")
-    if not os.path.isfile(cell_file):
-        raise RuntimeError(f"no cell {cell_file}")
     with open(os.path.join(ROOT, "signoff", "hiprailbuffer.toml"), "rb") as handle:
         options = tomllib.load(handle)["spice"]["options"]
-    lines = []
-    for line in open(deck).read().splitlines()[1:]:
-        if line.startswith(".include circuit/"):
-            continue
-        if line.startswith("XDUT "):
-            line = line.replace(" hiprailbuffer", " " + cell)
-        lines.append(line)
-    text = ngspice_tt.header("cmrange known-answer run") + f".option {options}\n"
-    text += f".include {cell_file}\n" + "\n".join(lines) + "\n"
-    code, log = ngspice_tt.run(os.path.join(WORK, name), text, 300)
-    if code != 0:
-        raise RuntimeError(f"ngspice exited {code}")
-    try:
-        found = records.figures(records.read_log(os.path.join(WORK, name, "run.log")))
-    except records.LogError as error:
-        raise RuntimeError(str(error)) from None
-    for key in ("cm_low_v", "cm_high_v"):
-        if key not in found:
-            raise RuntimeError(f"{key} not printed")
-    return found
+    return ngspice_tt.run_bench(deck, os.path.join(CASES, cell + ".sp"), cell, os.path.join(WORK, name),
+                                ("cm_low_v", "cm_high_v"), options=options)
 
 
 def test_cmrange_window():

@@ -4,7 +4,6 @@
 import cmath
 import math
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -15,8 +14,6 @@ DECK = os.path.join(ROOT, "benches", "openloop.sp")
 CASES = os.path.join(ROOT, "tests", "cases")
 WORK = os.path.join(ROOT, "build", "tests", "openloop")
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|-?nan|-?inf)\s*$")
-
 # Bench limits
 GAIN_TOL_DB = 0.05
 UGF_TOL = 0.02
@@ -26,41 +23,8 @@ GM_TOL_DB = 0.3
 
 def run_openloop(deck, cell_file, cell, cload, name):
     """Run the bench deck around a test cell and return its printed figures."""
-    if not os.path.isfile(deck):
-        raise RuntimeError(f"no deck {deck}")
-    if not os.path.isfile(cell_file):
-        raise RuntimeError(f"no cell {cell_file}")
-    text = open(deck).read()
-    lines = []
-    for line in text.splitlines()[1:]:
-        if line.startswith(".include circuit/"):
-            continue
-        if line.startswith(".param cload"):
-            line = f".param cload={cload}"
-        if line.startswith("XDUT "):
-            line = line.replace(" hiprailbuffer", " " + cell)
-        lines.append(line)
-    text = ngspice_tt.header("openloop known-answer run")
-    text += f".include {os.path.abspath(cell_file)}\n" + "\n".join(lines) + "\n"
-    code, log = ngspice_tt.run(os.path.join(WORK, name), text, 300)
-    if code != 0:
-        raise RuntimeError(f"ngspice exited {code}")
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise RuntimeError("ngspice: " + errors[0])
-
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise RuntimeError(f"{match.group(1)} is {match.group(2)}")
-            figures[match.group(1)] = value
-    for key in ("gain_db", "pm_deg", "ugf_mhz"):
-        if key not in figures:
-            raise RuntimeError(f"{key} not printed")
-    return figures
+    return ngspice_tt.run_bench(deck, cell_file, cell, os.path.join(WORK, name), ("gain_db", "pm_deg", "ugf_mhz"),
+                                params={"cload": cload})
 
 
 def expected(transfer):
