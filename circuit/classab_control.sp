@@ -2,7 +2,7 @@
 
 .subckt classab_control VDD VSS GP GN BP BN BNC BPS
 * Floating pair
-XMB1 GN PG GP GP sg13_lv_pmos w=24u l=0.5u ng=3          ; 2 uA of the 32 uA branch, own n-well on GP
+XMB1 GN PG GP GP sg13_lv_pmos w=24u l=0.5u ng=3          ; 1 uA of the 32 uA branch, own n-well on GP
 XMB2 YB2 NG GN VSS sg13_lv_nmos w=9.8u l=0.5u ng=1          ; 30 uA; self-cascoded, so its current no longer follows GP - GN
 XMB2T GP NG YB2 VSS sg13_lv_nmos w=39.2u l=0.5u ng=4        ; upper device at 4 times the lower one's W/L
 
@@ -15,7 +15,7 @@ XMS1T PG BN YS1 VSS sg13_lv_nmos w=8u l=2u ng=1         ; self-cascode, so the s
 * NMOS stack on VSS, gate of MB2
 XMS2 YS2 BPS VDD VDD sg13_lv_pmos w=16u l=2u ng=4        ; 7.5 uA, twice the BPS diode
 XMS2T NG BPS YS2 VDD sg13_lv_pmos w=64u l=2u ng=8        ; self-cascode, as MS1
-XMD4 YD4 NG NM VSS sg13_lv_nmos w=4u l=0.5u ng=1         ; replica of MB2 at 4/9, self-cascoded as MB2
+XMD4 YD4 NG NM VSS sg13_lv_nmos w=4u l=0.5u ng=1         ; replica of MB2 at 4/9.8 of its width, self-cascoded as MB2
 XMD4T NG NG YD4 VSS sg13_lv_nmos w=16u l=0.5u ng=2
 XMD3 NM NM VSS VSS sg13_lv_nmos w=3.75u l=0.3u ng=2      ; replica of MN at 1/12, same finger and L; two fingers halve its mismatch
 

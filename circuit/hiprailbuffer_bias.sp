@@ -16,7 +16,7 @@ XMN1T BP BN Y1 VSS sg13_lv_nmos w=32u l=2u ng=4
 XMP1 BP BP VDD VDD sg13_lv_pmos w=40u l=2u ng=4          ; 5 uA, half the tail
 
 * Make BNC for the long GN sink
-XMP2 BNC BP VDD VDD sg13_lv_pmos w=25u l=2u ng=5         ; about 3.9 uA at its larger VSD
+XMP2 BNC BP VDD VDD sg13_lv_pmos w=25u l=2u ng=5         ; 3.3 uA, for the GN sink's 32 uA
 XMR2 BNC BNC VSS VSS sg13_lv_nmos w=3.5u l=4u ng=1      ; L of the GN sink, so its ratio holds
 
 * Make BPC for the second-stage cascode

@@ -216,6 +216,8 @@ Ratio record read gm after the transient
 
 ``benches/ratio.py`` printed gm after the saturation deck's power-up transient, where ngspice reports the last time point rather than the operating point. The built circuit is stable, so its figures did not move, but the unstable variant read ratios of 1.15 to 2.63 against 1.88 to 2.01 at its operating point. gm is now printed right after the operating point, and a test covers it.
 
+The same record had two more faults. Its page named ``signoff/hiprailbuffer.toml`` while openloop and settle ran through ``benches/crossings.toml``, and it said that the built circuit holds its margins without reading them. The runs now go through the configuration that the page names, and the page claims a margin only when every corner was read and met, with tests for both. Its test was tied to the old patch's line count and one device's width, and now works for any patch.
+
 Records judged only the locked rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -66,9 +66,9 @@ Every figure carries a tag. **extracted** is the core's netlist as signoff extra
 | Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 24.3 nV/rtHz | 28.7 nV/rtHz, ss, 1.14 V, 85 C | extracted | R1, R3 |
 | Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 34.3 mVpp, missed | typical only | extracted | R1 |
 
-The devices and connections of the circuits and the layout script are those of commit f2b4a6f in every run. The drawn core measures 67.7 um by 137.4 um, and signoff gives `hiprailbuffer_core.area_um2` = 9302 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 13.27 um and no wide-metal spacing below its rule on the built core. The pair's wiring capacitance is 20.60 fF on INP and 20.58 fF on INN, each with 10.59 fF to TAIL (R12).
+The devices and connections of the circuits and the layout script are those of commit f2b4a6f in every run; later commits changed only comments there. The drawn core measures 67.7 um by 137.4 um, and signoff gives `hiprailbuffer_core.area_um2` = 9302 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 13.27 um and no wide-metal spacing below its rule on the built core. The pair's wiring capacitance is 20.60 fF on INP and 20.58 fF on INN, each with 10.59 fF to TAIL (R12).
 
-The output idle current is 96.3 uA at typical and stays within -15.8% and +19.5% of it at every corner and crossing (R11, schematic). The model's settling agrees with the extracted transistors within 11.5% at every corner; it is late at typical and early at the other corners.
+The output idle current is 96.3 uA at typical and stays within -15.8% and +19.5% of it at every corner and crossing (R11, schematic). The model's settling agrees with the extracted transistors within 11.5% at every corner (R7). It is late at typical and early at the other corners.
 
 The bias block is not drawn yet and keeps estimated wire loads on its five lines. The stable load range is 0 to 150 pF at every corner and crossing: 200 pF holds at the five corners, but two crossings give 5.92 dB and 49.6 degrees (R2), which stays open in `signoff/pending`. At the specification's literal second-stage ratio (gm2/gmf = 2) a variant kept by `make ratio` is unstable with 100 pF, which is why the built ratio is 0.50 to 0.54 (R10).
 
