@@ -105,7 +105,7 @@ R11  ``make saturation``, which writes ``doc/saturation.rst`` (operating points 
 R12  ``make pair-caps``, the pair's wiring capacitance on the extracted core
 ===  ========================================================================================================
 
-The devices and connections of the circuits and the layout script are those of commit f2b4a6f for every run. Later commits changed records, documents, tests and comments, and no device, connection, bench figure or layout. R1 and R3 are ``signoff sim`` runs of one bench at one corner on those commits. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner. On commit 2b16596 it gave SIGNOFF PASS for both and the same figure for every row as the tables here.
+The devices and connections of the circuits and the layout script are those of commit f2b4a6f for every run. Later commits changed records, documents, tests and comments, and no device, connection, bench figure or layout. R1 and R3 are ``signoff sim`` runs of one bench at one corner on those commits. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner. On commit 2b16596 it gave SIGNOFF PASS for both and the same figure for every row as the tables here. Later commits changed only comments, tests, documents and ``signoff/pending``.
 
 Electrical characteristics
 --------------------------

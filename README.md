@@ -66,7 +66,7 @@ Every figure carries a tag. **extracted** is the core's netlist as signoff extra
 | Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 24.3 nV/rtHz | 28.7 nV/rtHz, ss, 1.14 V, 85 C | extracted | R1, R3 |
 | Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 34.3 mVpp, missed | typical only | extracted | R1 |
 
-The devices and connections of the circuits and the layout script are those of commit f2b4a6f in every run; later commits changed only comments there. The drawn core measures 67.7 um by 137.4 um, and signoff gives `hiprailbuffer_core.area_um2` = 9302 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 13.27 um and no wide-metal spacing below its rule on the built core. The pair's wiring capacitance is 20.60 fF on INP and 20.58 fF on INN, each with 10.59 fF to TAIL (R12).
+The devices and connections of the circuits and the layout script are those of commit f2b4a6f in every run; later commits changed only comments there. The drawn core measures 67.7 um by 137.4 um, and signoff gives `hiprailbuffer_core.area_um2` = 9302 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 13.27 um and no wide-metal spacing below its rule on the built core (`make test`). The pair's wiring capacitance is 20.60 fF on INP and 20.58 fF on INN, each with 10.59 fF to TAIL (R12).
 
 The output idle current is 96.3 uA at typical and stays within -15.8% and +19.5% of it at every corner and crossing (R11, schematic). The model's settling agrees with the extracted transistors within 11.5% at every corner (R7). It is late at typical and early at the other corners.
 
@@ -119,7 +119,7 @@ Run the tests, which are the known-answer tests of the openloop and bias_step be
 make test
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. On commit 2b16596 that took 6 min 28 s on 8 cores, and both configurations gave SIGNOFF PASS, with the stretch ripple row printed as missed. The longest part is the two faults of `signoff/hiprailbuffer.toml`, which rebuild the layout and rerun hold or openloop at every corner (216 s), then its rows, the model bench and the openloop bench at five loads among them (118 s). Every row's figure in that run equals the one in the tables above. Later commits changed this README and the datasheet's sentence on this run only.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. On commit 2b16596 that took 6 min 28 s on 8 cores, and both configurations gave SIGNOFF PASS, with the stretch ripple row printed as missed. The longest part is the two faults of `signoff/hiprailbuffer.toml`, which rebuild the layout and rerun hold or openloop at every corner (216 s), then its rows, the model bench and the openloop bench at five loads among them (118 s). Every row's figure in that run equals the one in the tables above. Later commits changed only comments, tests, documents and `signoff/pending`.
 
 Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, `make pz` prints the first circuit's closed-loop peaking record for both second-stage ratios, `make pair-caps` extracts the core and prints the wiring capacitance of INP and INN and their coupling to TAIL, `make plots` redraws the datasheet's open-loop, supply-rejection and settle plots from runs at typical, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS. `signoff sim signoff/hiprailbuffer.toml model --corner CORNER` fits the model at one corner and prints both settlings, and leaves the fitted parameter file `hiprailbuffer.params` in its run folder.
 
