@@ -17,7 +17,9 @@ VIN in_src 0 PWL(0 0 10u {vdd/2} 40u {vdd/2} 40.005u {vdd/2+0.01})
 RIN20 in_src inp20 1k
 IREF20 vdd20 iref20 PWL(0 0 10u 5u)
 RREF20 vdd20 iref20 10meg
-XDUT20 vdd20 0 inp20 out20 out20 iref20 hiprailbuffer
+* Hold PD low through a logic driver's resistance
+RPD pd 0 1k
+XDUT20 vdd20 0 inp20 out20 out20 iref20 pd hiprailbuffer
 RL20 out20 mid 20k
 CL20 out20 0 20p
 
@@ -25,7 +27,7 @@ CL20 out20 0 20p
 RIN100 in_src inp100 1k
 IREF100 vdd100 iref100 PWL(0 0 10u 5u)
 RREF100 vdd100 iref100 10meg
-XDUT100 vdd100 0 inp100 out100 out100 iref100 hiprailbuffer
+XDUT100 vdd100 0 inp100 out100 out100 iref100 pd hiprailbuffer
 RL100 out100 mid 20k
 CL100 out100 0 100p
 

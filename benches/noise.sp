@@ -11,7 +11,9 @@ RREF vdd iref 10meg
 * Follower at mid-rail, full load, driven through 1 kOhm
 VIN in_src 0 DC {vdd/2} AC 1
 RIN in_src inp 1k
-XDUT vdd 0 inp out out iref hiprailbuffer
+* Hold PD low through a logic driver's resistance
+RPD pd 0 1k
+XDUT vdd 0 inp out out iref pd hiprailbuffer
 RL out mid 20k
 CL out 0 100p
 

@@ -18,7 +18,9 @@ LFB out inn_fb 1G
 RINN inn_fb inn 1k
 CFB inn_fb mid 1
 
-XDUT vdd 0 inp inn out iref hiprailbuffer
+* Hold PD low through a logic driver's resistance
+RPD pd 0 1k
+XDUT vdd 0 inp inn out iref pd hiprailbuffer
 RL out mid 20k
 CL out 0 {cload}
 

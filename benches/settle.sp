@@ -14,7 +14,9 @@ RIN in_src inp 1k
 
 * Level of the input's 50% point
 VHALF half 0 {vdd/2 - 0.1}
-XDUT vdd 0 inp out out iref hiprailbuffer
+* Hold PD low through a logic driver's resistance
+RPD pd 0 1k
+XDUT vdd 0 inp out out iref pd hiprailbuffer
 RL out mid 20k
 CL out 0 100p
 

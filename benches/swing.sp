@@ -20,7 +20,9 @@ VSHL outl shl {0.15 - vdd/2}
 LFBL shl innl_fb 1G
 RINNL innl_fb innl 1k
 CFBL innl_fb mid 1
-XDUTL vdd 0 inpl innl outl irefl hiprailbuffer
+* Hold PD low through a logic driver's resistance
+RPD pd 0 1k
+XDUTL vdd 0 inpl innl outl irefl pd hiprailbuffer
 RLL outl mid 20k
 CLL outl 0 100p
 
@@ -29,7 +31,7 @@ VSHH outh shh {vdd/2 - 0.15}
 LFBH shh innh_fb 1G
 RINNH innh_fb innh 1k
 CFBH innh_fb mid 1
-XDUTH vdd 0 inph innh outh irefh hiprailbuffer
+XDUTH vdd 0 inph innh outh irefh pd hiprailbuffer
 RLH outh mid 20k
 CLH outh 0 100p
 

@@ -1,6 +1,6 @@
 * Floating class-AB control
 
-.subckt classab_control VDD VSS GP GN BP BN BNC BPS
+.subckt classab_control VDD VSS GP GN BP BN BNC BPS SLEEP SLEEPB
 * Floating pair
 XMB1 GN PG GP GP sg13_lv_pmos w=24u l=0.5u ng=3          ; 1 uA of the 32 uA branch, own n-well on GP
 XMB2 YB2 NG GN VSS sg13_lv_nmos w=9.8u l=0.5u ng=1          ; 30 uA; self-cascoded, so its current no longer follows GP - GN
@@ -21,4 +21,10 @@ XMD3 NM NM VSS VSS sg13_lv_nmos w=3.75u l=0.3u ng=2      ; replica of MN at 1/12
 
 * GN sink
 XMS3 GN BNC VSS VSS sg13_lv_nmos w=28u l=4u ng=4         ; 32 uA, long for the second stage's gain
+
+* Turn the output and the floating pair off in power-down
+XMCGP GP SLEEPB VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1      ; GP and PG to VDD together, so MB1 stays off
+XMCPG PG SLEEPB VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
+XMCGN GN SLEEP VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1        ; GN and NG to VSS together, so MB2 stays off
+XMCNG NG SLEEP VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1
 .ends classab_control

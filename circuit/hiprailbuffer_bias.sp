@@ -1,14 +1,24 @@
 * Bias distribution
 
-.subckt hiprailbuffer_bias VDD VSS IREF BP BN BPC BNC BPS
+.subckt hiprailbuffer_bias VDD VSS IREF PD BP BN BPC BNC BPS SLEEP SLEEPB
+* Buffer PD, so the pin sees one small gate
+XMIP SLEEPB PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMIN SLEEPB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMBP SLEEP SLEEPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; drives the NMOS clamps and the kick capacitor
+XMBN SLEEP SLEEPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Open the IREF pin in power-down and park the inner reference node at VSS
+XMSW IRI SLEEP IREF VDD sg13_lv_pmos w=2u l=0.5u ng=1     ; VSG about 0.9 V at 5 uA when on
+XMPI IRI SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; turns the follower XMF off, so BN's clamp carries nothing
+
 * Take IREF into the NMOS reference
 XMR YR BN VSS VSS sg13_lv_nmos w=4u l=2u ng=4            ; 1 um fingers, the unit of every BN copy
-XMRT IREF BN YR VSS sg13_lv_nmos w=32u l=2u ng=4         ; self-cascode at 8 times the W/L, so every BN copy holds its ratio at any VDS
+XMRT IRI BN YR VSS sg13_lv_nmos w=32u l=2u ng=4          ; self-cascode at 8 times the W/L, so every BN copy holds its ratio at any VDS
 
 * Drive BN from a follower so that IREF and BN stay separate nets
-XMF VDD IREF BN VSS sg13_lv_nmos w=2u l=1u ng=1
+XMF VDD IRI BN VSS sg13_lv_nmos w=2u l=1u ng=1
 XMFS BN BN VSS VSS sg13_lv_nmos w=1u l=2u ng=1           ; about 1 uA keeps the follower on
-XCR IREF VSS cap_cmim w=26u l=26u                         ; 1 pF damps the XMR-XMF loop, which rings near 100 MHz without it
+XCR IRI VSS cap_cmim w=26u l=26u                         ; 1 pF damps the XMR-XMF loop, which rings near 100 MHz without it; starts from VSS at wake
 
 * Make BP for the tail and the GN sink feed
 XMN1 Y1 BN VSS VSS sg13_lv_nmos w=4u l=2u ng=4           ; 5 uA
@@ -22,11 +32,19 @@ XMR2 BNC BNC VSS VSS sg13_lv_nmos w=3.5u l=4u ng=1      ; L of the GN sink, so i
 * Make BPC for the second-stage cascode
 XMN3 Y3 BN VSS VSS sg13_lv_nmos w=2u l=2u ng=2           ; 2.5 uA
 XMN3T BPC BN Y3 VSS sg13_lv_nmos w=16u l=2u ng=2
-XMP3 BPC BPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1       ; splits VSG(MP) between M23 and M24, both saturated from ss, -20 C to ff, 85 C
+XMP3 BPC BPC YP3 VDD sg13_lv_pmos w=0.8u l=1u ng=1       ; splits VSG(MP) between M23 and M24, both saturated from ss, -20 C to ff, 85 C
+XMSP3 YP3 SLEEP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1    ; opens XMP3's source in power-down, since a diode clamped across VDD carries tens of uA
 
 * Make BPS for the NMOS stack feed
 XMN4 Y4 BN VSS VSS sg13_lv_nmos w=3u l=2u ng=3           ; 3.75 uA
 XMN4T BPS BN Y4 VSS sg13_lv_nmos w=24u l=2u ng=3
 XMP4 YP4 BPS VDD VDD sg13_lv_pmos w=8u l=2u ng=2         ; self-cascoded diode, the reference of MS2
 XMP4T BPS BPS YP4 VDD sg13_lv_pmos w=32u l=2u ng=4
+
+* Clamp every line in power-down
+XMCBN BN SLEEP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMCBNC BNC SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCBPC BPC SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; BPC at VSS turns M24 fully on, so X follows GP to VDD
+XMCBP BP SLEEPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMCBPS BPS SLEEPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends hiprailbuffer_bias

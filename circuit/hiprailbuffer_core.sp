@@ -5,10 +5,10 @@
 .include classab_control.sp
 .include output_stage.sp
 
-.subckt hiprailbuffer_core VDD VSS INP INN OUT BP BN BPC BNC BPS
-XIN VDD VSS INP INN V1 BP input_stage
+.subckt hiprailbuffer_core VDD VSS INP INN OUT BP BN BPC BNC BPS SLEEP SLEEPB
+XIN VDD VSS INP INN V1 BP SLEEP input_stage
 XSECOND VDD VSS V1 X GP BPC second_stage
-XCLASSAB VDD VSS GP GN BP BN BNC BPS classab_control
+XCLASSAB VDD VSS GP GN BP BN BNC BPS SLEEP SLEEPB classab_control
 XOUT VDD VSS GP GN OUT output_stage
 
 * Outer Miller capacitor with its nulling resistor
@@ -17,5 +17,8 @@ XCM1 Z OUT cap_cmim w=66u l=46u                           ; 4.55 pF, wu = gm1/Cm
 
 * TCFC capacitor into the source of gmf
 XCM2 X OUT cap_cmim w=66u l=70u                           ; 6.9 pF, damps the output pole pair for 6 dB of gain margin with 200 pF
+
+* Return the charge that V1 and X move onto OUT when the buffer enters or leaves power-down
+XCK SLEEP OUT cap_cmim w=18u l=18u                        ; 0.49 pF, see the kick budget in the design notes
 
 .ends hiprailbuffer_core

@@ -1,6 +1,6 @@
 * PMOS input pair with NMOS mirror
 
-.subckt input_stage VDD VSS INP INN V1 BP
+.subckt input_stage VDD VSS INP INN V1 BP SLEEP
 * Tail
 XM0 TAIL BP VDD VDD sg13_lv_pmos w=80u l=2u ng=8         ; 10 uA at 0.125 uA/um, VDSAT 109 mV at ss, -20 C
 
@@ -11,4 +11,7 @@ XM2 V1 INP TAIL TAIL sg13_lv_pmos w=80u l=1u ng=8        ; sigma(VT) 0.25 mV, ea
 * Mirror load
 XM3 D1 D1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1            ; long for matching, sets V1 near its VGS
 XM4 V1 D1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+
+* Park V1 at VSS in power-down
+XMCV1 V1 SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1    ; long, so its leakage into V1 stays far below the offset budget
 .ends input_stage

@@ -15,7 +15,9 @@ RREF vdd iref 10meg
 * ff, 1.32 V, 85 C and the output would creep above it.
 VIN in_src 0 PWL(0 {vdd/2 - 0.4} 1u {vdd/2 - 0.4} 1.005u {vdd/2 + 0.1} 4u {vdd/2 + 0.1} 4.005u {vdd/2 - 0.4})
 RIN in_src inp 1k
-XDUT vdd 0 inp out out iref hiprailbuffer
+* Hold PD low through a logic driver's resistance
+RPD pd 0 1k
+XDUT vdd 0 inp out out iref pd hiprailbuffer
 RL out mid 20k
 CL out 0 100p
 

@@ -1,6 +1,6 @@
 * Test cell whose BN settles with one 10 ns pole
 
-.subckt kat_bias_first_order VDD VSS INP INN OUT IREF
+.subckt kat_bias_first_order VDD VSS INP INN OUT IREF PD
 * Follow INP
 EOUT OUT VSS INP VSS 1
 

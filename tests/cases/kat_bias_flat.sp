@@ -1,6 +1,6 @@
 * Test cell whose BN does not follow IREF
 
-.subckt kat_bias_flat VDD VSS INP INN OUT IREF
+.subckt kat_bias_flat VDD VSS INP INN OUT IREF PD
 * Follow INP
 EOUT OUT VSS INP VSS 1
 

@@ -1,6 +1,6 @@
 * Test cell with no net BN
 
-.subckt kat_bias_no_bn VDD VSS INP INN OUT IREF
+.subckt kat_bias_no_bn VDD VSS INP INN OUT IREF PD
 * Follow INP
 EOUT OUT VSS INP VSS 1
 

@@ -1,6 +1,6 @@
 * Test cell whose BN rings at 100 MHz with a damping of 0.5
 
-.subckt kat_bias_second_order VDD VSS INP INN OUT IREF
+.subckt kat_bias_second_order VDD VSS INP INN OUT IREF PD
 * Follow INP
 EOUT OUT VSS INP VSS 1
 

@@ -1,6 +1,6 @@
 * Test cell whose gain dips below 0 dB before the last crossing
 
-.subckt kat_early_dip VDD VSS INP INN OUT IREF
+.subckt kat_early_dip VDD VSS INP INN OUT IREF PD
 * Sink the bench's reference current
 XMB IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 

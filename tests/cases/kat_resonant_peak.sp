@@ -1,6 +1,6 @@
 * Test cell whose gain peaks above 0 dB after the first crossing
 
-.subckt kat_resonant_peak VDD VSS INP INN OUT IREF
+.subckt kat_resonant_peak VDD VSS INP INN OUT IREF PD
 * Sink the bench's reference current
 XMB IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 

@@ -1,6 +1,6 @@
 * Three-pole test cell for the openloop bench
 
-.subckt kat_three_pole VDD VSS INP INN OUT IREF
+.subckt kat_three_pole VDD VSS INP INN OUT IREF PD
 * Sink the bench's reference current
 XMB IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 

@@ -7,7 +7,7 @@ XN1 B A VSS VSS sg13_lv_nmos
 XR1 A VSS rppd w=1u l=2u b=0
 .ends rec_inner
 
-.subckt rec_top VDD VSS INP INN OUT IREF
+.subckt rec_top VDD VSS INP INN OUT IREF PD
 XSUB VDD VSS INP MID rec_inner
 XN2 OUT MID VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 .ends rec_top
