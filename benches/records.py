@@ -275,8 +275,8 @@ def row_applies(row, corner, load=None):
 def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=CONFIG, root=ROOT):
     """Run one bench through signoff sim on one core, in the project at root, and return its exit code and output."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
-    if at:
-        command += ["--at", at]
+    for setting in ([at] if isinstance(at, str) else at or []):
+        command += ["--at", setting]
     if samples is not None:
         command += ["--samples", str(samples)]
     if schematic:

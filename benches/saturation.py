@@ -14,7 +14,7 @@ DECK = "benches/saturation.sp"
 OUT = os.path.join(records.WORK, "saturation")
 TOP = "hiprailbuffer"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-QUANTITIES = ["vds", "vgs", "vdss", "vth", "ids"]
+QUANTITIES = ["vds", "vgs", "vdss", "vth", "ids", "cgdol"]
 
 # Follower at mid-rail with its full load, as in the psrr bench. The operating point takes each source's DC
 # value, while the transient ramps them from 0 in 1 us as the offset bench does.
@@ -34,7 +34,7 @@ XDUT vdd 0 inp out out iref pd hiprailbuffer
 RL out mid 20k
 CL out 0 100p
 """
-TOP_NETS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "out", "out": "out", "iref": "iref"}
+TOP_NETS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "out", "out": "out", "iref": "iref", "pd": "pd"}
 
 # Idle current of the output devices and the class-AB stacks, from the transient
 OUTPUT_DEVICES = ["XCORE.XOUT.XMP", "XCORE.XOUT.XMN"]
@@ -62,7 +62,32 @@ NOT_SATURATED = {
     "XCORE.XCLASSAB.XMS1": SELF_CASCODE,
     "XCORE.XCLASSAB.XMS2": SELF_CASCODE,
     "XCORE.XCLASSAB.XMD4": SELF_CASCODE,
+    "XBIAS.XMIP": "PD inverter, on in triode with PD low",
+    "XBIAS.XMIN": "PD inverter, off with PD low",
+    "XBIAS.XMBP": "PD inverter, off with PD low",
+    "XBIAS.XMBN": "PD inverter, on in triode with PD low",
+    "XBIAS.XMSW": "IREF pin switch, on in triode",
+    "XBIAS.XMSP3": "XMP3's source switch, on in triode",
+    "XBIAS.XMPI": "power-down clamp, off",
+    "XBIAS.XMCBN": "power-down clamp, off",
+    "XBIAS.XMCBNC": "power-down clamp, off",
+    "XBIAS.XMCBPC": "power-down clamp, off",
+    "XBIAS.XMCBP": "power-down clamp, off",
+    "XBIAS.XMCBPS": "power-down clamp, off",
+    "XCORE.XIN.XMCV1": "power-down clamp, off",
+    "XCORE.XCLASSAB.XMCGP": "power-down clamp, off",
+    "XCORE.XCLASSAB.XMCPG": "power-down clamp, off",
+    "XCORE.XCLASSAB.XMCGN": "power-down clamp, off",
+    "XCORE.XCLASSAB.XMCNG": "power-down clamp, off",
+    "XCORE.XCLASSAB.XCPG": "gate capacitor, no channel current",
+    "XCORE.XCLASSAB.XCNG": "gate capacitor, no channel current",
 }
+
+# Kick budget: the nodes that move while the output stage is off, and the capacitors that carry their charge to OUT
+MIM_FF_PER_UM2 = 1.5
+KICK_CAPACITORS = {"XCM1": "Cm1", "XCM2": "Cm2", "XCK": "Ck"}
+KICK_NODES = {"v1": "xdut.xcore.v1", "x": "xdut.xcore.x", "gp": "xdut.xcore.gp", "gn": "xdut.xcore.gn"}
+KICK_LOADS_PF = [20, 100]
 
 
 # Netlist
@@ -203,6 +228,7 @@ def operating_point(device, values):
         "vth_mv": 1000 * quantity["vth"],
         "id_ua": 1e6 * abs(quantity["ids"]),
         "model_vds_mv": 1000 * quantity["vds"],
+        "cgdol_ff": 1e15 * quantity["cgdol"],
     }
 
 
@@ -270,6 +296,8 @@ def run_corner(job):
         result["failed"] = str(error)
         records.progress(f"saturation {corner}: failed, {error}")
         return result
+    result["nodes"] = {name: values.get(f"v({net})") for name, net in KICK_NODES.items()}
+    result["nodes"]["vdd"] = values.get("v(vdd)")
     for device in devices:
         try:
             result["points"][device["name"]] = operating_point(device, values)
@@ -277,6 +305,78 @@ def run_corner(job):
             result["missing"].append(f"{device['name']} {error}")
     records.progress(f"saturation {corner}: {len(result['points'])} devices, signoff exit {code}")
     return result
+
+
+# Kick budget
+
+def kick_capacitors(path):
+    """Cm1, Cm2 and Ck in pF from their cap_cmim lines, at the MIM's nominal areal capacitance."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split(";")[0].split()
+            if words and words[0] in KICK_CAPACITORS and "cap_cmim" in words:
+                size = dict(word.split("=", 1) for word in words if "=" in word)
+                found[KICK_CAPACITORS[words[0]]] = (float(size["w"].rstrip("u")) * float(size["l"].rstrip("u"))
+                                                    * MIM_FF_PER_UM2 / 1000)
+    missing = [name for name in KICK_CAPACITORS.values() if name not in found]
+    if missing:
+        raise KeyError(f"no cap_cmim line for {', '.join(missing)} in {path}")
+    return found
+
+
+def kick_budget(result, capacitors):
+    """The charge that V1, X, GP, GN and SLEEP move onto OUT on entering power-down, in pC, and OUT's move in
+    mV at each load, or None where a figure is missing.
+
+    V1 falls to VSS, X and GP rise to VDD, GN falls to VSS and SLEEP rises to VDD while the output stage is
+    off, so each charge is the capacitor times its node's move."""
+    nodes = result.get("nodes", {})
+    mp = result["points"].get(OUTPUT_DEVICES[0])
+    mn = result["points"].get(OUTPUT_DEVICES[1])
+    if result["failed"] or mp is None or mn is None or any(nodes.get(name) is None for name in
+                                                           ("v1", "x", "gp", "gn", "vdd")):
+        return None
+    vdd = nodes["vdd"]
+    charges = {
+        "Cm1": capacitors["Cm1"] * -nodes["v1"],
+        "Cm2": capacitors["Cm2"] * (vdd - nodes["x"]),
+        "MP": mp["cgdol_ff"] / 1000 * (vdd - nodes["gp"]),
+        "MN": mn["cgdol_ff"] / 1000 * -nodes["gn"],
+        "Ck": capacitors["Ck"] * vdd,
+    }
+    total = sum(charges.values())
+    compensation = capacitors["Cm1"] + capacitors["Cm2"] + capacitors["Ck"]
+    moves = {load: 1000 * total / (load + compensation) for load in KICK_LOADS_PF}
+    return {"nodes": nodes, "charges": charges, "total": total, "without_ck": total - charges["Ck"],
+            "moves": moves}
+
+
+def kick_section(results, capacitors):
+    text = "\n" + records.heading("Kick budget", "-")
+    text += ("\nEntering power-down, the output stage turns off within a few ns while V1 falls to VSS, X and GP "
+             "rise to VDD, GN falls to VSS and SLEEP rises to VDD. OUT is then held only by its load, so each "
+             "move reaches OUT as charge through its capacitor: Cm1 ({Cm1:.2f} pF) from V1, Cm2 ({Cm2:.2f} pF) "
+             "from X, the gate-drain overlap of MP and MN (``cgdol`` of the operating point) from GP and GN, and "
+             "Ck ({Ck:.2f} pF) from SLEEP. OUT moves by the sum over CL + Cm1 + Cm2 + Ck. The capacitors are "
+             "taken at the MIM's nominal {mim} fF/um2 at every corner, and the levels from the operating "
+             "points above. The wake bench measures the kick itself, which also holds the timing of the "
+             "moves.\n\n").format(mim=MIM_FF_PER_UM2, **capacitors)
+    rows = []
+    for result in results:
+        budget = kick_budget(result, capacitors)
+        if budget is None:
+            rows.append([result["corner"]] + ["missing"] * 11)
+            continue
+        nodes, charges = budget["nodes"], budget["charges"]
+        rows.append([result["corner"]] + [f"{1000 * nodes[name]:.0f}" for name in ("v1", "x", "gp", "gn")]
+                    + [f"{charges[name]:+.3f}" for name in ("Cm1", "Cm2", "MP", "MN", "Ck")]
+                    + [f"{budget['without_ck']:+.3f}", f"{budget['total']:+.3f}"]
+                    + [f"{budget['moves'][load]:+.1f}" for load in KICK_LOADS_PF])
+    text += records.table(["Corner", "V1 (mV)", "X (mV)", "GP (mV)", "GN (mV)", "Cm1 (pC)", "Cm2 (pC)",
+                           "MP (pC)", "MN (pC)", "Ck (pC)", "Sum less Ck (pC)", "Sum (pC)"]
+                          + [f"OUT, {load} pF (mV)" for load in KICK_LOADS_PF], [row[:12] + row[12:] for row in rows])
+    return text
 
 
 # Page
@@ -391,6 +491,7 @@ The follower holds INP at mid-rail through 1 kOhm and drives 100 pF and 20 kOhm 
     text += records.table(["Device"] + corners, rows)
 
     text += idle_section(results)
+    text += kick_section(results, kick_capacitors(os.path.join(records.ROOT, "circuit", "hiprailbuffer_core.sp")))
 
     text += "\n" + records.heading("Input headroom", "-")
     text += f"""

@@ -25,6 +25,10 @@ XMS3 GN BNC VSS VSS sg13_lv_nmos w=28u l=4u ng=4         ; 32 uA, long for the s
 * Turn the output and the floating pair off in power-down
 XMCGP GP SLEEPB VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1      ; GP and PG to VDD together, so MB1 stays off
 XMCPG PG SLEEPB VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
-XMCGN GN SLEEP VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1        ; GN and NG to VSS together, so MB2 stays off
-XMCNG NG SLEEP VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1
+XMCGN GN SLEEP VSS VSS sg13_lv_nmos w=8u l=0.2u ng=1        ; GN and NG to VSS together, so MB2 stays off; stronger than the GP clamp, so GP's rise cannot lift GN through MB2
+XMCNG NG SLEEP VSS VSS sg13_lv_nmos w=4u l=0.2u ng=1
+
+* Hold the stack gates to their rails
+XCPG VDD PG VDD VDD sg13_lv_pmos w=10u l=10u ng=1         ; 1.4 pF; PG falls no faster than GP at wake, so MB1 cannot dump GP's charge into GN
+XCNG VSS NG VSS VSS sg13_lv_nmos w=10u l=10u ng=1         ; 1.4 pF, as XCPG for MB2
 .ends classab_control

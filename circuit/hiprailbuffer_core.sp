@@ -13,12 +13,12 @@ XOUT VDD VSS GP GN OUT output_stage
 
 * Outer Miller capacitor with its nulling resistor
 XRZ V1 Z VSS rppd w=1u l=9.2u b=0                         ; 2.4 kOhm, more trades gain margin for phase margin
-XCM1 Z OUT cap_cmim w=66u l=46u                           ; 4.55 pF, wu = gm1/Cm1 about 4.1 MHz, 3.1 MHz at ss, 85 C; as wide as the drawn core
+XCM1 Z OUT cap_cmim w=66u l=40.4u                         ; 4.0 pF, wu = gm1/Cm1 about 4.7 MHz, 3.4 MHz at ss, 85 C; as wide as the drawn core
 
 * TCFC capacitor into the source of gmf
 XCM2 X OUT cap_cmim w=66u l=70u                           ; 6.9 pF, damps the output pole pair for 6 dB of gain margin with 200 pF
 
 * Return the charge that V1 and X move onto OUT when the buffer enters or leaves power-down
-XCK SLEEP OUT cap_cmim w=18u l=18u                        ; 0.49 pF, see the kick budget in the design notes
+XCK SLEEP OUT cap_cmim w=13u l=13u                        ; 0.25 pF returns part of the -0.67 pC that V1 and X move onto OUT on entering power-down
 
 .ends hiprailbuffer_core

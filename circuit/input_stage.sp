@@ -13,5 +13,5 @@ XM3 D1 D1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1            ; long for matching, se
 XM4 V1 D1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 
 * Park V1 at VSS in power-down
-XMCV1 V1 SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1    ; long, so its leakage into V1 stays far below the offset budget
+XMCV1 V1 SLEEP VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1      ; long against leakage into V1; wide, so V1 falls within 2 ns and X's slower rise sets the sleep kick
 .ends input_stage
