@@ -2,10 +2,10 @@
 
 CONFIG := signoff/hiprailbuffer.toml
 TYPICAL := tt_1p20V_27C
-BENCHES := hold openloop swing psrr settle offset noise ripple bias_step
+BENCHES := hold openloop swing psrr settle offset noise ripple bias_step powerdown wake
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz ratio crossings datasheet-records saturation mismatch plots layout layout-plot pair-caps test test-openloop test-bias-step test-ratio test-records test-model test-fit test-rules test-pair-caps test-layout-hash test-datasheet signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz ratio crossings datasheet-records saturation mismatch wake-records plots layout layout-plot pair-caps test test-openloop test-bias-step test-benches test-ratio test-records test-model test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-datasheet signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -40,6 +40,10 @@ saturation: layout
 mismatch: layout
 	python3 benches/mismatch.py
 
+# Record the wake-up under supply ripple, right after power-up and with PD pulses shorter than the wake-up
+wake-records: layout
+	python3 benches/wake_records.py
+
 # Plot the open loop and the supply rejection at typical, installing matplotlib where it is missing
 plots: layout
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
@@ -59,13 +63,16 @@ pair-caps: layout
 	$(PYTHON) layout/pair_caps.py build/extracted/hiprailbuffer_core.spice
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-bias-step test-ratio test-records test-model test-fit test-rules test-pair-caps test-layout-hash test-datasheet signoff
+test: test-openloop test-bias-step test-benches test-ratio test-records test-model test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-datasheet signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
 
 test-bias-step:
 	python3 tests/test_bias_step.py
+
+test-benches:
+	python3 tests/test_benches.py
 
 test-ratio:
 	python3 tests/test_ratio.py
@@ -92,6 +99,10 @@ test-pair-caps:
 # Build the layout twice and compare the hashes
 test-layout-hash:
 	$(PYTHON) tests/test_layout_hash.py
+
+# Read the built core beside a macro of bare kit cells and look for shared cell names
+test-cell-names:
+	$(PYTHON) tests/test_cell_names.py
 
 test-datasheet:
 	python3 tests/test_datasheet.py

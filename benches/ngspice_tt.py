@@ -34,11 +34,27 @@ def run(folder, text, timeout):
     return result.returncode, log
 
 
+def dut_line(words, cell):
+    """An XDUT instance line with its hiprailbuffer word replaced by the test cell."""
+    if isinstance(cell, str):
+        replacement = cell
+    else:
+        cells = {name.upper(): text for name, text in cell.items()}
+        replacement = cells.get(words[0].upper())
+        if replacement is None:
+            raise RuntimeError(f"no cell given for {words[0]}")
+    if [word.lower() for word in words].count("hiprailbuffer") != 1:
+        raise RuntimeError(f"{words[0]} does not instantiate hiprailbuffer once")
+    return " ".join(replacement if word.lower() == "hiprailbuffer" else word for word in words)
+
+
 def run_bench(deck, cell_file, cell, folder, required, params=None, options=None, timeout=300):
     """Run a bench deck at typical around a test cell in place of hiprailbuffer, and return its figures.
 
-    params replaces the deck's own .param lines by name. A missing file, a failed run, an unreadable log
-    or a missing figure raises RuntimeError.
+    cell goes in place of hiprailbuffer on every instance line whose name starts XDUT. It is either one
+    text for all of them or a dict from instance name to text, and the text may carry instance
+    parameters after the subcircuit name. params replaces the deck's own .param lines by name. A missing
+    file, an instance with no cell, a failed run, an unreadable log or a missing figure raises RuntimeError.
     """
     import records
 
@@ -48,6 +64,7 @@ def run_bench(deck, cell_file, cell, folder, required, params=None, options=None
         raise RuntimeError(f"no cell {cell_file}")
     params = params or {}
     lines = []
+    placed = []
     for line in open(deck).read().splitlines()[1:]:
         if line.startswith(".include circuit/"):
             continue
@@ -55,9 +72,16 @@ def run_bench(deck, cell_file, cell, folder, required, params=None, options=None
         if len(words) == 2 and words[0] == ".param" and words[1].split("=")[0] in params:
             name = words[1].split("=")[0]
             line = f".param {name}={params[name]}"
-        if line.startswith("XDUT "):
-            line = line.replace(" hiprailbuffer", " " + cell)
+        if words and words[0].upper().startswith("XDUT"):
+            line = dut_line(words, cell)
+            placed.append(words[0].upper())
         lines.append(line)
+    if not placed:
+        raise RuntimeError(f"{deck} has no XDUT instance")
+    if not isinstance(cell, str):
+        unused = sorted(set(name.upper() for name in cell) - set(placed))
+        if unused:
+            raise RuntimeError(f"{deck} has no instance {', '.join(unused)}")
     text = header(f"{os.path.basename(deck)} known-answer run")
     if options:
         text += f".option {options}\n"

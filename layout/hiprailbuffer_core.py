@@ -125,6 +125,11 @@ PLATE_MARGIN = 0.6
 CAP_GAP = 5.0
 STACK_HALF = 0.82
 
+# Two MIMs with no via row between them are spaced by both Metal5 margins and the 0.6 um of M5.f, which
+# also clears TM1.b between the plates. A via stack beside a plate keeps 0.24 um (M5.e) from its Metal5.
+PLATE_GAP = 1.8
+STACK_SPACE = 0.24
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -323,8 +328,6 @@ def draw_resistor(canvas, name, x):
 
 # Draw one group: devices of one body with their taps
 def draw_group(canvas, group, x):
-    if group.get("reserve"):
-        return x + group["reserve"]
     if group.get("resistor"):
         return draw_resistor(canvas, group["resistor"], x)
     parts = segments(group["chunks"])
@@ -356,7 +359,7 @@ def draw_group(canvas, group, x):
 
 
 def group_body(group):
-    if group.get("resistor") or group.get("reserve"):
+    if group.get("resistor"):
         return None
     first = group["chunks"][0][0]
     return TERMINALS[first][0], group.get("well", TERMINALS[first][4])
@@ -387,10 +390,6 @@ def with_replica(device, replica):
 # Strap the pair's n-well to its common source
 PAIR_WELL = "TAIL"
 
-# Keep room at the right of the second band for the power-down clamps on GP, PG, GN, NG and V1. The
-# channel under that band carries all five nets.
-CLAMP_ROOM = 9.0
-
 
 # Whole devices side by side, in the order given
 def whole(*devices):
@@ -398,16 +397,18 @@ def whole(*devices):
 
 
 # Arrange the bands, bottom to top. A flipped band has its gates on top. The lists "below" and
-# "above" order a band's wires in the channel on that side, nearest the band first.
+# "above" order a band's wires in the channel on that side, nearest the band first. MS1 and MS1T are
+# placed beside the lower mirror row to leave the bottom band room for CNG next to the NG stack.
 BANDS = [
     {"groups": [{"chunks": with_replica("MN", "MD3")},
-                {"chunks": whole("MB2", "MB2T", "MD4T", "MD4")},
-                {"chunks": whole("MS1", "MS1T")}]},
+                {"chunks": whole("MB2", "MB2T", "MD4T", "MD4", "CNG")}]},
     {"groups": [{"chunks": whole("MS3")},
                 {"chunks": whole("M21")},
-                {"reserve": CLAMP_ROOM}]},
+                {"chunks": whole("MCV1", "MCGN", "MCNG")},
+                {"chunks": whole("MCGP", "MCPG")}]},
     {"flip": True,
-     "groups": [{"chunks": mirror_row("M3", "M4"), "taps": "both"}]},
+     "groups": [{"chunks": mirror_row("M3", "M4"), "taps": "both"},
+                {"chunks": whole("MS1", "MS1T")}]},
     {"groups": [{"chunks": mirror_row("M4", "M3"), "taps": "both"}]},
     {"flip": True, "pair": True, "below": ["TAIL", "D1", "V1"], "above": ["INN", "INP"],
      "groups": [{"chunks": pair_row("M1", "M2"), "well": PAIR_WELL, "taps": "both"}]},
@@ -419,17 +420,19 @@ BANDS = [
     {"groups": [{"chunks": whole("MS2", "MS2T")}]},
     {"groups": [{"chunks": with_replica("MP", "MD1")},
                 {"chunks": whole("MB1")},
-                {"chunks": whole("MD2")}]},
+                {"chunks": whole("MD2")},
+                {"chunks": whole("CPG")}]},
 ]
 assert fingers("M1") == fingers("M2") and fingers("M1") % 4 == 0, "the pair needs equal finger counts of 4n"
 assert fingers("M3") == fingers("M4") and fingers("M3") % 2 == 0, "the mirror needs equal, even finger counts"
 
 # Spines beside the pair, in groups left to right, then the others at the right edge, left to right
 PAIR_SPINES = [["INN", "INP"], ["D1", "V1"], ["TAIL"]]
-SPINES = ["BPC", "BP", "BPS", "NM", "PM", "NG", "PG", "VSS", "OUT", "VDD", "GN", "GP", "X", "Z", "DG"]
+SPINES = ["BPC", "BP", "BPS", "NM", "PM", "NG", "PG", "VSS", "OUT", "VDD", "GN", "GP", "X", "Z", "DG", "SLEEP"]
 
-# Capacitors bottom to top, each with the side of its top-plate connection
-CAPS = [("CB", "above"), ("CM1", "below"), ("CM2", "below")]
+# Capacitors bottom to top, each with the side of its top-plate connection. A small capacitor takes its
+# top plate to a via stack beside it, right of the plate.
+CAPS = [("CB", "above"), ("CM1", "below"), ("CM2", "below"), ("CK", "beside")]
 
 # Check that the bands and the capacitor stack hold every device of the netlist with all its fingers
 drawn = {}
@@ -598,39 +601,57 @@ for track in tracks:
 missing = set(PORTS) - labelled
 assert not missing, f"ports with no track: {sorted(missing)}"
 
-# Stack the capacitors over the array, the row between two of them holding the top-plate vias
+# Stack the capacitors over the array from its left edge, the row between two of them holding the top-plate vias
+array_left = top.dbbox().left
 array_bottom = min(track["y"] - wire_width(track["net"]) / 2 for track in tracks) - CLEAR
 y = array_bottom + PLATE_MARGIN
 placed = []
-for name, side in CAPS:
+for index, (name, side) in enumerate(CAPS):
+    if index:
+        y += CAP_GAP if side == "below" or CAPS[index - 1][1] == "above" else PLATE_GAP
     w, l, _ = SIZE[name]
     placed.append((name, side, y, y + l))
-    y += l + CAP_GAP
-cap_left = PLATE_MARGIN
+    y += l
+cap_left = snap(array_left + PLATE_MARGIN)
 vias = []
 for index, (name, side, y1, y2) in enumerate(placed):
     w, l, _ = SIZE[name]
     _, top_net, bottom_net = TERMINALS[name]
-    cell = pcell("cmim", w=um(w), l=um(l))
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(cap_left, y1)))
+    middle = snap((y1 + y2) / 2)
+    top_stack = pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    bottom_stack = pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2)
 
-    plate = boxes(cell, "TopMetal1")[0].moved(cap_left, y1)
-    for net in (top_net, bottom_net):
+    # Set a small capacitor's right edge by the top-plate stack beside it
+    left = cap_left
+    if side == "beside":
+        pad = boxes(top_stack, "Metal5")[0]
+        left = snap(spine_x[top_net] + pad.left - STACK_SPACE - PLATE_MARGIN - w)
+        assert left >= cap_left, f"{name} does not fit left of the spine of {top_net}"
+    cell = pcell("cmim", w=um(w), l=um(l))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(left, y1)))
+
+    plate = boxes(cell, "TopMetal1")[0].moved(left, y1)
+    for net in (bottom_net,) if side == "beside" else (top_net, bottom_net):
         inside = plate.left + STACK_HALF <= spine_x[net] <= plate.right - STACK_HALF
         assert inside, f"{name} does not reach the spine of {net}"
 
     # Take the bottom plate down to its spine under the plate
-    stack = pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2)
-    middle = snap((y1 + y2) / 2)
-    top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(spine_x[bottom_net], middle)))
+    top.insert(db.DCellInstArray(bottom_stack.cell_index(), db.DTrans(spine_x[bottom_net], middle)))
     spine_y[bottom_net].append(middle)
+
+    # Take the top plate across to the stack beside it
+    x = spine_x[top_net]
+    if side == "beside":
+        top.insert(db.DCellInstArray(top_stack.cell_index(), db.DTrans(x, middle)))
+        top.shapes(layer["TopMetal1"]).insert(db.DBox(plate.right - 1.0, middle - STACK_HALF, x, middle + STACK_HALF))
+        spine_y[top_net].append(middle)
+        print(f"{name}: {w:g} x {l:g} um at x {left:.1f}, y {y1:.1f}, {top_net} on top, {bottom_net} below")
+        continue
 
     # Take the top plate from the row beside it down to its spine
     assert (side == "above" and index + 1 < len(placed)) or (side == "below" and index > 0), name
     row = snap(y2 + CAP_GAP / 2 if side == "above" else y1 - CAP_GAP / 2)
-    x = spine_x[top_net]
-    stack = pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
-    top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(x, row)))
+    top.insert(db.DCellInstArray(top_stack.cell_index(), db.DTrans(x, row)))
     reach = plate.top - 1.0 if side == "above" else plate.bottom + 1.0
     top.shapes(layer["TopMetal1"]).insert(db.DBox(x - STACK_HALF, min(row, reach), x + STACK_HALF, max(row, reach)))
     spine_y[top_net].append(row)
@@ -653,6 +674,20 @@ for track in tracks:
         for dy in steps:
             top.shapes(layer["Via2"]).insert(db.DBox(snap(x + dx - VIA / 2), snap(ty + dy - VIA / 2),
                                                      snap(x + dx + VIA / 2), snap(ty + dy + VIA / 2)))
+
+# Replace the kit's PCell variants by static copies named after the macro. GDS has one cell namespace, so
+# a bare "cmim" or "nmos$3" would merge with another macro's cell of that name on the chip.
+counts = {}
+for (name, _), variant in pcells.items():
+    counts[name] = counts.get(name, 0) + 1
+    static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+    for parent in list(variant.each_parent_inst()):
+        parent.child_inst().cell_index = static.cell_index()
+    layout.delete_cell(variant.cell_index())
+    static.name = f"{CORE}_{name}_{counts[name]}"
+foreign = [cell.name for cell in layout.each_cell()
+           if cell.cell_index() != top.cell_index() and (cell.is_proxy() or not cell.name.startswith(CORE + "_"))]
+assert not foreign, f"cells without the macro's prefix: {foreign}"
 
 # Write the GDS without timestamps, so that two builds compare by hash
 os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)

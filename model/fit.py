@@ -5,6 +5,10 @@ import math
 import numpy as np
 
 
+KEYS = ["a0_db", "f1_hz", "f2_hz", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us", "out_high_v", "out_low_v",
+        "supply_in", "supply_zero_hz", "supply_out", "supply_out_hz", "idd_ua", "pd_current_ua", "wake_delay_us"]
+
+
 class FitError(Exception):
     pass
 
@@ -50,14 +54,20 @@ def complex_response(path):
     return frequency, table[:, 1] + 1j * table[:, 2]
 
 
-def two_signals(path):
-    """Sweep and two signals from a wrdata file of two real vectors on one scale."""
-    table = read_columns(path, 4)
-    if not np.array_equal(table[:, 0], table[:, 2]):
-        raise FitError(f"{path}: the two signals are on different scales")
+def signals(path, count):
+    """Sweep and count signals from a wrdata file of count real vectors on one scale."""
+    table = read_columns(path, 2 * count)
+    for index in range(1, count):
+        if not np.array_equal(table[:, 0], table[:, 2 * index]):
+            raise FitError(f"{path}: the signals are on different scales")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise FitError(f"{path}: the sweep does not rise")
-    return table[:, 0], table[:, 1], table[:, 3]
+    return (table[:, 0],) + tuple(table[:, 2 * index + 1] for index in range(count))
+
+
+def two_signals(path):
+    """Sweep and two signals from a wrdata file of two real vectors on one scale."""
+    return signals(path, 2)
 
 
 def three_poles(frequency, a0, f1, f2, f3):
@@ -297,10 +307,95 @@ def output_limits(out, vdd):
     return {"out_high_v": high, "out_low_v": low}
 
 
+def checked_wave(*signals, names="time and signals"):
+    """Return the signals as float arrays of one length on a rising time axis, the first being time."""
+    try:
+        arrays = [np.asarray(values, dtype=float) for values in signals]
+    except (TypeError, ValueError):
+        raise FitError("the wave is not numeric") from None
+    if any(values.ndim != 1 or values.shape != arrays[0].shape for values in arrays) or arrays[0].size < 3:
+        raise FitError(f"{names} must be equal 1-D arrays of three samples or more")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise FitError("the wave has a value that is not finite")
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise FitError("time does not increase")
+    return arrays
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values from start to stop, on an uneven time axis."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise FitError(f"the window {start * 1e6:.4g} to {stop * 1e6:.4g} us is outside the wave")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(span, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(span)) / (stop - start))
+
+
+def pd_fall(time, pd):
+    """Time of PD's falling 50% point; PD must start high, fall once and stay low."""
+    high, low = float(np.max(pd)), float(np.min(pd))
+    if high - low < 0.1:
+        raise FitError("PD does not switch")
+    half = (high + low) / 2
+    if pd[0] < half:
+        raise FitError("PD does not start high")
+    edges = crossing_times(time, pd, half)
+    falls = [t for t, direction in edges if direction < 0]
+    if not falls:
+        raise FitError("PD never falls")
+    if any(direction > 0 and t > falls[0] for t, direction in edges):
+        raise FitError("PD rises again after it falls")
+    return falls[0]
+
+
+def last_exit(time, distance, band, start, final_window):
+    """Time after start at which distance last rises above band, or None if it never does."""
+    if not (band > 0 and math.isfinite(band)):
+        raise FitError(f"band {band} must be above 0")
+    if time[-1] - start < final_window:
+        raise FitError("the wave ends less than the final window after the start")
+    after = time >= start
+    outside = np.nonzero(after & (distance > band))[0]
+    if outside.size == 0:
+        return None
+    last = outside[-1]
+    if last == time.size - 1:
+        raise FitError("the signal never settles into the band")
+    fraction = (band - distance[last]) / (distance[last + 1] - distance[last])
+    exit_time = max(start, time[last] + fraction * (time[last + 1] - time[last]))
+    if exit_time >= time[-1] - final_window:
+        raise FitError(f"the wave ends before settling (last exit at {exit_time * 1e6:.4g} us)")
+    return exit_time
+
+
+def wake_delay(time, pd, bp, band=1e-3, final_window=0.5e-6):
+    """Bias delay after power-down (us): from PD's falling 50% point to the last exit of BP from a
+    band around its final level."""
+    time, pd, bp = checked_wave(time, pd, bp, names="time, PD and BP")
+    fall = pd_fall(time, pd)
+    final = window_mean(time, bp, time[-1] - final_window, time[-1])
+    exit_time = last_exit(time, np.abs(bp - final), band, fall, final_window)
+    if exit_time is None:
+        raise FitError("BP never leaves its band after PD falls, so it was not clamped")
+    return {"wake_delay_us": (exit_time - fall) * 1e6}
+
+
+def supply_currents(time, pd, current, window=1e-6):
+    """Supply current asleep, over the window that ends 10 ns before PD falls, and awake, over the
+    last window (uA). current is the current drawn from VDD, positive."""
+    time, pd, current = checked_wave(time, pd, current, names="time, PD and the supply current")
+    fall = pd_fall(time, pd)
+    asleep = window_mean(time, current, fall - 10e-9 - window, fall - 10e-9)
+    awake = window_mean(time, current, time[-1] - window, time[-1])
+    if not 0 <= asleep < awake:
+        raise FitError(f"the supply current is {asleep * 1e6:.4g} uA asleep and {awake * 1e6:.4g} uA awake; "
+                       "it must be positive and higher awake")
+    return {"idd_ua": awake * 1e6, "pd_current_ua": asleep * 1e6}
+
+
 def write_parameters(path, values, title):
-    keys = ["a0_db", "f1_hz", "f2_hz", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us",
-            "out_high_v", "out_low_v", "supply_in", "supply_zero_hz", "supply_out", "supply_out_hz"]
     with open(path, "w") as handle:
         handle.write(f"# {title}\n")
-        for key in keys:
+        for key in KEYS:
             handle.write(f"{key} = {values[key]:.6g}\n")

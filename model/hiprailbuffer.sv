@@ -7,16 +7,21 @@ module hiprailbuffer (
     input  real VSS,
     input  real INP,
     input  real INN,
-    output real OUT
+    input  real PD,
+    input  real LOAD,
+    output real OUT,
+    output real IDD     // A
 );
 
     localparam real PI = 3.141592653589793;
-    localparam int COUNT = 12;
+    localparam int COUNT = 15;
 
     string path;
     real dt_ns = 0.1;
     string dt_text, dt_rest;
     real picoseconds;
+    real load_tau_us;
+    string tau_text, tau_rest;
 
     string names [0:COUNT-1];
     real values [0:COUNT-1];
@@ -26,10 +31,14 @@ module hiprailbuffer (
     real sr_rise_v_per_us, sr_fall_v_per_us;
     real out_high_v, out_low_v;
     real supply_in, supply_zero_hz, supply_out, supply_out_hz;
+    real idd_ua, pd_current_ua, wake_delay_us;
 
     real a0;
     real weight1, weight2, weight3, weight_out, lead_gain;
     real rise_step_v, fall_step_v;
+    real weight_load;
+    int wake_steps, waiting;
+    bit awake;
 
     real demand, vdd0, supply, supply_last, lead, direct_low, e, high, low, change;
     real x1, x2, x3;
@@ -82,7 +91,7 @@ module hiprailbuffer (
 
         names = '{"a0_db", "f1_hz", "f2_hz", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us",
                   "out_high_v", "out_low_v", "supply_in", "supply_zero_hz", "supply_out",
-                  "supply_out_hz"};
+                  "supply_out_hz", "idd_ua", "pd_current_ua", "wake_delay_us"};
         foreach (counts[index]) counts[index] = 0;
 
         if (!$value$plusargs("params=%s", path)) begin
@@ -138,12 +147,16 @@ module hiprailbuffer (
         supply_zero_hz = setting("supply_zero_hz");
         supply_out = setting("supply_out");
         supply_out_hz = setting("supply_out_hz");
+        idd_ua = setting("idd_ua");
+        pd_current_ua = setting("pd_current_ua");
+        wake_delay_us = setting("wake_delay_us");
 
         // Check the ranges
         require(a0_db >= 20 && a0_db <= 200, "a0_db", "from 20 to 200");
         require(f1_hz > 0, "f1_hz", "above 0");
         require(f1_hz < f2_hz, "f1_hz", "below f2_hz");
-        require(f2_hz <= f3_hz, "f2_hz", "at most f3_hz");
+        require(f1_hz < f3_hz, "f1_hz", "below f3_hz");
+        require(f2_hz <= 1e12, "f2_hz", "at most 1e12");
         require(f3_hz <= 1e12, "f3_hz", "at most 1e12");
         require(sr_rise_v_per_us > 0 && sr_rise_v_per_us <= 1e4, "sr_rise_v_per_us", "above 0 and at most 1e4");
         require(sr_fall_v_per_us > 0 && sr_fall_v_per_us <= 1e4, "sr_fall_v_per_us", "above 0 and at most 1e4");
@@ -154,6 +167,9 @@ module hiprailbuffer (
                 "supply_zero_hz", "from 1 to 1e12 in size, negative for a right-half-plane zero");
         require(supply_out >= -2 && supply_out <= 2, "supply_out", "from -2 to 2");
         require(supply_out_hz > 0 && supply_out_hz <= 1e12, "supply_out_hz", "above 0 and at most 1e12");
+        require(idd_ua > 0 && idd_ua <= 1e4, "idd_ua", "above 0 and at most 1e4");
+        require(pd_current_ua >= 0 && pd_current_ua < idd_ua, "pd_current_ua", "from 0 to below idd_ua");
+        require(wake_delay_us >= 0 && wake_delay_us <= 1e3, "wake_delay_us", "from 0 to 1e3");
     endtask
 
     // Set up and run the fixed step
@@ -170,6 +186,13 @@ module hiprailbuffer (
                 $fatal(1, "hiprailbuffer: +dt_ns=%s is not a whole number of picoseconds", dt_text);
         end
 
+        // Take the time constant of the load that holds OUT in power-down
+        if (!$value$plusargs("load_tau_us=%s", tau_text))
+            $fatal(1, "hiprailbuffer: no load time constant given (+load_tau_us=TIME)");
+        if ($sscanf(tau_text, "%f%s", load_tau_us, tau_rest) != 1 || !(load_tau_us > 0) ||
+            !(load_tau_us <= 1e6))
+            $fatal(1, "hiprailbuffer: +load_tau_us=%s is not a time above 0 and at most 1e6 us", tau_text);
+
         a0 = 10.0 ** (a0_db / 20.0);
         weight1 = weight(f1_hz);
         weight2 = weight(f2_hz);
@@ -178,6 +201,8 @@ module hiprailbuffer (
         lead_gain = weight3 * (1.0 / supply_zero_hz - 1.0 / f3_hz) / (2.0 * PI * dt_ns * 1e-9);
         rise_step_v = sr_rise_v_per_us * dt_ns * 1e-3;
         fall_step_v = sr_fall_v_per_us * dt_ns * 1e-3;
+        weight_load = 1.0 - $exp(-dt_ns * 1e-3 / load_tau_us);
+        wake_steps = $rtoi(wake_delay_us * 1e3 / dt_ns + 0.5);
 
         // Start at mid-rail once the supply is driven
         #(dt_ns);
@@ -189,6 +214,9 @@ module hiprailbuffer (
         x2 = x1;
         x3 = x1;
         OUT = x1;
+        awake = !(PD > VDD / 2.0);
+        waiting = 0;
+        IDD = (awake ? idd_ua : pd_current_ua) * 1e-6;
 
         forever begin
             #(dt_ns);
@@ -206,6 +234,27 @@ module hiprailbuffer (
 
             // Direct path, high-passed at supply_out_hz
             direct_low += (supply - direct_low) * weight_out;
+
+            // Power down at once, wake after the bias delay
+            if (PD > VDD / 2.0) begin
+                awake = 0;
+                waiting = 0;
+            end else if (!awake) begin
+                waiting++;
+                if (waiting > wake_steps) begin
+                    awake = 1;
+                    x1 = clamp(OUT - supply_out * (supply - direct_low), low, high);
+                    x2 = x1;
+                    x3 = x1;
+                end
+            end
+            IDD = (awake ? idd_ua : pd_current_ua) * 1e-6;
+
+            // Let the load pull an undriven output toward its return
+            if (!awake) begin
+                OUT += (LOAD - OUT) * weight_load;
+                continue;
+            end
 
             // Dominant pole, its rate held softly to the slew limits, and clamp
             // tanh stands for the input pair steering its tail, so the slewing ends gradually.

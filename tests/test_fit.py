@@ -94,6 +94,49 @@ fails("a supply path with a pole fails", lambda: fit.fit_supply(sweep, falling, 
 fails("supply gain above 1 fails", lambda: fit.fit_supply(sweep, 2 + 0 * sweep, poles))
 fails("supply sweep ending at 1 MHz fails", lambda: fit.fit_supply(sweep[:121], falling[:121], poles))
 
+# Supply paths against the follower's gain written from its loop and both paths in rad/s
+def follower_supply(frequency, a0_db, f1, f2, f3, supply_in, zero, supply_out, corner):
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    w1, w2, w3, wz, wo = (2 * math.pi * value for value in (f1, f2, f3, zero, corner))
+    gain = 10 ** (a0_db / 20) * w1 * w2 * w3 / ((s + w1) * (s + w2) * (s + w3))
+    referred = supply_in * w3 * (s + wz) / (wz * (s + w3))
+    direct = supply_out * s / (s + wo)
+    return (gain * referred + direct) / (1 + gain)
+
+
+cases = (dict(poles, supply_in=-3e-4, supply_zero_hz=-8e4, supply_out=0.28, supply_out_hz=2e6),
+         dict(poles, supply_in=1e-3, supply_zero_hz=3e4, supply_out=-0.1, supply_out_hz=5e5))
+for case in cases:
+    expected = follower_supply(sweep, case["a0_db"], case["f1_hz"], case["f2_hz"], case["f3_hz"], case["supply_in"],
+                               case["supply_zero_hz"], case["supply_out"], case["supply_out_hz"])
+    evaluated = fit.closed_loop_supply(sweep, poles, case)
+    worst = float(np.max(np.abs(evaluated / expected - 1)))
+    check(f"the fit's supply gain matches the follower's, supply_in {case['supply_in']:g}", worst < 1e-9,
+          f"worst relative difference {worst:.2g}")
+
+    # At DC only the referred path is left, held by the loop
+    a0 = 10 ** (case["a0_db"] / 20)
+    dc = complex(fit.closed_loop_supply([1e-3], poles, case)[0])
+    check(f"DC supply gain is supply_in A0 / (1 + A0), supply_in {case['supply_in']:g}",
+          near(dc.real, case["supply_in"] * a0 / (1 + a0), 1e-6) and abs(dc.imag) < 1e-6 * abs(dc.real),
+          f"{dc:.6g}")
+
+    # Recover the paths from the follower's own gain
+    result = fit.fit_supply(sweep, expected, poles)
+    keys = ("supply_in", "supply_zero_hz", "supply_out", "supply_out_hz")
+    check(f"supply paths come back from the follower's gain, supply_in {case['supply_in']:g}",
+          all(near(result[key], case[key], 0.03) for key in keys),
+          ", ".join(f"{key} {result[key]:.4g} against {case[key]:.4g}" for key in keys))
+
+# A doubled corner or zero, or a swapped sign, moves the gain well off the follower's
+base = cases[0]
+reference = follower_supply(sweep, base["a0_db"], base["f1_hz"], base["f2_hz"], base["f3_hz"], base["supply_in"],
+                            base["supply_zero_hz"], base["supply_out"], base["supply_out_hz"])
+for key, factor in (("supply_out_hz", 2), ("supply_zero_hz", 2), ("supply_out", -1), ("supply_in", -1)):
+    changed = dict(base, **{key: base[key] * factor})
+    apart = float(np.max(np.abs(fit.closed_loop_supply(sweep, poles, changed) / reference - 1)))
+    check(f"{key} times {factor} is seen", apart > 0.1, f"largest relative change {apart:.3g}")
+
 # Open loop: a complex pair that three real poles can't follow fails
 s_axis = 1j * frequency
 pair = 10 ** (97 / 20) / ((1 + s_axis / 70) * (1 + s_axis / (0.8 * 2e7) + (s_axis / 2e7) ** 2))
@@ -160,6 +203,35 @@ for name, values in (("rising", out), ("falling", out[::-1])):
 fails("an output above VDD fails", lambda: fit.output_limits(sweep + 0.1, 1.2))
 fails("an output stuck at mid-rail fails", lambda: fit.output_limits(0.6 + 0 * sweep, 1.2))
 
+# Bias delay: from PD's falling 50% point to BP's last exit from 1 mV of its final level
+time = np.arange(0, 20001) * 1e-9
+pd = np.interp(time, [0, 10e-6, 10.001e-6, 20e-6], [1.2, 1.2, 0, 0])
+for start, final, name in ((1.2, 0.8, "falling like BP"), (0.0, 0.35, "rising like BN")):
+    line = np.where(time < 10.1e-6, start, final + (start - final) * np.exp(-(time - 10.1e-6) / 50e-9))
+    result = fit.wake_delay(time, pd, line)
+    want = (0.1e-6 + 50e-9 * math.log(abs(start - final) / 1e-3) - 0.5e-9) * 1e6
+    check(f"bias delay of a line {name}", abs(result["wake_delay_us"] - want) < 1e-5,
+          f"{result['wake_delay_us']:.6f} against {want:.6f} us")
+line = np.where(time < 10.1e-6, 1.2, 0.8 + 0.4 * np.exp(-(time - 10.1e-6) / 50e-9))
+fails("a line that PD never clamped fails", lambda: fit.wake_delay(time, pd, np.full(time.size, 0.8)))
+fails("PD held high fails", lambda: fit.wake_delay(time, np.full(time.size, 1.2), line))
+fails("PD starting low fails", lambda: fit.wake_delay(time, 1.2 - pd, line))
+fails("PD rising again fails", lambda: fit.wake_delay(time, np.where(time > 15e-6, 1.2, pd), line))
+fails("a line still moving at the end fails", lambda: fit.wake_delay(time, pd, line + 1e4 * (time - 10e-6) * (time > 10e-6)))
+fails("a nan in the line fails", lambda: fit.wake_delay(time, pd, np.where(time == time[15000], np.nan, line)))
+fails("unequal lengths fail", lambda: fit.wake_delay(time, pd[:-1], line))
+
+# Supply currents asleep and awake, on an uneven time axis
+uneven = np.sort(np.concatenate([time, np.linspace(0, 20e-6, 7001)[1:-1] + 0.3e-9]))
+pd_uneven = np.interp(uneven, time, pd)
+current = np.where(uneven < 10e-6, 0.012e-6, 180e-6) + np.where(uneven > 10e-6, 5e-6 * np.exp(-(uneven - 10e-6) / 0.5e-6), 0)
+result = fit.supply_currents(uneven, pd_uneven, current)
+check("supply currents asleep and awake", near(result["pd_current_ua"], 0.012, 1e-6) and near(result["idd_ua"], 180, 1e-6),
+      f"{result['pd_current_ua']:.6g} and {result['idd_ua']:.6g} uA")
+fails("a supply current of the wrong sign fails", lambda: fit.supply_currents(uneven, pd_uneven, -current))
+fails("a supply current higher asleep fails", lambda: fit.supply_currents(uneven, pd_uneven, current[::-1]))
+fails("a supply current without PD falling fails", lambda: fit.supply_currents(uneven, 0 * pd_uneven + 1.2, current))
+
 # Simulation output files
 with tempfile.TemporaryDirectory() as folder:
     rows = "".join(f" {f:.6e} {v.real:.6e} {v.imag:.6e}\n" for f, v in zip(frequency, good))
@@ -174,6 +246,12 @@ with tempfile.TemporaryDirectory() as folder:
     fails("a nan fails", lambda: fit.complex_response(write(folder, "nan.txt", rows + " 2e9 nan 0\n")))
     fails("falling frequencies fail", lambda: fit.complex_response(
         write(folder, "order.txt", "".join(reversed(rows.splitlines(True))))))
+    table = fit.signals(write(folder, "three.txt", " 0 1 0 2 0 3\n 1 4 1 5 1 6\n 2 7 2 8 2 9\n"), 3)
+    check("three signals on one scale read back", all(np.array_equal(got, want) for got, want in
+                                                     zip(table, ([0, 1, 2], [1, 4, 7], [2, 5, 8], [3, 6, 9]))))
+    fails("three signals read as two fail", lambda: fit.signals(write(folder, "three.txt", " 0 1 0 2 0 3\n" * 3), 2))
+    fails("three signals on two scales fail", lambda: fit.signals(
+        write(folder, "skew.txt", " 0 1 0 2 1 3\n 1 4 1 5 2 6\n 2 7 2 8 3 9\n"), 3))
     fails("signals on two scales fail", lambda: fit.two_signals(
         write(folder, "scales.txt", " 0 0 1 0\n 1 0 2 0\n 2 0 3 0\n")))
     fails("signals 8 ns apart fail", lambda: fit.two_signals(

@@ -1,0 +1,35 @@
+* hiprailbuffer bias lines waking from power-down, for the model's bias delay and supply currents
+
+.include header.spice
+.include cells.spice
+.include top.spice
+
+* Supply on from t = 0, mid-rail source
+VSUP vdd 0 {vdd}
+VMID mid 0 {vdd/2}
+
+* Feed IREF from a kit PMOS mirror leg on its own supply, so VSUP carries the buffer's current only
+VREF vref 0 {vdd}
+IB irefd 0 5u
+XMB1 irefd irefd vref vref sg13_lv_pmos w=4u l=2u ng=1
+XMB2 iref irefd vref vref sg13_lv_pmos w=4u l=2u ng=1
+
+* Asleep from the start, PD falls at 10 us with a 1 ns edge through a logic driver's resistance
+VPD pd_src 0 PWL(0 {vdd} 10u {vdd} 10.001u 0)
+RPD pd_src pd 1k
+
+* The core loads the bias lines as a follower at mid-rail into its full load
+* Keep RL, because OUT has no other path to DC while the output stage is off.
+VIN in_src 0 {vdd/2}
+RIN in_src inp 1k
+XDUT vdd 0 inp out out iref pd hiprailbuffer
+RL out mid 20k
+CL out 0 100p
+
+.control
+save v(pd) v(xdut.bp) i(vsup)
+tran 2n 20u 0 2n
+let idd = -i(vsup)
+wrdata bias_wake.txt v(pd) v(xdut.bp) idd
+.endc
+.end
