@@ -14,10 +14,10 @@ WORK = os.path.join(ROOT, "build", "pz")
 
 # gm2 = 2 gmf: M24 narrowed into strong inversion, BPC lowered to keep its current
 SPEC_RATIO = [
-    ("second_stage.sp", "XM24 GP BPC X VDD sg13_lv_pmos w=40u l=0.5u ng=4",
+    ("second_stage.sp", "XM24 GP BPC X VDD sg13_lv_pmos w=60u l=0.5u ng=6",
      "XM24 GP BPC X VDD sg13_lv_pmos w=3u l=0.5u ng=1"),
-    ("hiprailbuffer_bias.sp", "XMP3 BPC BPC VDD VDD sg13_lv_pmos w=0.6u l=1u ng=1",
-     "XMP3 BPC BPC VDD VDD sg13_lv_pmos w=0.6u l=4u ng=1"),
+    ("hiprailbuffer_bias.sp", "XMP3 BPC BPC YP3 VDD sg13_lv_pmos w=0.8u l=1u ng=1",
+     "XMP3 BPC BPC YP3 VDD sg13_lv_pmos w=0.8u l=4u ng=1"),
 ]
 
 VARIANTS = [("gmf_2gm2", []), ("gm2_2gmf", SPEC_RATIO)]

@@ -146,7 +146,7 @@ The first circuit met every row at the five corners. It was run at the crossings
 Review of the drawn core and the model
 --------------------------------------
 
-The signed-off buffer was reviewed as netlists, layout and model, and run outside CI. Findings 19 to 27 are repaired here. Findings 28 to 31 (the known answers of the model and of the settle, psrr, hold and swing benches) are not repaired yet. They go with the power-down step, because the model changes there, and stand in ``signoff/pending`` until then. Figures in the last column are from the extracted core with the bias block's schematic unless a row says otherwise.
+The signed-off buffer was reviewed as netlists, layout and model, and run outside CI. Findings 19 to 27 were repaired with the drawn core, and findings 28 to 31 (the known answers of the model and of the settle, psrr, hold and swing benches) with the power-down step, because the model changed there. Figures in the last column are from the extracted core with the bias block's schematic unless a row says otherwise, and those of rows 19 to 27 are from the circuit before power-down.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,114 @@ The signed-off buffer was reviewed as netlists, layout and model, and run outsid
      - Cb, Cm1 and Cm2 stacked over the device array, with the Metal5 bottom plates of Cm1 and Cm2 on OUT. The script reads every device from the netlist and leaves 9 um by 7 um beside the second band for the power-down clamps.
      - goal ``hiprailbuffer_core.area_um2`` at most 11,000 um2 in ``signoff/hiprailbuffer_core.toml``
      - Yes. 9302 um2 (67.7 um by 137.4 um), DRC clean, LVS matched, ``layout/rules.py`` clean, and the layout fault caught by LVS.
+   * - 28
+     - The model's tests still passed with f2, f3 or the direct supply path's corner doubled, because the single-pole setting put f2 and f3 at 1e11 and the supply test read only peak and end.
+     - the model's own tests cannot catch a factor of 2
+     - Known answers in ``tests/test_model.py``: f2, then f3, at the unity-gain frequency of a single-pole loop gives a damping of 0.5 and 16.3% overshoot, checked within 1% of it, and a supply step with the loop out of the way is read at one time constant of the direct path's corner.
+     - ``make test-model``; three mutated copies of the model, each run once against the tests
+     - Yes. 16.3039% against 16.3034% worked out, and 9.1983 mV against 9.1970 mV at one time constant. With f2 doubled the overshoot read 4.32% and the f2 test failed, with f3 doubled the f3 test failed the same way, and with the supply corner doubled the corner test read 3.38 mV against 9.20 mV. The mutants were copies outside the project.
+   * - 29
+     - The supply-path fit test made its data with the fit's own function, and the model bench never ran the model with VDD moving.
+     - fit and model can drift apart unseen
+     - The fit is checked against an expression written in the test, and a sine on the model's VDD is compared with the fit at 10 kHz, 100 kHz and 1 MHz. The model bench prints the model's own supply rejection at 100 kHz (``model_psrr_100k_db``).
+     - ``make test-fit``, ``make test-model``; the model bench at the five corners
+     - Yes. The sine agrees within 0.1% and 0.1 degree at each frequency. At the five corners the model's own figure is within 0.3 dB of the transistors'.
+   * - 30
+     - Settling agreed within 8.7%, but the overshoot was 4.37 mV against 7.97 mV at typical, and halving the slew rates or doubling f1 still passed.
+     - the agreement is carried by slewing, not the small-signal tail
+     - The model bench prints the overshoot of both, their 1% settling and the RMS difference of their error waveforms (``settle_rms_mv``), and the datasheet states them.
+     - the model bench at the five corners (datasheet, R7)
+     - Yes. The figures are in the datasheet's model section. The model still overshoots about 2 points less than the transistors.
+   * - 31
+     - The settle, psrr, hold and swing decks, and the model bench, had no committed known-answer test.
+     - a measurement that the project writes is product code
+     - Ideal test cells in ``tests/cases/`` run through the settle, psrr, hold, swing, powerdown and wake decks, each with an answer worked out by hand, and the model bench is fed mismatched steps, missing variables and files, and decks that write no data.
+     - ``make test-benches``, ``make test-model`` (``tests/test_model_bench.py``)
+     - Yes. Every figure agrees with its hand answer within 0.5 ns, 0.01 dB, 1 uV or 0.03 mV, the hold cases pick the worst in both orders, and each missing or garbled input fails.
+
+Review of the power-down plan
+-----------------------------
+
+The plan for power-down was reviewed by reading and by hand calculation against the built circuit before the clamps were added. Figures in the last column are from the extracted core with the bias block's schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 10 25 20 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Done, and what it gave
+   * - 32
+     - With IREF risen to VDD and BN clamped, the follower XMF would sit at VGS = VDS = VDD and carry 0.15 to 0.3 mA into the clamp.
+     - blocks the power-down current
+     - A PMOS switch XMSW in series with the IREF pin and an NMOS pull-down XMPI on the inner reference node, which also parks the damping capacitor XCR at VSS.
+     - the powerdown bench at every corner; the fault ``tests/faults/iref_switch_closed.patch``
+     - Yes. The power-down current is 12.4 nA at typical and 0.34 uA at ff, 1.32 V, 85 C. With the switch left closed the current at typical exceeds 1 uA and the fault is caught.
+   * - 33
+     - Clamping GP and GN while PG and NG stay biased would pass 0.6 to 0.9 mA between the clamps through MB1 and MB2.
+     - blocks the power-down current and the wake kick
+     - PG is clamped to VDD and NG to VSS with GP and GN, and all four are released together.
+     - the powerdown and wake benches
+     - Yes for the current. At wake-up the same pair dumped GP's charge into GN, because PG settled before GP. Gate capacitors on PG and NG (XCPG, XCNG) fixed that (``doc/design_notes.rst``).
+   * - 34
+     - A release of the output after the bias would open the loop and kick OUT by about 0.1 V.
+     - blocks the wake kick
+     - No delayed release. Every line is released together, V1 is parked at VSS and X at VDD through M24 with BPC at VSS.
+     - the wake bench at 20 pF and 100 pF, every corner
+     - Partly. The loop stays closed and the buffer wakes in 0.50 to 0.77 us, but OUT still kicks by 180 to 254 mV, because V1 parked at VSS leaves Cm1 short of about 1.6 pC, which the loop returns through the output. The plan's charge budget covered entering power-down only. ``wake_kick`` stays in ``signoff/pending`` (``doc/design_notes.rst``).
+   * - 35
+     - A cascode in the reference leg of the stack feeds does not fit at ss, 1.14 V, -20 C.
+     - blocks the idle-current target
+     - Self-cascode pairs for the stack feeds, as built with the drawn core.
+     - ``make saturation``
+     - Yes. The idle current is within -15.8% and +18.8% of typical over the corners and crossings (schematic, ``doc/saturation.rst``).
+   * - 36
+     - A delayed release from a slow ramp into a plain inverter could cross its threshold twice under the supply ripple.
+     - a risk to the wake kick in use
+     - No delayed release. PD drives two plain inverters, whose outputs switch within a few ns.
+     - ``make wake-records`` with the 50 mV, 10 MHz ripple on VDD
+     - Yes. The record is in ``doc/wake.rst``.
+
+Review of the sg13_hv plan and of the repaired core
+---------------------------------------------------
+
+Rows 37 and the hv parts of rows 38 and 39 belong to the sg13_hv variant, which is not built yet. The rows below are the parts that hold for the 1.2 V buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 10 25 20 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Done, and what it gave
+   * - 38
+     - In power-down BPC is clamped to VSS, and its PMOS diode XMP3 from VDD would sit at VSG = VDD and carry 24.6 uA into the clamp.
+     - blocks the power-down current
+     - A PMOS switch XMSP3 in series with XMP3's source, off in power-down.
+     - the powerdown bench at every corner
+     - Yes. 12.4 nA at typical, 0.34 uA at ff, 1.32 V, 85 C.
+   * - 39
+     - Entering power-down, V1 falls and X rises while the output stage is off, and OUT moves by about -21 mV at 20 pF.
+     - blocks the sleep kick
+     - The charge budget is written per corner by ``make saturation``, Ck of 0.25 pF from SLEEP to OUT returns part of it, and the GN clamp is stronger than the GP clamp, so GP's rise cannot lift GN through MB2.
+     - the wake bench at 20 pF and 100 pF, every corner; the kick budget in ``doc/saturation.rst``
+     - Yes. The sleep kick is at most 14.7 mV, at ss, 1.14 V, -20 C with 20 pF.
+   * - 40
+     - The core's GDS held cells named after the kit's PCells, which a chip assembly merges with another macro's.
+     - the macro cannot be placed beside another
+     - The layout script turns every PCell variant into a static cell named ``hiprailbuffer_core_<pcell>_<n>`` and stops if any cell lacks the prefix.
+     - ``make test-cell-names``
+     - Yes. The built core and a macro of bare kit cells share no cell name, and a copy with one cell renamed back to ``cmim`` is caught.
+   * - 41
+     - The unity-gain frequency with 100 pF at ss, 1.14 V, 85 C was 3.09 MHz, 3% over the specification's 3 MHz.
+     - a specification row with 3% margin
+     - Cm1 from 4.55 to 4.0 pF, Rz from 2.4 to 3.3 kOhm for the phase margin at ff, 1.32 V, 85 C, and the row ``ugf_margin`` of at least 3.3 MHz at every corner. The 200 pF aim yields, and the load rows run from 0 to 150 pF.
+     - ``ugf_margin`` in CI; ``make crossings``
+     - Yes. 3.50 MHz at ss, 1.14 V, 85 C. 200 pF is no longer stable at every corner, and ``load_range_crossings`` stays in ``signoff/pending``.
+
