@@ -5,7 +5,7 @@ TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple bias_step powerdown wake
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz ratio crossings datasheet-records saturation mismatch wake-records plots layout layout-plot pair-caps test test-openloop test-bias-step test-benches test-ratio test-records test-model test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-datasheet signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz ratio crossings datasheet-records saturation mismatch wake-records plots layout layout-plot pair-caps test test-openloop test-bias-step test-benches test-ratio test-records test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-datasheet signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -63,7 +63,7 @@ pair-caps: layout
 	$(PYTHON) layout/pair_caps.py build/extracted/hiprailbuffer_core.spice
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-bias-step test-benches test-ratio test-records test-model test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-datasheet signoff
+test: test-openloop test-bias-step test-benches test-ratio test-records test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-datasheet signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
@@ -82,6 +82,9 @@ test-records:
 
 test-model:
 	python3 tests/test_model.py
+
+test-model-bench:
+	python3 tests/test_model_bench.py
 
 test-fit:
 	python3 tests/test_fit.py
