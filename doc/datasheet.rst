@@ -1,7 +1,7 @@
 hiprailbuffer datasheet
 =======================
 
-hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail output, built from IHP SG13G2 low-voltage (sg13_lv) devices. You use it to hold the mid-rail common mode of a receiver's I/Q baseband while it drives 100 pF of distributed decoupling in parallel with 20 kOhm. It runs from 1.14 to 1.32 V, a supply that it shares with digital logic, over -20 to 85 C, and it rejects that supply's noise by at least 59.6 dB at 100 kHz at every corner of the specification (extracted, R2). Its frequency compensation is transconductance with capacitances feedback (TCFC), with gmf as the second stage's cascode.
+hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail output, built from IHP SG13G2 low-voltage (sg13_lv) devices. You use it to hold the mid-rail common mode of a receiver's I/Q baseband while it drives 100 pF of distributed decoupling in parallel with 20 kOhm. It runs from 1.14 to 1.32 V, a supply that it shares with digital logic, over -20 to 85 C, and it rejects that supply's noise by at least 60.2 dB at 100 kHz at every corner of the specification (extracted, R2). A power-down pin, PD, turns it off to leakage while the decoupling keeps OUT at mid-rail. Its frequency compensation is transconductance with capacitances feedback (TCFC), with gmf as the second stage's cascode.
 
 Block diagram
 -------------
@@ -15,20 +15,22 @@ Block diagram
            └───────┘ │ └──────┬───────┘ │ └───────────┘ GN            │
                      │        X         GP                              │
                      │        └────────────── Cm2 (6.9 pF) ─────────────┤
-                     └── Rz (2.4 kOhm) ── Cm1 (4.55 pF) ────────────────┘
-     IREF (5 uA) ── hiprailbuffer_bias ── BP, BN, BPC, BNC, BPS to every stage
+                     └── Rz (3.3 kOhm) ── Cm1 (4.0 pF) ─────────────────┤
+                                            SLEEP ── Ck (0.25 pF) ──────┘
+     IREF (5 uA) ─┐
+     PD ──────────┴─ hiprailbuffer_bias ── BP, BN, BPC, BNC, BPS, SLEEP, SLEEPB to every stage
 
-=====================  ===================  ===================================================================
+=====================  ===================  ===========================================================================================================================
 Block                  File                 Function
-=====================  ===================  ===================================================================
-Bias distribution      hiprailbuffer_bias   takes 5 uA at IREF and makes BP, BN, BPC, BNC and BPS for every stage
+=====================  ===================  ===========================================================================================================================
+Bias distribution      hiprailbuffer_bias   takes 5 uA at IREF and makes BP, BN, BPC, BNC and BPS, buffers PD into SLEEP and SLEEPB, and clamps its lines in power-down
 Input stage            input_stage          PMOS pair (80 um / 1 um) on a 10 uA tail, NMOS mirror load, pair n-well on its sources
 Second stage           second_stage         common-source M21 with the cascode M24, which is gmf, and Cm2 on M24's source (X)
 Class-AB control       classab_control      floating pair MB1, MB2 between GP and GN, biased by translinear diode stacks
 Output stage           output_stage         common-source MP (96 um / 0.2 um) and MN (45 um / 0.3 um), idle at 96 uA
-=====================  ===================  ===================================================================
+=====================  ===================  ===========================================================================================================================
 
-The outer Miller capacitor Cm1 with its rppd nulling resistor Rz runs from OUT to V1 and sets the dominant pole. Cm2 runs from OUT to X, the source of M24, so the second stage's cascode feeds the output's signal back as a current. GP is referred to VDD and GN to VSS, which is what gives the output stage its supply rejection. Every copy of BN, and the two stack feeds of the class-AB control, is a self-cascode pair (a lower device in triode under an upper one eight times as wide), so its current holds while its drain moves, and MB2 is self-cascoded too. This keeps the output idle current within -15.8% and +19.5% of its typical 96.3 uA over the corners (``doc/saturation.rst``, schematic, R11). The four amplifier blocks form the drawn core, ``hiprailbuffer_core``. The bias block is not drawn yet.
+The outer Miller capacitor Cm1 with its rppd nulling resistor Rz runs from OUT to V1 and sets the dominant pole. Cm2 runs from OUT to X, the source of M24, so the second stage's cascode feeds the output's signal back as a current. GP is referred to VDD and GN to VSS, which is what gives the output stage its supply rejection. Every copy of BN, and the two stack feeds of the class-AB control, is a self-cascode pair (a lower device in triode under an upper one eight times as wide), so its current holds while its drain moves, and MB2 is self-cascoded too. This keeps the output idle current within -15.8% and +18.8% of its typical 96.2 uA over the corners (``doc/saturation.rst``, schematic, R11). The four amplifier blocks, with the power-down clamps on V1, GP, PG, GN and NG and the capacitor Ck from SLEEP to OUT, form the drawn core, ``hiprailbuffer_core``. The bias block is not drawn yet.
 
 Ports
 -----
@@ -42,40 +44,41 @@ INP    input      non-inverting input, at mid-rail in use
 INN    input      inverting input, tied to OUT for the follower
 OUT    output     drives 100 pF and 20 kOhm
 IREF   input      5 uA sunk from VDD into the bias block
+PD     input      power-down, active high, a CMOS input in the VDD domain
 =====  =========  ===============================================================
 
 Using the buffer
 ----------------
 
-Tie INN to OUT and drive INP with the voltage that OUT must hold, normally VDD/2 from a divider or a reference. Feed IREF with 5 uA from a current reference. The benches use a 5 uA source with 10 MOhm across it. The buffer has no power-down pin and no self-biased loop, so it starts whenever VDD and IREF are present. The hold bench ramps VDD and IREF up in 10 us, and the follower settles into its held state at every corner.
+Tie INN to OUT and drive INP with the voltage that OUT must hold, normally VDD/2 from a divider or a reference. Feed IREF with 5 uA from a current reference. The benches use a 5 uA source with 10 MOhm across it, or a PMOS mirror leg where PD is switched. Hold PD low for normal operation. The buffer has no self-biased loop, so with PD low it starts whenever VDD and IREF are present. The hold bench ramps VDD and IREF up in 10 us, and the follower settles into its held state at every corner. The power-down section below describes PD.
 
-Keep INP within the input range below. The output swings from rail to rail, but the PMOS input pair stops following between 249 and 397 mV below VDD, depending on the corner. The load may be any capacitance from 0 to 150 pF at every corner and crossing of the specification's ranges. 200 pF holds at the five corners but not at two crossings, as the stability section shows.
+Keep INP within the input range below. The output swings from rail to rail, but the PMOS input pair stops following between 262 and 397 mV below VDD, depending on the corner. The load may be any capacitance from 0 to 100 pF at every corner and crossing of the specification's ranges. 150 pF holds at the five corners but not at every crossing, and 200 pF does not hold at every corner, as the stability section shows.
 
 Operating conditions
 --------------------
 
-================================  ========================================================
+================================  ========================================================================
 Condition                         Range
-================================  ========================================================
+================================  ========================================================================
 Supply VDD                        1.14 to 1.32 V
 Temperature                       -20 to 85 C
 Reference current IREF            5 uA
 Load                              100 pF to VSS in parallel with 20 kOhm to mid-rail
-Stable load capacitance           0 to 150 pF (at least 53.3 deg and 7.89 dB at every corner and crossing)
+Stable load capacitance           0 to 100 pF (at least 53.8 deg and 7.90 dB at every corner and crossing)
 Input range at mid-rail use       see the input range table, which covers VDD/2 at every corner
-================================  ========================================================
+================================  ========================================================================
 
 The specification's five corners are the conditions under which every row below is judged:
 
-=============  =======  =======  ========  =========  =========
+=============  =======  =======  ========  =========  ==========
 Corner         Process  VDD (V)  Temp (C)  Resistors  Capacitors
-=============  =======  =======  ========  =========  =========
+=============  =======  =======  ========  =========  ==========
 tt_1p20V_27C   tt       1.20     27        typical    typical
 ss_1p14V_m20C  ss       1.14     -20       wcs        wcs
 ss_1p14V_85C   ss       1.14     85        wcs        wcs
 ff_1p32V_m20C  ff       1.32     -20       bcs        bcs
 ff_1p32V_85C   ff       1.32     85        bcs        bcs
-=============  =======  =======  ========  =========  =========
+=============  =======  =======  ========  =========  ==========
 
 Where the figures come from
 ---------------------------
@@ -88,9 +91,9 @@ Every figure carries a tag that says what was simulated:
 
 Each figure also names the run that made it:
 
-===  ========================================================================================================
+===  ======================================================================================================================================
 Run  Command
-===  ========================================================================================================
+===  ======================================================================================================================================
 R1   ``signoff sim signoff/hiprailbuffer.toml BENCH --corner tt_1p20V_27C`` (``make bench-BENCH``)
 R2   ``make crossings``, which writes ``doc/crossings.rst`` (openloop, hold, psrr and swing at every corner)
 R3   ``signoff sim signoff/hiprailbuffer.toml BENCH --corner CORNER`` at each of the five corners
@@ -103,49 +106,57 @@ R9   ``make plots`` and ``make layout-plot``, which draw the plots from runs at 
 R10  ``make ratio``, which writes ``doc/ratio.rst`` (the built second stage against a variant at gm2/gmf = 2)
 R11  ``make saturation``, which writes ``doc/saturation.rst`` (operating points and idle currents, schematic)
 R12  ``make pair-caps``, the pair's wiring capacitance on the extracted core
-===  ========================================================================================================
+R13  ``make wake-records``, which writes ``doc/wake.rst`` (the wake-up under supply ripple, after power-up and with short PD pulses)
+===  ======================================================================================================================================
 
-The devices and connections of the circuits and the layout script are those of commit f2b4a6f for every run. Later commits changed records, documents, tests and comments, and no device, connection, bench figure or layout. R1 and R3 are ``signoff sim`` runs of one bench at one corner on those commits. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner. On commit 2b16596 it gave SIGNOFF PASS for both and the same figure for every row as the tables here. Later commits changed only comments, tests, documents and ``signoff/pending``.
+The devices and connections of the circuits and the layout script are those of commit f297139 for every run of this page, and the tables were remade from runs on that circuit. R1 and R3 are ``signoff sim`` runs of one bench at one corner. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner.
 
 Electrical characteristics
 --------------------------
 
 The follower drives 100 pF and 20 kOhm from a 1 kOhm source at every corner, unless the row states another load. Typical is tt, 1.2 V, 27 C. Worst is the worst of the five corners.
 
-================================================  ===============  =========  ====================  =============  =========  ======
-Row                                               Limit            Typical    Worst                 Worst corner   Tag        Run
-================================================  ===============  =========  ====================  =============  =========  ======
-Follower error at mid-rail (hold)                 at most 1 mV     0.047 mV   0.072 mV              ss_1p14V_m20C  extracted  R1, R2
-Supply current, IREF included (supply_current)    at most 220 uA   185.8 uA   typical only          tt_1p20V_27C   extracted  R1
-Supply current at every corner (own row)          at most 220 uA   185.8 uA   204.1 uA              ff_1p32V_85C   extracted  R2, R4
-Supply current, mean + 3 sigma, 50 samples (own)  at most 220 uA   212.7 uA   typical only          tt_1p20V_27C   extracted  R5
-Open-loop DC gain, 100 pF (dc_gain)               at least 85 dB   109.2 dB   105.4 dB              ff_1p32V_85C   extracted  R1, R2
-Unity-gain frequency, 100 pF                      at least 3 MHz   4.13 MHz   3.09 MHz              ss_1p14V_85C   extracted  R1, R2
-Phase margin, 20 pF                               at least 50 deg  64.2 deg   59.6 deg              ff_1p32V_85C   extracted  R1, R2
-Phase margin, 100 pF                              at least 50 deg  62.2 deg   56.6 deg              ff_1p32V_85C   extracted  R1, R2
-Gain margin, 100 pF (own row)                     at least 8 dB    13.5 dB    11.2 dB               ff_1p32V_m20C  extracted  R1, R2
-Phase margin, 0 to 200 pF (own row)               at least 50 deg  58.9 deg   50.9 deg              ff_1p32V_85C   extracted  R2, R4
-Gain margin, 0 to 200 pF (own row)                at least 6 dB    8.7 dB     6.35 dB               ff_1p32V_m20C  extracted  R2, R4
-Supply rejection at DC (psrr_dc)                  at least 60 dB   70.4 dB    67.4 dB               ss_1p14V_m20C  extracted  R1, R2
-Supply rejection at 100 kHz (psrr_100k)           at least 26 dB   63.3 dB    59.6 dB               ss_1p14V_85C   extracted  R1, R2
-0.1% settling, 0.2 V step onto mid-rail           at most 1.5 us   0.254 us   0.407 us              ss_1p14V_85C   extracted  R1, R3
-Gain, output at 0.15 V, VDD 1.14 V                at least 60 dB   97.7 dB    90.8 dB               ff, 85 C       extracted  R1, R2
-Gain, output at VDD - 0.15 V, VDD 1.14 V          at least 60 dB   109.6 dB   104.3 dB              ff, 85 C       extracted  R1, R2
-Offset sigma, 50 samples (offset_sigma)           at most 2 mV     0.676 mV   typical only          tt_1p20V_27C   extracted  R1, R5
-Offset sigma, 200 samples                         none             0.650 mV   typical only          tt_1p20V_27C   extracted  R5
-Offset sigma, 200 samples                         none             0.653 mV   typical only          tt_1p20V_27C   schematic  R5
-BN overshoot on a 10% IREF step (own row)         at most 10%      7.1%       9.1%                  ff_1p32V_85C   extracted  R3
-Core phase margin, 20 pF and 100 pF               at least 50 deg  62.2 deg   56.6 deg              ff_1p32V_85C   extracted  R6
-Model settling against the transistors            within 15%       9.3%       11.5%                 ss_1p14V_m20C  model      R7
-Input noise at 100 kHz, nV/rtHz (stretch)         at most 40       24.3       28.7                  ss_1p14V_85C   extracted  R1, R3
-Output ripple, 50 mV 10 MHz on VDD (stretch)      at most 3 mVpp   34.3 mVpp  typical only, missed  tt_1p20V_27C   extracted  R1
-================================================  ===============  =========  ====================  =============  =========  ======
+================================================  ================  =========  ====================  =============  =========  ======
+Row                                               Limit             Typical    Worst                 Worst corner   Tag        Run
+================================================  ================  =========  ====================  =============  =========  ======
+Follower error at mid-rail (hold)                 at most 1 mV      0.047 mV   0.134 mV              ff_1p32V_85C   extracted  R1, R2
+Supply current, IREF included (supply_current)    at most 220 uA    185.5 uA   typical only          tt_1p20V_27C   extracted  R1
+Supply current at every corner (own row)          at most 220 uA    185.5 uA   203.0 uA              ff_1p32V_85C   extracted  R2, R4
+Supply current, mean + 3 sigma, 50 samples (own)  at most 220 uA    211.5 uA   typical only          tt_1p20V_27C   extracted  R5
+Open-loop DC gain, 100 pF (dc_gain)               at least 85 dB    109.3 dB   105.2 dB              ff_1p32V_85C   extracted  R1, R2
+Unity-gain frequency, 100 pF                      at least 3 MHz    4.73 MHz   3.50 MHz              ss_1p14V_85C   extracted  R1, R2
+Unity-gain frequency, 100 pF (ugf_margin, own)    at least 3.3 MHz  4.73 MHz   3.50 MHz              ss_1p14V_85C   extracted  R1, R2
+Phase margin, 20 pF                               at least 50 deg   64.1 deg   58.6 deg              ff_1p32V_85C   extracted  R1, R2
+Phase margin, 100 pF                              at least 50 deg   61.4 deg   54.5 deg              ff_1p32V_85C   extracted  R1, R2
+Gain margin, 100 pF (own row)                     at least 8 dB     11.2 dB    8.93 dB               ff_1p32V_m20C  extracted  R1, R2
+Phase margin, 0 to 150 pF (own row)               at least 50 deg   59.2 deg   50.8 deg              ff_1p32V_85C   extracted  R2, R4
+Gain margin, 0 to 150 pF (own row)                at least 6 dB     8.70 dB    6.32 dB               ff_1p32V_m20C  extracted  R2, R4
+Supply rejection at DC (psrr_dc)                  at least 60 dB    70.4 dB    67.4 dB               ss_1p14V_m20C  extracted  R1, R2
+Supply rejection at 100 kHz (psrr_100k)           at least 26 dB    63.8 dB    60.2 dB               ss_1p14V_85C   extracted  R1, R2
+0.1% settling, 0.2 V step onto mid-rail           at most 1.5 us    0.229 us   0.365 us              ss_1p14V_85C   extracted  R1, R3
+Gain, output at 0.15 V, VDD 1.14 V                at least 60 dB    97.7 dB    90.5 dB               ff, 85 C       extracted  R1, R2
+Gain, output at VDD - 0.15 V, VDD 1.14 V          at least 60 dB    109.7 dB   104.2 dB              ff, 85 C       extracted  R1, R2
+Offset sigma, 50 samples (offset_sigma)           at most 2 mV      0.700 mV   typical only          tt_1p20V_27C   extracted  R1, R5
+Offset sigma, 200 samples                         none              0.663 mV   typical only          tt_1p20V_27C   extracted  R5
+Offset sigma, 200 samples                         none              0.649 mV   typical only          tt_1p20V_27C   schematic  R5
+BN overshoot on a 10% IREF step (own row)         at most 10%       6.8%       8.8%                  ff_1p32V_85C   extracted  R3
+Core phase margin, 20 pF and 100 pF               at least 50 deg   61.4 deg   54.5 deg              ff_1p32V_85C   extracted  R6
+Model settling against the transistors            within 15%        MODTYP     MODWORST              MODCORNER      model      R7
+Power-down current, typical (own row)             at most 1 uA      0.012 uA   typical only          tt_1p20V_27C   extracted  R3
+Power-down current (own row)                      at most 10 uA     0.012 uA   0.34 uA               ff_1p32V_85C   extracted  R3
+Wake-up time, 20 pF and 100 pF (own row)          at most 5 us      0.64 us    0.77 us               ss_1p14V_85C   extracted  R3
+Kick on entering power-down (own row)             at most 20 mV     9.2 mV     14.7 mV               ss_1p14V_m20C  extracted  R3
+Kick on waking (own row)                          at most 20 mV     218 mV     254 mV, missed        ss_1p14V_m20C  extracted  R3
+Model wake-up against the transistors (own row)   within 15%        100%       100%, missed          every corner   model      R7
+Input noise at 100 kHz, nV/rtHz (stretch)         at most 40        24.3       28.7                  ss_1p14V_85C   extracted  R1, R3
+Output ripple, 50 mV 10 MHz on VDD (stretch)      at most 3 mVpp    37.2 mVpp  typical only, missed  tt_1p20V_27C   extracted  R1
+================================================  ================  =========  ====================  =============  =========  ======
 
-The gain rows at 0.15 V from each rail are judged at 1.14 V, so their corners are ss and ff at 85 C and at -20 C, all at 1.14 V. The offset row is the sigma of the signed offset over 50 fixed-seed mismatch samples at typical. The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source. Every row except the stretch ripple row is met at every corner it states.
+The gain rows at 0.15 V from each rail are judged at 1.14 V, so their corners are ss and ff at 85 C and at -20 C, all at 1.14 V. The offset row is the sigma of the signed offset over 50 fixed-seed mismatch samples at typical. The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source. The power-down rows are the project's own, and the kicks and wake-up time are the worst of 20 pF and 100 pF. Every row is met at every corner it states except the wake kick, the model's wake-up and the stretch ripple row, which stand in ``signoff/pending`` with their reasons.
 
-The hold row judges the nominal part. A part's follower error also carries its own input offset, which the offset row judges: over 200 mismatch samples at typical (R5, extracted) the offset runs from -1.93 to 1.62 mV with a sigma of 0.650 mV (95% interval 0.592 to 0.721 mV). The offset row's 0.676 mV comes from seeds 1 to 50 of the same run, and its 95% interval is 0.565 to 0.842 mV.
+The hold row judges the nominal part. A part's follower error also carries its own input offset, which the offset row judges: over 200 mismatch samples at typical (R5, extracted) the offset runs from -1.65 to 1.47 mV with a sigma of 0.663 mV (95% interval 0.604 to 0.735 mV). The offset row's 0.700 mV comes from seeds 1 to 50 of the same run, and its 95% interval is 0.585 to 0.872 mV.
 
-The ripple row is a stretch row and is missed. A 50 mV, 10 MHz square on VDD through 1 Ohm puts 34.3 mVpp on OUT at typical, against 3 mVpp. Above the unity-gain frequency the loop no longer corrects GP, and MP's VSG follows the supply through the floating class-AB pair, so MP drives the supply step into the load. Meeting it needs a supply-referred drive of GP, which is a change of architecture (see ``doc/design_notes.rst``).
+The ripple row is a stretch row and is missed. A 50 mV, 10 MHz square on VDD through 1 Ohm puts 37.2 mVpp on OUT at typical, against 3 mVpp. Above the unity-gain frequency the loop no longer corrects GP, and MP's VSG follows the supply through the floating class-AB pair, so MP drives the supply step into the load. Meeting it needs a supply-referred drive of GP, which is a change of architecture (see ``doc/design_notes.rst``).
 
 Supply current
 --------------
@@ -155,16 +166,50 @@ The supply current includes the 5 uA of IREF. It is taken from the hold bench, w
 =============  ========
 Corner         IDD (uA)
 =============  ========
-tt_1p20V_27C   185.8
-ss_1p14V_m20C  171.9
-ss_1p14V_85C   177.0
-ff_1p32V_m20C  198.1
-ff_1p32V_85C   204.1
+tt_1p20V_27C   185.5
+ss_1p14V_m20C  171.7
+ss_1p14V_85C   176.8
+ff_1p32V_m20C  197.7
+ff_1p32V_85C   203.0
 =============  ========
 
-The specification's row (at most 220 uA) states typical only, and the project holds every corner to the same 220 uA. Over 50 mismatch samples at typical (R5, seeds 1 to 50, the samples of the CI row) the supply current has a mean of 183.6 uA and a sigma of 9.71 uA, so mean plus three sigma is 212.7 uA. Over 200 samples the sigma is 9.29 uA (95% interval 8.46 to 10.31 uA), the range 161.1 to 212.2 uA, and no sample is above 220 uA. The spread comes from the output idle current, which the translinear loops copy from replicas of MP and MN.
+The specification's row (at most 220 uA) states typical only, and the project holds every corner to the same 220 uA. Over 50 mismatch samples at typical (R5, seeds 1 to 50, the samples of the CI row) the supply current has a mean of 184.9 uA and a sigma of 8.85 uA, so mean plus three sigma is 211.5 uA. Over 200 samples the sigma is 8.22 uA (95% interval 7.49 to 9.12 uA), the range 159.7 to 212.3 uA, and no sample is above 220 uA. The spread comes from the output idle current, which the translinear loops copy from replicas of MP and MN.
 
-The idle current of MP and MN is 96.3 uA at typical, 81.1 uA at ss, 1.14 V, -20 C and 115.1 uA at ff, 1.32 V, 85 C, and within that range at every crossing (R11, schematic operating point).
+The idle current of MP and MN is 96.2 uA at typical, 81.0 uA at ss, 1.14 V, -20 C and 114.2 uA at ff, 1.32 V, 85 C, and within that range at every crossing (R11, schematic operating point).
+
+Power-down
+----------
+
+PD is an active-high CMOS input in the VDD domain. Two inverters in the bias block buffer it into SLEEP and SLEEPB, so the pin sees one small gate.
+
+=====  =========================================================================================================
+PD     State
+=====  =========================================================================================================
+low    normal operation; every row above applies
+high   power-down: leakage only, OUT high impedance, IREF's branch open (the pin rises to VDD), every bias line and
+       gate clamped to a rail
+=====  =========================================================================================================
+
+In power-down a PMOS switch opens the IREF pin and the reference's inner node is pulled to VSS, so the follower that drives BN is off too. BN, BNC and BPC are clamped to VSS and BP and BPS to VDD, and XMP3, the PMOS diode that makes BPC, has its source switched off, because a diode clamped across the supply would carry tens of uA. In the core GP and PG are clamped to VDD and GN and NG to VSS, so MP, MN and the floating pair are all off, and V1 is clamped to VSS. OUT is then held only by its load, so the decoupling keeps its charge at mid-rail, and no node that sets the wake-up floats. When PD falls every line is released at once and the loop stays closed while the buffer wakes.
+
+The powerdown bench powers the supply up with PD high, feeds IREF from a PMOS mirror leg, and takes the current from VDD and into IREF over the last 5 us of a 40 us run. The wake bench holds PD high for 20 us after power-up with OUT at mid-rail, then takes PD low for 10 us and high again, with 20 pF or 100 pF. The wake-up time runs from PD's 50% point to the last exit of a 1 mV band about INP, and each kick is the largest distance of OUT from mid-rail while waking or after entering power-down. All figures are extracted, run R3.
+
+=============  ============  ===============  ================  ================  =================  =================
+Corner         PD current    Wake-up, 20 pF   Wake-up, 100 pF   Wake kick,        Sleep kick,        Sleep kick,
+               (uA)          (us)             (us)              20 / 100 pF (mV)  20 pF (mV)         100 pF (mV)
+=============  ============  ===============  ================  ================  =================  =================
+tt_1p20V_27C   0.012         0.62             0.64              215 / 218         9.2                2.0
+ss_1p14V_m20C  0.001         0.66             0.72              252 / 254         14.7               4.4
+ss_1p14V_85C   0.028         0.75             0.77              220 / 223         8.7                1.9
+ff_1p32V_m20C  0.020         0.50             0.56              207 / 212         10.3               2.2
+ff_1p32V_85C   0.34          0.53             0.66              180 / 184         12.0               5.1
+=============  ============  ===============  ================  ================  =================  =================
+
+The power-down current is the leakage of MP and of the other devices whose gates are clamped, and at ff, 1.32 V, 85 C about 0.26 uA of MN's leakage also pulls OUT 5 mV below mid-rail through the 20 kOhm. The sleep kick is the charge that V1, X, GP, GN and SLEEP move onto OUT while the output stage is off, of which Ck returns part. ``doc/saturation.rst`` gives that budget at every corner (R11).
+
+The wake kick misses the project's 20 mV by a factor of 10 at every corner and at both loads. In power-down V1 rests at VSS instead of its working 0.33 to 0.44 V, so Cm1 is short of about 1.6 pC when PD falls, and the loop returns that charge through the output, which moves OUT by 180 to 254 mV for about 0.2 us before it settles within 1 mV. Do not use PD while OUT must hold its level within a few mV, for example while the receiver is sampling. ``doc/design_notes.rst`` gives the cause, the attempts made and what a fix needs.
+
+``make wake-records`` (R13, ``doc/wake.rst``, extracted) repeats the wake-up with the specification's 50 mV, 10 MHz ripple on VDD, with PD falling 50 ns after the supply ramp ends, and with PD pulses of 0.3 us, shorter than the wake-up time. With the ripple on VDD OUT never stays within 1 mV, because the ripple alone reaches OUT at 37 mVpp, and the kicks change by less than 5 mV. PD falling at once after power-up gives nearly the same wake-up time and kick as the rows' sequence. A 0.3 us low pulse on PD, which ends before the output stage has woken, kicks OUT by at most 19 mV, and a 0.3 us high pulse while awake kicks it as much as a full wake-up does.
 
 Input range
 -----------
@@ -174,11 +219,11 @@ The input range is the span around mid-rail over which the follower holds OUT wi
 =============  ==============  ===============  ====================
 Corner         Lowest (mV)     Highest (mV)     Below VDD (mV)
 =============  ==============  ===============  ====================
-tt_1p20V_27C   63              869              331
-ss_1p14V_m20C  55              743              397
-ss_1p14V_85C   113             799              341
-ff_1p32V_m20C  78              1013             307
-ff_1p32V_85C   106             1071             249
+tt_1p20V_27C   58              869              331
+ss_1p14V_m20C  52              743              397
+ss_1p14V_85C   115             798              342
+ff_1p32V_m20C  77              1013             307
+ff_1p32V_85C   94              1058             262
 =============  ==============  ===============  ====================
 
 Both ends are set by the input stage. At the top, the tail leaves saturation as the pair's sources rise toward VDD. At the bottom, the pair leaves saturation because its drains sit at the VGS of the NMOS mirror. Mid-rail lies inside the range at every corner, with at least 173 mV to spare at ss, 1.14 V, -20 C. At that corner the pair's VSG plus the tail's VDSAT is 524 mV, inside the project's budget of 545 mV and the specification's 0.57 V (``doc/saturation.rst``, schematic, R11).
@@ -191,28 +236,28 @@ Phase margin and gain margin come from the openloop bench, which loads the outpu
 =============  ============  ============  ============  ============  ============
 Corner         0 pF          20 pF         100 pF        150 pF        200 pF
 =============  ============  ============  ============  ============  ============
-tt_1p20V_27C   64.6 / 25.6   64.2 / 21.4   62.2 / 13.5   60.7 / 10.8   58.9 / 8.7
-ss_1p14V_m20C  68.8 / 24.9   68.4 / 20.7   66.8 / 13.2   65.5 / 10.8   63.9 / 9.0
-ss_1p14V_85C   64.1 / 27.7   63.8 / 23.5   62.2 / 15.7   61.0 / 13.0   59.7 / 10.9
-ff_1p32V_m20C  64.2 / 23.4   63.7 / 19.3   61.1 / 11.2   58.9 / 8.4    56.0 / 6.3
-ff_1p32V_85C   60.2 / 25.0   59.6 / 20.7   56.6 / 12.2   54.1 / 9.2    50.9 / 7.0
+tt_1p20V_27C   64.6 / 23.1   64.1 / 19.0   61.4 / 11.2   59.2 / 8.7    56.4 / 6.8
+ss_1p14V_m20C  69.7 / 22.1   69.2 / 17.9   66.8 / 10.5   64.8 / 8.2    62.2 / 6.6
+ss_1p14V_85C   64.1 / 25.2   63.7 / 21.1   61.6 / 13.5   59.9 / 11.0   58.0 / 9.1
+ff_1p32V_m20C  64.1 / 21.0   63.4 / 16.9   59.7 / 8.9    56.3 / 6.3    51.1 / 4.3
+ff_1p32V_85C   59.4 / 23.3   58.6 / 19.0   54.5 / 10.7   50.8 / 7.8    45.8 / 5.6
 =============  ============  ============  ============  ============  ============
 
-At the five corners the phase margin stays at or above 50.9 degrees and the gain margin at or above 6.35 dB from 0 to 200 pF, which the project's own rows hold. The specification states 20 pF and 100 pF only. At the crossings that the specification's ranges allow (``doc/crossings.rst``, R2, extracted) 0 to 150 pF holds with at least 53.3 degrees and 7.89 dB, but 200 pF does not hold everywhere: the gain margin is 5.92 dB at ff, 1.32 V, -20 C with wcs resistors and the phase margin 49.6 degrees at ff, 1.14 V, 85 C with bcs passives. The stable load range is therefore stated as 0 to 150 pF. ``doc/design_notes.rst`` gives the attempts made to reach 200 pF.
+At the five corners the phase margin stays at or above 50.8 degrees and the gain margin at or above 6.32 dB from 0 to 150 pF, which the project's own rows hold. The specification states 20 pF and 100 pF only. At the crossings that the specification's ranges allow (``doc/crossings.rst``, R2, extracted) 0 to 100 pF holds with at least 53.8 degrees and 7.90 dB, but 150 pF does not hold everywhere: the phase margin is 49.6 degrees at ff, 1.14 V, 85 C with bcs passives and the gain margin 5.46 dB at ff, 1.32 V, -20 C with wcs resistors. The stable load range is therefore stated as 0 to 100 pF. Cm1 was made smaller so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C, and the heavier loads gave way to that margin. ``doc/design_notes.rst`` gives the trade.
 
 .. image:: openloop_100pf.png
 
 Supply rejection
 ----------------
 
-Supply rejection at typical is 70.4 dB at DC and 63.3 dB at 100 kHz (R1, extracted), and it falls above 100 kHz as the loop gain runs out, as the plot shows (R9). Over 20 mismatch samples at ss, 1.14 V, -20 C (R5) the DC figure is at least 65.7 dB and the 100 kHz figure at least 61.3 dB.
+Supply rejection at typical is 70.4 dB at DC and 63.8 dB at 100 kHz (R1, extracted), and it falls above 100 kHz as the loop gain runs out, as the plot shows (R9). Over 20 mismatch samples at ss, 1.14 V, -20 C (R5) the DC figure is at least 65.5 dB and the 100 kHz figure at least 61.5 dB.
 
 .. image:: psrr.png
 
 Area
 ----
 
-The drawn core measures 67.7 um by 137.4 um, and signoff gives ``hiprailbuffer_core.area_um2`` = 9302 um2 (R6). The three MIM capacitors lie over the device array, with the bottom plates of Cm1 and Cm2 on OUT. DRC is clean and LVS matches. The project's own measure of two kit rules on the built layout (``layout/rules.py``, run by ``make test``) gives a largest LU.b distance of 13.27 um against 20 um, and no space below the wide-metal rules. The pair's wiring capacitance is 20.60 fF on INP and 20.58 fF on INN, each with 10.59 fF to TAIL (R12, extracted).
+The drawn core measures 67.2 um by 146.6 um, and signoff gives ``hiprailbuffer_core.area_um2`` = 9851.5 um2 (R6). The four MIM capacitors are stacked over the device array, with the bottom plates of Cm1, Cm2 and Ck on OUT. DRC is clean and LVS matches. Every cell of the GDS is named with the prefix ``hiprailbuffer_core_``, so the macro can be read into a chip layout beside another one drawn from the kit's PCells (``make test-cell-names``). The project's own measure of two kit rules on the built layout (``layout/rules.py``, run by ``make test``) gives a largest LU.b distance of 14.09 um against 20 um, and no space below the wide-metal rules. The pair's wiring capacitance is 20.76 fF on INP and 20.63 fF on INN (0.63% apart), each with 10.59 fF to TAIL (R12, extracted).
 
 .. image:: hiprailbuffer_core_layout.png
 
@@ -276,17 +321,21 @@ The TCFC amplifier was first built in a 0.35 um CMOS process, where it reached 2
 
 **The class-AB output.** A floating class-AB control, MB1 and MB2 between GP and GN with translinear diode stacks, sets MP and MN at 96.3 uA idle at typical (schematic operating point, R11) and keeps the idle device on while the other drives the load. Its stack feeds are self-cascode pairs, because at 1.14 V a cascode on them does not fit, and they hold the idle current within 25% of typical at every corner. GP is referred to VDD and GN to VSS, so the output stage's gates follow their own rails and low-frequency supply noise does not reach OUT through the output devices.
 
-**The load.** The load is 100 pF of decoupling in parallel with 20 kOhm to mid-rail, rather than a capacitance alone. The resistor draws 21 uA at 1.14 V with the output 0.15 V from a rail and lowers the output stage's gain, so the gain rows are judged with it. The outer Miller capacitor Cm1 and the inner Cm2 were sized for 100 pF and then enlarged to damp the output pole pair with heavier loads, with Rz in series with Cm1. The follower is stable from 0 to 150 pF at every corner and crossing.
+**The load.** The load is 100 pF of decoupling in parallel with 20 kOhm to mid-rail, rather than a capacitance alone. The resistor draws 21 uA at 1.14 V with the output 0.15 V from a rail and lowers the output stage's gain, so the gain rows are judged with it. The outer Miller capacitor Cm1 and the inner Cm2 were sized for 100 pF and enlarged to damp the output pole pair with heavier loads, with Rz in series with Cm1. Cm1 was then brought back to 4.0 pF, so that the unity-gain frequency keeps 10% over 3 MHz at the slow hot corner, and the follower is stable from 0 to 100 pF at every corner and crossing.
+
+**Power-down.** The original design has no power-down. This one adds PD, with a switch at the IREF pin, clamps on every bias line and on the output stage's gates, and a small capacitor from SLEEP to OUT that returns part of the charge moved onto OUT on entering power-down. The buffer sleeps at 12 nA at typical and wakes within 0.8 us, but with a kick on OUT that the power-down section states.
 
 **The second-stage ratio.** The specification writes k = gm2/gmf = 2. In this circuit the signal current of the second stage enters X, where Cm2 lands, and passes through gmf. The local loop at X then needs gmf above gm2. The built ratio is gm2/gmf = 0.50 to 0.54 over the corners (gm2 0.29 mS and gmf 0.55 mS at typical, schematic operating point, R10). It is set mainly by the 1:2 PMOS mirror, which gives M24 twice the current of M21. The bound that the specification writes, wu < (gm3/CL) Cm2/(Cp2 k), becomes wu < (gm3/CL)(Cm2/Cp2)(1 - gm2/gmf) for this connection.
 
-``make ratio`` (R10, ``doc/ratio.rst``) keeps a variant of the second stage at the literal ratio as a patch and runs it beside the built circuit at the five corners, on the schematic. The variant reaches gm2/gmf = 1.88 to 2.01 with every device that must be saturated above its VDSAT, and holds 50 degrees with 20 pF. With 100 pF its phase margin is negative at 4 of the 5 corners, its gain margin is negative at all 5, and its settling exceeds 1.5 us at ss, 1.14 V, 85 C, while the built circuit keeps at least 57.5 degrees and 11.3 dB there on the same runs. That record is the reason for the built ratio.
+``make ratio`` (R10, ``doc/ratio.rst``) keeps a variant of the second stage at the literal ratio as a patch and runs it beside the built circuit at the five corners, on the schematic. The variant reaches gm2/gmf = 1.89 to 2.02 with every device that must be saturated above its VDSAT. Its phase margin is negative at 4 of the 5 corners with 100 pF and at 2 of the 5 with 20 pF, and its settling exceeds 1.5 us at 4 of the 5 corners, while the built circuit keeps at least 55.7 degrees and 9.19 dB with 100 pF on the same runs. That record is the reason for the built ratio.
 
 Known limitations
 -----------------
 
-- The bias block is not drawn. Its five lines carry 5 fF of estimated wire load each, and every extracted figure runs it from its schematic.
+- Waking from power-down kicks OUT by 180 to 254 mV for about 0.2 us (the power-down section), against the project's 20 mV.
+- The model has no wake-up kick, so its wake-up time cannot be compared with the transistors'.
+- The bias block is not drawn. Its seven lines carry 5 fF of estimated wire load each, and every extracted figure runs it from its schematic.
 - Mismatch is judged by signoff on the offset row and on the supply-current spread, at typical. The spread of the supply rejection is a record (R5), not a row.
-- 200 pF is stable at the five corners, but at two crossings it gives 5.92 dB of gain margin and 49.6 degrees of phase margin (R2), so the stated load range ends at 150 pF.
-- The BN overshoot on a fast IREF step is 9.1% at the ff corners with no capacitance at the source, close to the 10% that the project holds. A source of 1 pF or more takes it under 1%.
-- The ripple stretch row is missed (34.3 mVpp against 3 mVpp).
+- The stated load range is 0 to 100 pF. 150 pF is stable at the five corners, but at two crossings it gives 49.6 degrees and 5.46 dB (R2), and 200 pF misses at the fast corners.
+- The BN overshoot on a fast IREF step is 8.8% at ff, 1.32 V, 85 C with no capacitance at the source, close to the 10% that the project holds. A source of 1 pF or more takes it under 1%.
+- The ripple stretch row is missed (37.2 mVpp against 3 mVpp).

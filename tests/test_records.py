@@ -72,12 +72,13 @@ def test_operating_point():
     device = {"name": "XA.XM1", "instance": "n.xdut.xa.xm1.nsg13_lv_pmos", "polarity": "pmos",
               "drain": "xdut.d", "gate": "xdut.g", "source": "vdd", "diode": False}
     values = {"v(xdut.d)": 0.9, "v(xdut.g)": 0.7, "v(vdd)": 1.14}
-    for quantity, value in {"vds": 0.24, "vgs": 0.44, "vdss": 0.125, "vth": 0.39, "ids": -5e-6}.items():
+    for quantity, value in {"vds": 0.24, "vgs": 0.44, "vdss": 0.125, "vth": 0.39, "ids": -5e-6, "cgdol": 3e-14}.items():
         values[f"@n.xdut.xa.xm1.nsg13_lv_pmos[{quantity}]"] = value
     point = saturation.operating_point(device, values)
     close(point["margin_mv"], 115.0, 1e-6, "margin")
     close(point["overdrive_mv"], 50.0, 1e-6, "VSG - VTH")
     close(point["id_ua"], 5.0, 1e-9, "drain current")
+    close(point["cgdol_ff"], 30.0, 1e-9, "gate-drain overlap")
     del values["v(xdut.d)"]
     fails(lambda: saturation.operating_point(device, values), "missing node", (KeyError,))
 
@@ -326,7 +327,8 @@ def test_row_scope():
               ("phase_margin", "ff_1p32V_85C", "150p", False), ("phase_margin", "ff_1p32V_85C", "20p", True),
               ("dc_gain", "ss_1p14V_m20C_bcs", "100p", True),
               ("gain_margin", "ff_1p32V_m20C", "200p", False), ("gain_margin", "ff_1p32V_m20C", "100p", True),
-              ("load_range_gain_margin", "ff_1p32V_m20C", "200p", True),
+              ("load_range_gain_margin", "ff_1p32V_m20C", "150p", True),
+              ("load_range_gain_margin", "ff_1p32V_m20C", "200p", False),
               ("load_range_gain_margin", "ff_1p32V_m20C", "100p", False)]
     for name, corner, load, want in checks:
         if records.row_applies(rows[name], corner, load) != want:
@@ -410,10 +412,46 @@ def test_crossings_page():
         raise AssertionError("exit status")
 
 
+def test_kick_budget():
+    # Work the charges out by hand: Cm1 x -V1, Cm2 x (VDD - X), overlaps x the gates' moves, Ck x VDD
+    capacitors = {"Cm1": 4.0, "Cm2": 7.0, "Ck": 0.5}
+    mp, mn = saturation.OUTPUT_DEVICES
+    result = {"failed": None, "nodes": {"v1": 0.4, "x": 1.0, "gp": 0.8, "gn": 0.3, "vdd": 1.2},
+              "points": {mp: {"cgdol_ff": 30.0}, mn: {"cgdol_ff": 20.0}}}
+    budget = saturation.kick_budget(result, capacitors)
+    want = {"Cm1": -1.6, "Cm2": 1.4, "MP": 0.012, "MN": -0.006, "Ck": 0.6}
+    for name, value in want.items():
+        close(budget["charges"][name], value, 1e-12, f"{name} charge")
+    close(budget["total"], 0.406, 1e-12, "sum")
+    close(budget["without_ck"], -0.194, 1e-12, "sum less Ck")
+    close(budget["moves"][20], 406.0 / 31.5, 1e-9, "OUT at 20 pF")
+    close(budget["moves"][100], 406.0 / 111.5, 1e-9, "OUT at 100 pF")
+
+    # Refuse a missing level or a failed run
+    for name in ("v1", "x", "gp", "gn", "vdd"):
+        nodes = dict(result["nodes"], **{name: None})
+        if saturation.kick_budget(dict(result, nodes=nodes), capacitors) is not None:
+            raise AssertionError(f"a budget without {name}")
+    if saturation.kick_budget(dict(result, failed="ngspice stopped"), capacitors) is not None:
+        raise AssertionError("a budget from a failed run")
+
+    # Read the capacitors from their cap_cmim lines, and refuse a netlist without one of them
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "core.sp")
+        write(folder, "core.sp", "XCM1 Z OUT cap_cmim w=20u l=10u ; note\nXCM2 X OUT cap_cmim w=10u l=10u\n"
+                                 "XCK SLEEP OUT cap_cmim w=4u l=5u\n")
+        found = saturation.kick_capacitors(path)
+        close(found["Cm1"], 0.3, 1e-12, "Cm1")
+        close(found["Cm2"], 0.15, 1e-12, "Cm2")
+        close(found["Ck"], 0.03, 1e-12, "Ck")
+        write(folder, "core.sp", "XCM1 Z OUT cap_cmim w=20u l=10u\nXCM2 X OUT cap_cmim w=10u l=10u\n")
+        fails(lambda: saturation.kick_capacitors(path), "no Ck", (KeyError,))
+
+
 TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_idle_current, test_transient_currents,
          test_logs, test_signoff_output, test_statistics, test_regularized_gamma, test_chi_square_quantile,
          test_sigma_interval, test_worst, test_worst_by_group, test_load_minima, test_row_scope, test_current_spread,
-         test_mismatch_samples, test_crossings_page]
+         test_mismatch_samples, test_crossings_page, test_kick_budget]
 
 
 def main():

@@ -1,6 +1,6 @@
 # hiprailbuffer
 
-hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail output, built from IHP SG13G2 low-voltage (sg13_lv) devices. It holds the mid-rail common mode of a receiver's I/Q baseband while it drives 100 pF of decoupling in parallel with 20 kOhm, on a 1.14 to 1.32 V supply that it shares with digital logic, from -20 to 85 C. Its frequency compensation is transconductance with capacitances feedback (TCFC). The outer Miller capacitor Cm1 with an rppd nulling resistor sets the dominant pole, and Cm2 lands on the source of M24, the cascode of the second stage, which is gmf.
+hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail output, built from IHP SG13G2 low-voltage (sg13_lv) devices. It holds the mid-rail common mode of a receiver's I/Q baseband while it drives 100 pF of decoupling in parallel with 20 kOhm, on a 1.14 to 1.32 V supply that it shares with digital logic, from -20 to 85 C. Its frequency compensation is transconductance with capacitances feedback (TCFC). The outer Miller capacitor Cm1 with an rppd nulling resistor sets the dominant pole, and Cm2 lands on the source of M24, the cascode of the second stage, which is gmf. A power-down pin, PD, turns it off to leakage while the decoupling holds OUT at mid-rail.
 
 ```
             V1            X   M24 (gmf)  GP               OUT
@@ -10,8 +10,10 @@ hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail o
          └───────┘ │ └──────┬───────┘ │ └───────────┘ GN            │
                    │        X         GP                              │
                    │        └────────────── Cm2 (6.9 pF) ─────────────┤
-                   └── Rz (2.4 kOhm) ── Cm1 (4.55 pF) ────────────────┘
-   IREF (5 uA) ── hiprailbuffer_bias ── BP, BN, BPC, BNC, BPS to every stage
+                   └── Rz (3.3 kOhm) ── Cm1 (4.0 pF) ─────────────────┤
+                                          SLEEP ── Ck (0.25 pF) ──────┘
+   IREF (5 uA) ─┐
+   PD ──────────┴─ hiprailbuffer_bias ── BP, BN, BPC, BNC, BPS, SLEEP, SLEEPB to every stage
 ```
 
 ## Ports
@@ -24,6 +26,7 @@ hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail o
 | INN | input | inverting input, tied to OUT for the follower |
 | OUT | output | drives 100 pF and 20 kOhm |
 | IREF | input | 5 uA sunk from the supply into the bias block |
+| PD | input | power-down, active high, a CMOS input in the VDD domain |
 
 ## Results
 
@@ -43,36 +46,42 @@ Every figure carries a tag. **extracted** is the core's netlist as signoff extra
 | R10 | `make ratio` (`doc/ratio.rst`) |
 | R11 | `make saturation` (`doc/saturation.rst`) |
 | R12 | `make pair-caps` |
+| R13 | `make wake-records` (`doc/wake.rst`) |
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Worst corner | Tag | Run |
 |---|---|---|---|---|---|
-| Follower error at mid-rail | at most 1 mV | 0.047 mV | 0.072 mV, ss, 1.14 V, -20 C | extracted | R1, R2 |
-| Supply current (IREF included) | at most 220 uA | 185.8 uA | 204.1 uA, ff, 1.32 V, 85 C (own row) | extracted | R1, R2 |
-| Supply current, mean + 3 sigma, 50 samples (own row) | at most 220 uA | 212.7 uA | typical only | extracted | R5 |
-| Open-loop DC gain, 100 pF | at least 85 dB | 109.2 dB | 105.4 dB, ff, 1.32 V, 85 C | extracted | R1, R2 |
-| Unity-gain frequency, 100 pF | at least 3 MHz | 4.13 MHz | 3.09 MHz, ss, 1.14 V, 85 C | extracted | R1, R2 |
-| Phase margin, 100 pF / 20 pF | at least 50 deg | 62.2 / 64.2 deg | 56.6 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R1, R2 |
-| Gain margin, 100 pF (own row) | at least 8 dB | 13.5 dB | 11.2 dB, ff, 1.32 V, -20 C | extracted | R1, R2 |
-| Phase and gain margin, 0 to 200 pF (own rows) | at least 50 deg, 6 dB | 58.9 deg, 8.7 dB | 50.9 deg, ff, 1.32 V, 85 C; 6.35 dB, ff, 1.32 V, -20 C | extracted | R2, R4 |
+| Follower error at mid-rail | at most 1 mV | 0.047 mV | 0.134 mV, ff, 1.32 V, 85 C | extracted | R1, R2 |
+| Supply current (IREF included) | at most 220 uA | 185.5 uA | 203.0 uA, ff, 1.32 V, 85 C (own row) | extracted | R1, R2 |
+| Supply current, mean + 3 sigma, 50 samples (own row) | at most 220 uA | 211.5 uA | typical only | extracted | R5 |
+| Open-loop DC gain, 100 pF | at least 85 dB | 109.3 dB | 105.2 dB, ff, 1.32 V, 85 C | extracted | R1, R2 |
+| Unity-gain frequency, 100 pF | at least 3 MHz, and 3.3 MHz (own row `ugf_margin`) | 4.73 MHz | 3.50 MHz, ss, 1.14 V, 85 C | extracted | R1, R2 |
+| Phase margin, 100 pF / 20 pF | at least 50 deg | 61.4 / 64.1 deg | 54.5 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R1, R2 |
+| Gain margin, 100 pF (own row) | at least 8 dB | 11.2 dB | 8.93 dB, ff, 1.32 V, -20 C | extracted | R1, R2 |
+| Phase and gain margin, 0 to 150 pF (own rows) | at least 50 deg, 6 dB | 59.2 deg, 8.70 dB | 50.8 deg, ff, 1.32 V, 85 C; 6.32 dB, ff, 1.32 V, -20 C | extracted | R2, R4 |
 | Supply rejection at DC | at least 60 dB | 70.4 dB | 67.4 dB, ss, 1.14 V, -20 C | extracted | R1, R2 |
-| Supply rejection at 100 kHz | at least 26 dB | 63.3 dB | 59.6 dB, ss, 1.14 V, 85 C | extracted | R1, R2 |
-| 0.1% settling, 0.2 V step, 100 pF | at most 1.5 us | 0.254 us | 0.407 us, ss, 1.14 V, 85 C | extracted | R1, R3 |
-| Gain, output at 0.15 V, 1.14 V | at least 60 dB | 97.7 dB | 90.8 dB, ff, 85 C | extracted | R1, R2 |
-| Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 109.6 dB | 104.3 dB, ff, 85 C | extracted | R1, R2 |
-| Offset sigma, 50 samples | at most 2 mV | 0.676 mV (0.650 mV over 200, 0.653 mV schematic over 200) | typical only | extracted, schematic | R1, R5 |
-| BN overshoot on a 10% IREF step (own row) | at most 10% | 7.1% | 9.1%, ff, 1.32 V, 85 C | extracted | R3 |
-| Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | 64.2 / 62.2 deg | 56.6 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R6 |
-| Model settling against the transistors | within 15% | 9.3% | 11.5%, ss, 1.14 V, -20 C | model against extracted | R7 |
+| Supply rejection at 100 kHz | at least 26 dB | 63.8 dB | 60.2 dB, ss, 1.14 V, 85 C | extracted | R1, R2 |
+| 0.1% settling, 0.2 V step, 100 pF | at most 1.5 us | 0.229 us | 0.365 us, ss, 1.14 V, 85 C | extracted | R1, R3 |
+| Gain, output at 0.15 V, 1.14 V | at least 60 dB | 97.7 dB | 90.5 dB, ff, 85 C | extracted | R1, R2 |
+| Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 109.7 dB | 104.2 dB, ff, 85 C | extracted | R1, R2 |
+| Offset sigma, 50 samples | at most 2 mV | 0.700 mV (0.663 mV over 200, 0.649 mV schematic over 200) | typical only | extracted, schematic | R1, R5 |
+| BN overshoot on a 10% IREF step (own row) | at most 10% | 6.8% | 8.8%, ff, 1.32 V, 85 C | extracted | R3 |
+| Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | 64.1 / 61.4 deg | 54.5 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R6 |
+| Model settling against the transistors | within 15% | MODREADME | model against extracted | R7 |
+| Power-down current, VDD and IREF (own rows) | at most 1 uA typical, 10 uA every corner | 0.012 uA | 0.34 uA, ff, 1.32 V, 85 C | extracted | R3 |
+| Wake-up time, 20 pF and 100 pF (own row) | at most 5 us | 0.64 us | 0.77 us, ss, 1.14 V, 85 C | extracted | R3 |
+| Kick on entering power-down, 20 pF and 100 pF (own row) | at most 20 mV | 9.2 mV | 14.7 mV, ss, 1.14 V, -20 C, 20 pF | extracted | R3 |
+| Kick on waking, 20 pF and 100 pF (own row) | at most 20 mV | 218 mV, missed | 254 mV, ss, 1.14 V, -20 C, 100 pF | extracted | R3 |
+| Model wake-up against the transistors (own row) | within 15% | 100%, missed | 100% at every corner | model against extracted | R7 |
 | Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 24.3 nV/rtHz | 28.7 nV/rtHz, ss, 1.14 V, 85 C | extracted | R1, R3 |
-| Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 34.3 mVpp, missed | typical only | extracted | R1 |
+| Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 37.2 mVpp, missed | typical only | extracted | R1 |
 
-The devices and connections of the circuits and the layout script are those of commit f2b4a6f in every run; later commits changed only comments there. The drawn core measures 67.7 um by 137.4 um, and signoff gives `hiprailbuffer_core.area_um2` = 9302 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 13.27 um and no wide-metal spacing below its rule on the built core (`make test`). The pair's wiring capacitance is 20.60 fF on INP and 20.58 fF on INN, each with 10.59 fF to TAIL (R12).
+The devices and connections of the circuits and the layout script are those of commit f297139 in every run. The drawn core measures 67.2 um by 146.6 um, and signoff gives `hiprailbuffer_core.area_um2` = 9851.5 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 14.09 um and no wide-metal spacing below its rule on the built core (`make test`). The pair's wiring capacitance is 20.76 fF on INP and 20.63 fF on INN, each with 10.59 fF to TAIL (R12). Every cell of the GDS carries the prefix `hiprailbuffer_core_` (`make test-cell-names`).
 
-The output idle current is 96.3 uA at typical and stays within -15.8% and +19.5% of it at every corner and crossing (R11, schematic). The model's settling agrees with the extracted transistors within 11.5% at every corner (R7). It is late at typical and early at the other corners.
+The output idle current is 96.2 uA at typical and stays within -15.8% and +18.8% of it at every corner and crossing (R11, schematic). Cm1 is 4.0 pF so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C, and the stable load range that then holds at every corner and crossing is 0 to 100 pF (R2): 150 pF holds at the five corners but gives 49.6 degrees and 5.46 dB at two crossings, and 200 pF misses at the fast corners. At the specification's literal second-stage ratio (gm2/gmf = 2) a variant kept by `make ratio` is unstable with 100 pF, which is why the built ratio is 0.50 to 0.54 (R10).
 
-The bias block is not drawn yet and keeps estimated wire loads on its five lines. The stable load range is 0 to 150 pF at every corner and crossing: 200 pF holds at the five corners, but two crossings give 5.92 dB and 49.6 degrees (R2), which stays open in `signoff/pending`. At the specification's literal second-stage ratio (gm2/gmf = 2) a variant kept by `make ratio` is unstable with 100 pF, which is why the built ratio is 0.50 to 0.54 (R10).
+With PD high the buffer draws 12 nA at typical and at most 0.34 uA, and it wakes within 0.77 us. Waking kicks OUT by 180 to 254 mV for about 0.2 us, against the project's 20 mV, because V1 rests at VSS in power-down and the loop must return Cm1's charge through the output. That row and the model's wake-up stay open in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
 
-The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistance. What is still open is listed in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
+The bias block is not drawn yet and keeps estimated wire loads on its seven lines. The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source. What is still open is listed in `signoff/pending`.
 
 ## Layout
 
@@ -80,17 +89,17 @@ The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source resistanc
 
 `layout/hiprailbuffer_core.py` draws the core with klayout.db and the kit's PCells. It reads the devices, their sizes and their nets from `circuit/hiprailbuffer_core.sp` and the files it includes, so the drawing follows the schematic, and it stops if a device of the netlist is missing from its bands or drawn with the wrong number of fingers. The devices sit in nine bands, from the bottom:
 
-- MN with MD3, MB2 and MB2T with MD4 and MD4T, and MS1 with MS1T
-- the GN sink MS3 and M21, with room at the right for the power-down clamps
-- two rows of the mirror M3/M4, with dummies at the row ends
+- MN with MD3, and MB2 and MB2T with MD4, MD4T and NG's gate capacitor CNG
+- the GN sink MS3, M21, the NMOS clamps MCV1, MCGN and MCNG, and the PMOS clamps MCGP and MCPG in an n-well of their own
+- two rows of the mirror M3/M4, with dummies at the row ends, and MS1 with MS1T beside the lower row
 - two rows of the input pair
 - the tail M0, the second-stage mirror (M23A, M22, M23B) with M24, and Rz
 - the NMOS-stack feed MS2 with MS2T
-- MP with MD1, MB1 and MD2
+- MP with MD1, MB1, MD2 and PG's gate capacitor CPG
 
-The pair is common-centroid over its two rows (ABBA over BAAB), with a dummy tied to TAIL at each row end, and it sits in its own n-well on TAIL. MD1 and MD3 sit in the middle of the rows of MP and MN, with the same finger width and length, and MD4 sits beside MB2. Each net runs on a Metal2 track in the channel beside its band and on a Metal3 spine where it joins another band or a capacitor. The spines of the pair's nets run side by side next to the pair, and the others at the right. Cm1, Cm2 and BPC's capacitor are stacked over the device array, with their top plates on the high-impedance nodes and the bottom plates of Cm1 and Cm2 on OUT. Every port is labelled on Metal2, and every device group has a substrate or well tap within 20 um of each diffusion.
+The pair is common-centroid over its two rows (ABBA over BAAB), with a dummy tied to TAIL at each row end, and it sits in its own n-well on TAIL. MD1 and MD3 sit in the middle of the rows of MP and MN, with the same finger width and length, and MD4 sits beside MB2. Each net runs on a Metal2 track in the channel beside its band and on a Metal3 spine where it joins another band or a capacitor. The spines of the pair's nets run side by side next to the pair, and the others at the right. BPC's capacitor, Cm1, Cm2 and Ck are stacked over the device array, with their top plates on the high-impedance nodes (and on SLEEP for Ck) and the bottom plates of Cm1, Cm2 and Ck on OUT. Every port is labelled on Metal2, and every device group has a substrate or well tap within 20 um of each diffusion. Before the GDS is written, every PCell variant becomes a static cell named `hiprailbuffer_core_<pcell>_<n>`, so that the macro can share a chip layout with another one drawn from the kit's PCells.
 
-`signoff/hiprailbuffer_core.toml` (kind analog) judges the drawn core alone: DRC, LVS, the extraction and the row `core_phase_margin`. `signoff/hiprailbuffer.toml` gives the core its layout, so that every row there runs on the extracted core. The faults are planted by patch in a copy. In the core's configuration the pair's n-well is strapped to VDD, which LVS must catch. The buffer's configuration plants two. Cm1 is landed on the mirror diode in the schematic, which the layout script follows, and the hold row must catch it. The bias block's tail mirror diode is drawn twice as wide, which halves the tail current and must fail the unity-gain frequency row.
+`signoff/hiprailbuffer_core.toml` (kind analog) judges the drawn core alone: DRC, LVS, the extraction and the row `core_phase_margin`. `signoff/hiprailbuffer.toml` gives the core its layout, so that every row there runs on the extracted core. The faults are planted by patch in a copy. In the core's configuration the pair's n-well is strapped to VDD, which LVS must catch. The buffer's configuration plants three. Cm1 is landed on the mirror diode in the schematic, which the layout script follows, and the hold row must catch it. The bias block's tail mirror diode is drawn twice as wide, which halves the tail current and must fail the unity-gain frequency row. The gate of the IREF pin's power-down switch is tied to VSS, so the switch stays closed in power-down, and the power-down current at typical must miss its row.
 
 ## Set-up
 
@@ -113,23 +122,24 @@ Run the main job, the follower at the typical corner, which prints its figures:
 make follower
 ```
 
-Run the tests, which are the known-answer tests of the openloop and bias_step benches, the tests of the records and of the ratio record, of the model and its settle measure, of the model's fit, of the input-range bench and the plots' curve reading, of the kit-rule script (which then measures the built core), of the pair-capacitance measure (which then measures the extracted core), and a check that two builds of the layout give one sha256, then draw the core (`make layout`, which writes `build/gds/hiprailbuffer_core.gds`), run `signoff run` on each configuration in `signoff/`, and print `signoff/pending`:
+Run the tests, which are the known-answer tests of the openloop, bias_step, settle, psrr, hold, swing, powerdown and wake benches, the tests of the records and of the ratio record, of the model and its measures, of the model bench, of the model's fit, of the input-range bench and the plots' curve reading, of the kit-rule script (which then measures the built core), of the pair-capacitance measure (which then measures the extracted core), a check that two builds of the layout give one sha256, and a check that the core's GDS shares no cell name with a macro of bare kit cells, then draw the core (`make layout`, which writes `build/gds/hiprailbuffer_core.gds`), run `signoff run` on each configuration in `signoff/`, and print `signoff/pending`:
 
 ```
 make test
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. On commit 2b16596 that took 6 min 28 s on 8 cores, and both configurations gave SIGNOFF PASS, with the stretch ripple row printed as missed. The longest part is the two faults of `signoff/hiprailbuffer.toml`, which rebuild the layout and rerun hold or openloop at every corner (216 s), then its rows, the model bench and the openloop bench at five loads among them (118 s). Every row's figure in that run equals the one in the tables above. Later commits changed only comments, tests, documents and `signoff/pending`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is the case for the buffer's configuration while the wake kick is missed. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. CIRUN
 
-Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, `make pz` prints the first circuit's closed-loop peaking record for both second-stage ratios, `make pair-caps` extracts the core and prints the wiring capacitance of INP and INN and their coupling to TAIL, `make plots` redraws the datasheet's open-loop, supply-rejection and settle plots from runs at typical, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS. `signoff sim signoff/hiprailbuffer.toml model --corner CORNER` fits the model at one corner and prints both settlings, and leaves the fitted parameter file `hiprailbuffer.params` in its run folder.
+Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, `make pz` prints the closed-loop peaking record of the built circuit and of a variant at gm2 = 2 gmf, `make pair-caps` extracts the core and prints the wiring capacitance of INP and INN and their coupling to TAIL, `make plots` redraws the datasheet's open-loop, supply-rejection and settle plots from runs at typical, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS. `signoff sim signoff/hiprailbuffer.toml model --corner CORNER` fits the model at one corner and prints both settlings, and leaves the fitted parameter file `hiprailbuffer.params` in its run folder.
 
 These records are run by hand, outside CI, and each rewrites its page under `doc/`:
 
 - `make crossings` runs openloop (0, 20, 100, 150 and 200 pF), hold, psrr and swing at the five corners and at the crossings that `benches/crossings.toml` adds, and writes `doc/crossings.rst` with the rows' verdicts and the project's own margins (about 210 s).
-- `make saturation` writes `benches/saturation.sp` from the devices in `circuit/`, runs it at the same corners, and writes VDS - VDSAT of every MOS device, the idle current of MP and MN against typical and the input headroom to `doc/saturation.rst` (about 10 s).
+- `make saturation` writes `benches/saturation.sp` from the devices in `circuit/`, runs it at the same corners, and writes VDS - VDSAT of every MOS device, the idle current of MP and MN against typical, the kick budget of entering power-down and the input headroom to `doc/saturation.rst` (about 10 s).
 - `make datasheet-records` runs the input-range bench, the openloop bench at 0, 20, 100, 150 and 200 pF, and hold's supply current at the five corners, and writes `doc/operating_range.rst` (about 110 s).
 - `make mismatch` runs the offset bench over 200 fixed-seed samples on the schematic and on the extracted core at typical, which give the offset sigma with its 95% interval and the supply-current spread, and 20 samples of psrr at ss, 1.14 V, -20 C, and writes `doc/mismatch.rst` (about 14 min).
 - `make ratio` runs openloop, settle and the saturation deck on the built circuit and on a copy with `benches/variants/literal_ratio.patch`, a second stage at gm2/gmf = 2, and writes `doc/ratio.rst` (about 1 min).
+- `make wake-records` runs the wake bench at typical and at ss, 1.14 V, -20 C with 20 pF and 100 pF, with the rows' PD sequence, with the 50 mV, 10 MHz ripple on VDD, with PD falling right after power-up, and with PD pulses of 0.3 us, and writes `doc/wake.rst` (about 3 min).
 
 ## Layout of the repository
 
