@@ -257,7 +257,7 @@ The plan for power-down was reviewed by reading and by hand calculation against 
      - blocks the power-down current
      - A PMOS switch XMSW in series with the IREF pin and an NMOS pull-down XMPI on the inner reference node, which also parks the damping capacitor XCR at VSS.
      - the powerdown bench at every corner; the fault ``tests/faults/iref_switch_closed.patch``
-     - Yes. The power-down current is 12.4 nA at typical and 0.34 uA at ff, 1.32 V, 85 C. With the switch left closed the current at typical exceeds 1 uA and the fault is caught.
+     - Yes. The power-down current is 12.4 nA at typical and 0.34 uA at ff, 1.32 V, 85 C. With the switch left closed the current at typical is 5.07 uA (schematic, on a patched copy), so the fault fails the 1 uA row.
    * - 33
      - Clamping GP and GN while PG and NG stay biased would pass 0.6 to 0.9 mA between the clamps through MB1 and MB2.
      - blocks the power-down current and the wake kick
