@@ -12,7 +12,7 @@ XCLASSAB VDD VSS GP GN BP BN BNC BPS SLEEP SLEEPB classab_control
 XOUT VDD VSS GP GN OUT output_stage
 
 * Outer Miller capacitor with its nulling resistor
-XRZ V1 Z VSS rppd w=1u l=12.7u b=0                        ; 3.3 kOhm, more trades gain margin for phase margin
+XRZ V1 Z VSS rppd w=1u l=9.2u b=0                         ; 2.4 kOhm; more trades gain margin for phase margin, and the model's three real poles no longer fit
 XCM1 Z OUT cap_cmim w=66u l=40.4u                         ; 4.0 pF, wu = gm1/Cm1 about 4.7 MHz, 3.4 MHz at ss, 85 C; as wide as the drawn core
 
 * TCFC capacitor into the source of gmf
