@@ -166,7 +166,7 @@ def compare_steps(config, parameters):
     folder, vdd = config["folder"], config["vdd"]
     transistor = fit.two_signals(simulate("settle", folder))
     progress("running the model's step")
-    wave = run.simulate(parameters, os.path.join(folder, "model"), vdd=vdd, v_from=vdd / 2 - STEP, v_to=vdd / 2,
+    wave = run.simulate(parameters, os.path.join(folder, "model_settle"), vdd=vdd, v_from=vdd / 2 - STEP, v_to=vdd / 2,
                         load_tau=LOAD_TAU)
     model = (wave.time, wave.inp, wave.out)
     same_step(step_of(*transistor[:2]), step_of(*model[:2]))
@@ -186,7 +186,7 @@ def model_psrr(config, parameters):
     """The model's own supply rejection, from a sine on its VDD with INP held at mid-rail."""
     vdd = config["vdd"]
     progress("running the model with a sine on VDD")
-    wave = run.simulate(parameters, os.path.join(config["folder"], "model"), vdd=vdd, v_from=vdd / 2,
+    wave = run.simulate(parameters, os.path.join(config["folder"], "model_sine"), vdd=vdd, v_from=vdd / 2,
                         v_to=vdd / 2, t_stop=SINE_STOP, vdd_sine=SINE_V, sine_hz=SINE_HZ, load_tau=LOAD_TAU)
     return {"model_psrr_100k_db": run.psrr_db(wave, SINE_HZ, SINE_START)}
 
@@ -198,7 +198,7 @@ def compare_wake(config, parameters):
     transistor = run.wake_time(time, pd, inp, out, WAKE_BAND)
     transistor_fall = fit.pd_fall(time, pd)
     progress("running the model's wake")
-    wave = run.simulate(parameters, os.path.join(folder, "model"), vdd=vdd, v_from=vdd / 2, v_to=vdd / 2,
+    wave = run.simulate(parameters, os.path.join(folder, "model_wake"), vdd=vdd, v_from=vdd / 2, v_to=vdd / 2,
                         t_stop=WAKE_STOP, pd_rise=0, pd_fall=PD_FALL, load=vdd / 2, load_tau=LOAD_TAU)
     model = run.wake_time(wave.time, wave.pd, wave.inp, wave.out, WAKE_BAND)
     same_wake(transistor_fall, fit.pd_fall(wave.time, wave.pd))

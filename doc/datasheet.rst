@@ -15,7 +15,7 @@ Block diagram
            └───────┘ │ └──────┬───────┘ │ └───────────┘ GN            │
                      │        X         GP                              │
                      │        └────────────── Cm2 (6.9 pF) ─────────────┤
-                     └── Rz (3.3 kOhm) ── Cm1 (4.0 pF) ─────────────────┤
+                     └── Rz (2.4 kOhm) ── Cm1 (4.0 pF) ─────────────────┤
                                             SLEEP ── Ck (0.25 pF) ──────┘
      IREF (5 uA) ─┐
      PD ──────────┴─ hiprailbuffer_bias ── BP, BN, BPC, BNC, BPS, SLEEP, SLEEPB to every stage
@@ -52,7 +52,7 @@ Using the buffer
 
 Tie INN to OUT and drive INP with the voltage that OUT must hold, normally VDD/2 from a divider or a reference. Feed IREF with 5 uA from a current reference. The benches use a 5 uA source with 10 MOhm across it, or a PMOS mirror leg where PD is switched. Hold PD low for normal operation. The buffer has no self-biased loop, so with PD low it starts whenever VDD and IREF are present. The hold bench ramps VDD and IREF up in 10 us, and the follower settles into its held state at every corner. The power-down section below describes PD.
 
-Keep INP within the input range below. The output swings from rail to rail, but the PMOS input pair stops following between 262 and 397 mV below VDD, depending on the corner. The load may be any capacitance from 0 to 100 pF at every corner and crossing of the specification's ranges. 150 pF holds at the five corners but not at every crossing, and 200 pF does not hold at every corner, as the stability section shows.
+Keep INP within the input range below. The output swings from rail to rail, but the PMOS input pair stops following between 262 and 397 mV below VDD, depending on the corner. The load may be any capacitance from 0 to 100 pF at every corner and crossing of the specification's ranges. 150 pF and 200 pF do not hold at the fast corners, as the stability section shows.
 
 Operating conditions
 --------------------
@@ -64,7 +64,7 @@ Supply VDD                        1.14 to 1.32 V
 Temperature                       -20 to 85 C
 Reference current IREF            5 uA
 Load                              100 pF to VSS in parallel with 20 kOhm to mid-rail
-Stable load capacitance           0 to 100 pF (at least 53.8 deg and 7.90 dB at every corner and crossing)
+Stable load capacitance           0 to 100 pF (at least 50.4 deg and 9.44 dB at every corner and crossing)
 Input range at mid-rail use       see the input range table, which covers VDD/2 at every corner
 ================================  ========================================================================
 
@@ -109,7 +109,7 @@ R12  ``make pair-caps``, the pair's wiring capacitance on the extracted core
 R13  ``make wake-records``, which writes ``doc/wake.rst`` (the wake-up under supply ripple, after power-up and with short PD pulses)
 ===  ======================================================================================================================================
 
-The devices and connections of the circuits and the layout script are those of commit f297139 for every run of this page, and the tables were remade from runs on that circuit. R1 and R3 are ``signoff sim`` runs of one bench at one corner. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner.
+The devices and connections of the circuits and the layout script are those of commit 6f3a47e for every run of this page, and the tables were remade from runs on that circuit. R1 and R3 are ``signoff sim`` runs of one bench at one corner. ``.ci/run`` runs ``signoff run`` on both configurations, which repeats every row at every corner.
 
 Electrical characteristics
 --------------------------
@@ -122,41 +122,41 @@ Row                                               Limit             Typical    W
 Follower error at mid-rail (hold)                 at most 1 mV      0.047 mV   0.134 mV              ff_1p32V_85C   extracted  R1, R2
 Supply current, IREF included (supply_current)    at most 220 uA    185.5 uA   typical only          tt_1p20V_27C   extracted  R1
 Supply current at every corner (own row)          at most 220 uA    185.5 uA   203.0 uA              ff_1p32V_85C   extracted  R2, R4
-Supply current, mean + 3 sigma, 50 samples (own)  at most 220 uA    211.5 uA   typical only          tt_1p20V_27C   extracted  R5
+Supply current, mean + 3 sigma, 50 samples (own)  at most 220 uA    210.3 uA   typical only          tt_1p20V_27C   extracted  R5
 Open-loop DC gain, 100 pF (dc_gain)               at least 85 dB    109.3 dB   105.2 dB              ff_1p32V_85C   extracted  R1, R2
-Unity-gain frequency, 100 pF                      at least 3 MHz    4.73 MHz   3.50 MHz              ss_1p14V_85C   extracted  R1, R2
-Unity-gain frequency, 100 pF (ugf_margin, own)    at least 3.3 MHz  4.73 MHz   3.50 MHz              ss_1p14V_85C   extracted  R1, R2
-Phase margin, 20 pF                               at least 50 deg   64.1 deg   58.6 deg              ff_1p32V_85C   extracted  R1, R2
-Phase margin, 100 pF                              at least 50 deg   61.4 deg   54.5 deg              ff_1p32V_85C   extracted  R1, R2
-Gain margin, 100 pF (own row)                     at least 8 dB     11.2 dB    8.93 dB               ff_1p32V_m20C  extracted  R1, R2
-Phase margin, 0 to 150 pF (own row)               at least 50 deg   59.2 deg   50.8 deg              ff_1p32V_85C   extracted  R2, R4
-Gain margin, 0 to 150 pF (own row)                at least 6 dB     8.70 dB    6.32 dB               ff_1p32V_m20C  extracted  R2, R4
+Unity-gain frequency, 100 pF                      at least 3 MHz    4.57 MHz   3.41 MHz              ss_1p14V_85C   extracted  R1, R2
+Unity-gain frequency, 100 pF (ugf_margin, own)    at least 3.3 MHz  4.57 MHz   3.41 MHz              ss_1p14V_85C   extracted  R1, R2
+Phase margin, 20 pF                               at least 50 deg   59.7 deg   55.0 deg              ff_1p32V_85C   extracted  R1, R2
+Phase margin, 100 pF                              at least 50 deg   57.1 deg   51.0 deg              ff_1p32V_85C   extracted  R1, R2
+Gain margin, 100 pF (own row)                     at least 8 dB     12.3 dB    10.0 dB               ff_1p32V_m20C  extracted  R1, R2
+Phase margin, 0 to 200 pF (own row)               at least 50 deg   52.5 deg   42.8 deg, missed      ff_1p32V_85C   extracted  R2, R4
+Gain margin, 0 to 200 pF (own row)                at least 6 dB     7.39 dB    5.04 dB, missed       ff_1p32V_m20C  extracted  R2, R4
 Supply rejection at DC (psrr_dc)                  at least 60 dB    70.4 dB    67.4 dB               ss_1p14V_m20C  extracted  R1, R2
 Supply rejection at 100 kHz (psrr_100k)           at least 26 dB    63.8 dB    60.2 dB               ss_1p14V_85C   extracted  R1, R2
-0.1% settling, 0.2 V step onto mid-rail           at most 1.5 us    0.229 us   0.365 us              ss_1p14V_85C   extracted  R1, R3
+0.1% settling, 0.2 V step onto mid-rail           at most 1.5 us    0.295 us   0.390 us              ss_1p14V_85C   extracted  R1, R3
 Gain, output at 0.15 V, VDD 1.14 V                at least 60 dB    97.7 dB    90.5 dB               ff, 85 C       extracted  R1, R2
 Gain, output at VDD - 0.15 V, VDD 1.14 V          at least 60 dB    109.7 dB   104.2 dB              ff, 85 C       extracted  R1, R2
-Offset sigma, 50 samples (offset_sigma)           at most 2 mV      0.700 mV   typical only          tt_1p20V_27C   extracted  R1, R5
-Offset sigma, 200 samples                         none              0.663 mV   typical only          tt_1p20V_27C   extracted  R5
+Offset sigma, 50 samples (offset_sigma)           at most 2 mV      0.685 mV   typical only          tt_1p20V_27C   extracted  R1, R5
+Offset sigma, 200 samples                         none              0.617 mV   typical only          tt_1p20V_27C   extracted  R5
 Offset sigma, 200 samples                         none              0.649 mV   typical only          tt_1p20V_27C   schematic  R5
 BN overshoot on a 10% IREF step (own row)         at most 10%       6.8%       8.8%                  ff_1p32V_85C   extracted  R3
-Core phase margin, 20 pF and 100 pF               at least 50 deg   61.4 deg   54.5 deg              ff_1p32V_85C   extracted  R6
-Model settling against the transistors            within 15%        MODTYP     MODWORST              MODCORNER      model      R7
+Core phase margin, 20 pF and 100 pF               at least 50 deg   57.1 deg   51.0 deg              ff_1p32V_85C   extracted  R6
+Model settling against the transistors            within 15%        4.4%       8.8%                  ss_1p14V_m20C  model      R7
 Power-down current, typical (own row)             at most 1 uA      0.012 uA   typical only          tt_1p20V_27C   extracted  R3
 Power-down current (own row)                      at most 10 uA     0.012 uA   0.34 uA               ff_1p32V_85C   extracted  R3
-Wake-up time, 20 pF and 100 pF (own row)          at most 5 us      0.64 us    0.77 us               ss_1p14V_85C   extracted  R3
-Kick on entering power-down (own row)             at most 20 mV     9.2 mV     14.7 mV               ss_1p14V_m20C  extracted  R3
-Kick on waking (own row)                          at most 20 mV     218 mV     254 mV, missed        ss_1p14V_m20C  extracted  R3
+Wake-up time, 20 pF and 100 pF (own row)          at most 5 us      0.71 us    0.85 us               ss_1p14V_85C   extracted  R3
+Kick on entering power-down (own row)             at most 20 mV     9.0 mV     15.2 mV               ss_1p14V_m20C  extracted  R3
+Kick on waking (own row)                          at most 20 mV     221 mV     258 mV, missed        ss_1p14V_m20C  extracted  R3
 Model wake-up against the transistors (own row)   within 15%        100%       100%, missed          every corner   model      R7
 Input noise at 100 kHz, nV/rtHz (stretch)         at most 40        24.3       28.7                  ss_1p14V_85C   extracted  R1, R3
-Output ripple, 50 mV 10 MHz on VDD (stretch)      at most 3 mVpp    37.2 mVpp  typical only, missed  tt_1p20V_27C   extracted  R1
+Output ripple, 50 mV 10 MHz on VDD (stretch)      at most 3 mVpp    36.3 mVpp  typical only, missed  tt_1p20V_27C   extracted  R1
 ================================================  ================  =========  ====================  =============  =========  ======
 
-The gain rows at 0.15 V from each rail are judged at 1.14 V, so their corners are ss and ff at 85 C and at -20 C, all at 1.14 V. The offset row is the sigma of the signed offset over 50 fixed-seed mismatch samples at typical. The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source. The power-down rows are the project's own, and the kicks and wake-up time are the worst of 20 pF and 100 pF. Every row is met at every corner it states except the wake kick, the model's wake-up and the stretch ripple row, which stand in ``signoff/pending`` with their reasons.
+The gain rows at 0.15 V from each rail are judged at 1.14 V, so their corners are ss and ff at 85 C and at -20 C, all at 1.14 V. The offset row is the sigma of the signed offset over 50 fixed-seed mismatch samples at typical. The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source. The power-down rows are the project's own, and the kicks and wake-up time are the worst of 20 pF and 100 pF. Every row is met at every corner it states except the wake kick, the model's wake-up, the project's load range up to 200 pF and the stretch ripple row, which stand in ``signoff/pending`` with their reasons.
 
-The hold row judges the nominal part. A part's follower error also carries its own input offset, which the offset row judges: over 200 mismatch samples at typical (R5, extracted) the offset runs from -1.65 to 1.47 mV with a sigma of 0.663 mV (95% interval 0.604 to 0.735 mV). The offset row's 0.700 mV comes from seeds 1 to 50 of the same run, and its 95% interval is 0.585 to 0.872 mV.
+The hold row judges the nominal part. A part's follower error also carries its own input offset, which the offset row judges: over 200 mismatch samples at typical (R5, extracted) the offset runs from -1.82 to 1.78 mV with a sigma of 0.617 mV (95% interval 0.562 to 0.684 mV). The offset row's 0.685 mV comes from seeds 1 to 50 of the same run, and its 95% interval is 0.573 to 0.854 mV.
 
-The ripple row is a stretch row and is missed. A 50 mV, 10 MHz square on VDD through 1 Ohm puts 37.2 mVpp on OUT at typical, against 3 mVpp. Above the unity-gain frequency the loop no longer corrects GP, and MP's VSG follows the supply through the floating class-AB pair, so MP drives the supply step into the load. Meeting it needs a supply-referred drive of GP, which is a change of architecture (see ``doc/design_notes.rst``).
+The ripple row is a stretch row and is missed. A 50 mV, 10 MHz square on VDD through 1 Ohm puts 36.3 mVpp on OUT at typical, against 3 mVpp. Above the unity-gain frequency the loop no longer corrects GP, and MP's VSG follows the supply through the floating class-AB pair, so MP drives the supply step into the load. Meeting it needs a supply-referred drive of GP, which is a change of architecture (see ``doc/design_notes.rst``).
 
 Supply current
 --------------
@@ -173,7 +173,7 @@ ff_1p32V_m20C  197.7
 ff_1p32V_85C   203.0
 =============  ========
 
-The specification's row (at most 220 uA) states typical only, and the project holds every corner to the same 220 uA. Over 50 mismatch samples at typical (R5, seeds 1 to 50, the samples of the CI row) the supply current has a mean of 184.9 uA and a sigma of 8.85 uA, so mean plus three sigma is 211.5 uA. Over 200 samples the sigma is 8.22 uA (95% interval 7.49 to 9.12 uA), the range 159.7 to 212.3 uA, and no sample is above 220 uA. The spread comes from the output idle current, which the translinear loops copy from replicas of MP and MN.
+The specification's row (at most 220 uA) states typical only, and the project holds every corner to the same 220 uA. Over 50 mismatch samples at typical (R5, seeds 1 to 50, the samples of the CI row) the supply current has a mean of 184.2 uA and a sigma of 8.68 uA, so mean plus three sigma is 210.3 uA. Over 200 samples the sigma is 8.34 uA (95% interval 7.60 to 9.25 uA), the range 161.1 to 211.6 uA, and no sample is above 220 uA. The spread comes from the output idle current, which the translinear loops copy from replicas of MP and MN.
 
 The idle current of MP and MN is 96.2 uA at typical, 81.0 uA at ss, 1.14 V, -20 C and 114.2 uA at ff, 1.32 V, 85 C, and within that range at every crossing (R11, schematic operating point).
 
@@ -198,18 +198,18 @@ The powerdown bench powers the supply up with PD high, feeds IREF from a PMOS mi
 Corner         PD current    Wake-up, 20 pF   Wake-up, 100 pF   Wake kick,        Sleep kick,        Sleep kick,
                (uA)          (us)             (us)              20 / 100 pF (mV)  20 pF (mV)         100 pF (mV)
 =============  ============  ===============  ================  ================  =================  =================
-tt_1p20V_27C   0.012         0.62             0.64              215 / 218         9.2                2.0
-ss_1p14V_m20C  0.001         0.66             0.72              252 / 254         14.7               4.4
-ss_1p14V_85C   0.028         0.75             0.77              220 / 223         8.7                1.9
-ff_1p32V_m20C  0.020         0.50             0.56              207 / 212         10.3               2.2
-ff_1p32V_85C   0.34          0.53             0.66              180 / 184         12.0               5.1
+tt_1p20V_27C   0.012         0.62             0.71              219 / 221         9.0                1.9
+ss_1p14V_m20C  0.001         0.73             0.72              256 / 258         15.2               4.4
+ss_1p14V_85C   0.028         0.75             0.85              224 / 227         8.4                1.8
+ff_1p32V_m20C  0.020         0.51             0.58              210 / 215         10.0               2.2
+ff_1p32V_85C   0.34          0.59             0.74              183 / 186         11.6               5.1
 =============  ============  ===============  ================  ================  =================  =================
 
 The power-down current is the leakage of MP and of the other devices whose gates are clamped, and at ff, 1.32 V, 85 C about 0.26 uA of MN's leakage also pulls OUT 5 mV below mid-rail through the 20 kOhm. The sleep kick is the charge that V1, X, GP, GN and SLEEP move onto OUT while the output stage is off, of which Ck returns part. ``doc/saturation.rst`` gives that budget at every corner (R11).
 
-The wake kick misses the project's 20 mV by a factor of 10 at every corner and at both loads. In power-down V1 rests at VSS instead of its working 0.33 to 0.44 V, so Cm1 is short of about 1.6 pC when PD falls, and the loop returns that charge through the output, which moves OUT by 180 to 254 mV for about 0.2 us before it settles within 1 mV. Do not use PD while OUT must hold its level within a few mV, for example while the receiver is sampling. ``doc/design_notes.rst`` gives the cause, the attempts made and what a fix needs.
+The wake kick misses the project's 20 mV by a factor of 10 at every corner and at both loads. In power-down V1 rests at VSS instead of its working 0.33 to 0.44 V, so Cm1 is short of about 1.6 pC when PD falls, and the loop returns that charge through the output, which moves OUT by 183 to 258 mV for about 0.2 us before it settles within 1 mV. Do not use PD while OUT must hold its level within a few mV, for example while the receiver is sampling. ``doc/design_notes.rst`` gives the cause, the attempts made and what a fix needs.
 
-``make wake-records`` (R13, ``doc/wake.rst``, extracted) repeats the wake-up with the specification's 50 mV, 10 MHz ripple on VDD, with PD falling 50 ns after the supply ramp ends, and with PD pulses of 0.3 us, shorter than the wake-up time. With the ripple on VDD OUT never stays within 1 mV, because the ripple alone reaches OUT at 37 mVpp, and the kicks change by less than 5 mV. PD falling at once after power-up gives nearly the same wake-up time and kick as the rows' sequence. A 0.3 us low pulse on PD, which ends before the output stage has woken, kicks OUT by at most 19 mV, and a 0.3 us high pulse while awake kicks it as much as a full wake-up does.
+``make wake-records`` (R13, ``doc/wake.rst``, extracted) repeats the wake-up with the specification's 50 mV, 10 MHz ripple on VDD, with PD falling 50 ns after the supply ramp ends, and with PD pulses of 0.3 us, shorter than the wake-up time. With the ripple on VDD OUT never stays within 1 mV, because the ripple alone reaches OUT at about 36 mVpp, and the kicks change by less than 4 mV. PD falling at once after power-up gives nearly the same wake-up time and kick as the rows' sequence. A 0.3 us low pulse on PD, which ends before the output stage has woken, kicks OUT by at most 19 mV, and a 0.3 us high pulse while awake kicks it as much as a full wake-up does.
 
 Input range
 -----------
@@ -236,21 +236,21 @@ Phase margin and gain margin come from the openloop bench, which loads the outpu
 =============  ============  ============  ============  ============  ============
 Corner         0 pF          20 pF         100 pF        150 pF        200 pF
 =============  ============  ============  ============  ============  ============
-tt_1p20V_27C   64.6 / 23.1   64.1 / 19.0   61.4 / 11.2   59.2 / 8.7    56.4 / 6.8
-ss_1p14V_m20C  69.7 / 22.1   69.2 / 17.9   66.8 / 10.5   64.8 / 8.2    62.2 / 6.6
-ss_1p14V_85C   64.1 / 25.2   63.7 / 21.1   61.6 / 13.5   59.9 / 11.0   58.0 / 9.1
-ff_1p32V_m20C  64.1 / 21.0   63.4 / 16.9   59.7 / 8.9    56.3 / 6.3    51.1 / 4.3
-ff_1p32V_85C   59.4 / 23.3   58.6 / 19.0   54.5 / 10.7   50.8 / 7.8    45.8 / 5.6
+tt_1p20V_27C   60.3 / 24.9   59.7 / 20.7   57.1 / 12.3   55.1 / 9.5    52.5 / 7.4
+ss_1p14V_m20C  64.5 / 24.4   64.0 / 20.1   61.7 / 12.2   60.0 / 9.7    57.8 / 7.8
+ss_1p14V_85C   60.0 / 27.1   59.5 / 22.8   57.4 / 14.5   55.8 / 11.7   54.0 / 9.6
+ff_1p32V_m20C  59.7 / 22.6   59.0 / 18.4   55.5 / 10.0   52.4 / 7.2    48.1 / 5.0
+ff_1p32V_85C   55.9 / 23.7   55.0 / 19.3   51.0 / 10.7   47.5 / 7.8    42.8 / 5.6
 =============  ============  ============  ============  ============  ============
 
-At the five corners the phase margin stays at or above 50.8 degrees and the gain margin at or above 6.32 dB from 0 to 150 pF, which the project's own rows hold. The specification states 20 pF and 100 pF only. At the crossings that the specification's ranges allow (``doc/crossings.rst``, R2, extracted) 0 to 100 pF holds with at least 53.8 degrees and 7.90 dB, but 150 pF does not hold everywhere: the phase margin is 49.6 degrees at ff, 1.14 V, 85 C with bcs passives and the gain margin 5.46 dB at ff, 1.32 V, -20 C with wcs resistors. The stable load range is therefore stated as 0 to 100 pF. Cm1 was made smaller so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C, and the heavier loads gave way to that margin. ``doc/design_notes.rst`` gives the trade.
+At the five corners the phase margin stays at or above 51.0 degrees and the gain margin at or above 10.0 dB from 0 to 100 pF. The specification states 20 pF and 100 pF only. The project's own rows hold 50 degrees and 6 dB up to 200 pF, and they are missed at the fast corners from 150 pF on, with 47.5 degrees at ff, 1.32 V, 85 C with 150 pF and 42.8 degrees and 5.04 dB with 200 pF. At the crossings that the specification's ranges allow (``doc/crossings.rst``, R2, extracted) 0 to 100 pF holds with at least 50.4 degrees (ff, 1.14 V, 85 C with bcs passives) and 9.44 dB (ff, 1.32 V, -20 C with wcs resistors). The stable load range is therefore stated as 0 to 100 pF. Cm1 was made smaller so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C, and the heavier loads and the phase margin at the fast hot corners gave way to that margin. ``doc/design_notes.rst`` gives the trade.
 
 .. image:: openloop_100pf.png
 
 Supply rejection
 ----------------
 
-Supply rejection at typical is 70.4 dB at DC and 63.8 dB at 100 kHz (R1, extracted), and it falls above 100 kHz as the loop gain runs out, as the plot shows (R9). Over 20 mismatch samples at ss, 1.14 V, -20 C (R5) the DC figure is at least 65.5 dB and the 100 kHz figure at least 61.5 dB.
+Supply rejection at typical is 70.4 dB at DC and 63.8 dB at 100 kHz (R1, extracted), and it falls above 100 kHz as the loop gain runs out, as the plot shows (R9). Over 20 mismatch samples at ss, 1.14 V, -20 C (R5) the DC figure is at least 66.4 dB and the 100 kHz figure at least 61.9 dB.
 
 .. image:: psrr.png
 
@@ -264,12 +264,14 @@ The drawn core measures 67.2 um by 146.6 um, and signoff gives ``hiprailbuffer_c
 The model
 ---------
 
-``model/hiprailbuffer.sv`` is a real-number SystemVerilog model for Icarus (``iverilog -g2012``). It is an open-loop amplifier with real ports VDD, VSS, INP, INN and OUT, stepped every 0.1 ns, and you close its loop outside, as for the transistors. Its equations are:
+``model/hiprailbuffer.sv`` is a real-number SystemVerilog model for Icarus (``iverilog -g2012``). It is an open-loop amplifier with real ports VDD, VSS, INP, INN, PD, LOAD and OUT, and a real output IDD, stepped every 0.1 ns, and you close its loop outside, as for the transistors. Its equations are:
 
 - the input error e = INP - INN + supply_in (1 + s/wz) / (1 + s/w3) (VDD - VDD0), where wz = 2 pi supply_zero_hz (negative for a right-half-plane zero) and VDD0 is VDD at the start
 - a dominant pole, x1 following A0 e with the pole f1, with its rate held to sr_rise tanh(r/sr_rise) rising and sr_fall tanh(r/sr_fall) falling, where r is the rate of the unlimited pole, and its level held within the output limits
 - two more poles, x2 following x1 with f2 and x3 following x2 with f3
 - OUT = x3 + supply_out s/(s + wo) (VDD - VDD0), with wo = 2 pi supply_out_hz, held between VSS + out_low_v and VDD - out_high_v
+- with PD above VDD/2 the model drives nothing: OUT relaxes toward LOAD, the return of the load, with the load's time constant (``+load_tau_us``), and IDD is pd_current_ua
+- after PD falls the model stays off for wake_delay_us, then starts its three states from OUT and follows them, and IDD is idd_ua
 
 With the loop closed, the gain from VDD to OUT is (input path A + direct path) / (1 + A). The input path sets it at low frequency, and the direct path above the unity-gain frequency.
 
@@ -278,35 +280,53 @@ The model reads a parameter file of ``name = value`` lines. A missing file, an u
 =================  ===============================================  ===========================
 Key                Meaning                                          Fitted at typical (R7)
 =================  ===============================================  ===========================
-a0_db              open-loop DC gain                                109.21 dB
-f1_hz              dominant pole                                    15.3 Hz
-f2_hz, f3_hz       upper poles                                      12.88 MHz, 23.48 MHz
-sr_rise_v_per_us   rising slew rate                                 2.00 V/us
-sr_fall_v_per_us   falling slew rate                                2.15 V/us
+a0_db              open-loop DC gain                                109.28 dB
+f1_hz              dominant pole                                    17.2 Hz
+f2_hz, f3_hz       upper poles                                      12.23 MHz, 20.94 MHz
+sr_rise_v_per_us   rising slew rate                                 2.23 V/us
+sr_fall_v_per_us   falling slew rate                                2.44 V/us
 out_high_v         output limit below VDD                           1.0 mV
-out_low_v          output limit above VSS                           11.7 mV
-supply_in          supply gain referred to the input, signed        -3.01e-4
-supply_zero_hz     zero of the input path, negative in the RHP      158.5 kHz
-supply_out         direct supply gain to OUT, signed                0.351
-supply_out_hz      corner of the direct path's high-pass            2.09 MHz
+out_low_v          output limit above VSS                           11.3 mV
+supply_in          supply gain referred to the input, signed        -3.00e-4
+supply_zero_hz     zero of the input path, negative in the RHP      166.0 kHz
+supply_out         direct supply gain to OUT, signed                0.349
+supply_out_hz      corner of the direct path's high-pass            2.04 MHz
+idd_ua             supply current from VDD awake, IREF excluded     176.9 uA
+pd_current_ua      supply current from VDD in power-down            0.0124 uA
+wake_delay_us      time BP takes to settle after PD falls           0.271 us
 =================  ===============================================  ===========================
 
-The ``model`` bench of ``signoff/hiprailbuffer.toml`` fits the parameters at each corner from simulations of the blocks at that corner (``benches/model_bench.py`` with the decks in ``benches/model/``). A0 and f1 come from the open-loop response with 100 pF, and f2 and f3 from a fit of the same response between 0.3 and 1.5 times the unity-gain frequency. The slew rates are the mean slope between 20% and 80% of each edge of a 0.5 V step that stays inside the input range. The output limits come from a DC sweep of the follower from rail to rail, and the supply paths from a fit of the AC gain from VDD to OUT up to 10 MHz. The bench then runs the model and the transistors on the settle bench's 0.2 V step and compares their 0.1% settling. It fails, with no figure, when a simulation fails, when a fit lands on the edge of its search, when the fitted poles miss the unity-gain frequency by 3% or the phase margin by 1.5 degrees, or when the fitted supply paths miss by 1 dB or 10 degrees at DC or 100 kHz.
+The ``model`` bench of ``signoff/hiprailbuffer.toml`` fits the parameters at each corner from simulations of the blocks at that corner (``benches/model_bench.py`` with the decks in ``benches/model/``). A0 and f1 come from the open-loop response with 100 pF, and f2 and f3 from a fit of the same response between 0.3 and 1.5 times the unity-gain frequency. The slew rates are the mean slope between 20% and 80% of each edge of a 0.5 V step that stays inside the input range. The output limits come from a DC sweep of the follower from rail to rail, and the supply paths from a fit of the AC gain from VDD to OUT up to 10 MHz. The two supply currents and the wake delay come from a run of its own (``benches/model/bias_wake.sp``), in which the follower sleeps and wakes with IREF fed from a mirror leg on a separate supply. Only VDD's current and BP are read there, and the wake delay is the time after PD falls at which BP last leaves 1 mV of its final level. That run is not the wake run that the model is compared with, but it simulates the whole follower, because the bias block needs the core as its load. The bench then runs the model and the transistors on the settle bench's 0.2 V step and compares their 0.1% settling, runs the model with a sine on VDD for its own supply rejection, and wakes both from power-down. It fails, with no figure, when a simulation fails, when a fit lands on the edge of its search, when the fitted poles miss the unity-gain frequency by 3% or the phase margin by 1.5 degrees, when the fitted supply paths miss by 1 dB or 10 degrees at DC or 100 kHz, or when the two steps differ.
 
 =============  ===========  ===========  ======  ==================  ==================  ==================
 Corner         Transistors  Model        Error   UGF, bench / fit    PM, bench / fit     PSRR 100 kHz,
-               (us)         (us)                 (MHz)               (deg)               bench / fit (dB)
+               (us)         (us)                 (MHz)               (deg)               bench / model (dB)
 =============  ===========  ===========  ======  ==================  ==================  ==================
-tt_1p20V_27C   0.2540       0.2776       9.3%    4.128 / 4.134       62.23 / 62.23       63.26 / 63.03
-ss_1p14V_m20C  0.2685       0.2377       11.5%   4.315 / 4.322       66.75 / 66.74       62.03 / 61.86
-ss_1p14V_85C   0.4065       0.3860       5.1%    3.086 / 3.090       62.17 / 62.15       59.61 / 59.29
-ff_1p32V_m20C  0.1998       0.1892       5.3%    5.569 / 5.465       61.09 / 61.98       66.85 / 66.70
-ff_1p32V_85C   0.3131       0.3117       0.4%    4.010 / 3.960       56.57 / 57.22       63.60 / 63.33
+tt_1p20V_27C   0.2947       0.2816       4.4%    4.574 / 4.577       57.15 / 57.15       63.80 / 63.58
+ss_1p14V_m20C  0.2343       0.2550       8.8%    4.779 / 4.786       61.74 / 61.74       62.51 / 62.36
+ss_1p14V_85C   0.3898       0.3735       4.2%    3.412 / 3.416       57.43 / 57.42       60.23 / 59.92
+ff_1p32V_m20C  0.2202       0.2215       0.6%    6.182 / 6.048       55.48 / 56.74       67.29 / 67.15
+ff_1p32V_85C   0.3560       0.3594       1.0%    4.446 / 4.364       51.00 / 52.20       64.01 / 63.74
 =============  ===========  ===========  ======  ==================  ==================  ==================
 
-The transistors are tagged extracted and the model model, both from R7. The model settles late at typical and early at the other four corners. With the tail current halved by the planted fault ``tests/faults/halved_tail.patch``, the first circuit's model moved from 0.255 to 0.470 us at typical and its transistors from 0.271 to 0.491 us, an error of 4.3% (model against extracted). On the final circuit R8 gives no figure: the bench stops because the fit of the upper poles lands on the edge of its search (4.73 MHz and 2.7 GHz), one of the failures that it reports rather than passing.
+The transistors are tagged extracted and the model model, both from R7. The model settles early at three corners and late at two. The settling agreement is carried partly by slewing, so the bench also prints the overshoot, the 1% settling and the RMS difference of the two error waveforms over the step:
 
-The model has no input range. The transistors stop following 249 to 397 mV below VDD (see the input range), but the model follows INP up to VDD - out_high_v. Its supply paths are fitted up to 10 MHz, its poles around the unity-gain frequency, and its slew rates with 100 pF, so use it with the specification's load.
+=============  ======================  =====================  ============
+Corner         Overshoot (%),          1% settling (us),      RMS error
+               transistors / model     transistors / model    (mV)
+=============  ======================  =====================  ============
+tt_1p20V_27C   5.99 / 3.58             0.206 / 0.195          0.685
+ss_1p14V_m20C  3.71 / 1.72             0.206 / 0.187          0.556
+ss_1p14V_85C   7.06 / 4.56             0.264 / 0.252          0.779
+ff_1p32V_m20C  5.40 / 3.13             0.161 / 0.156          0.618
+ff_1p32V_85C   9.13 / 6.43             0.255 / 0.251          0.854
+=============  ======================  =====================  ============
+
+The model overshoots two to three points less than the transistors at every corner. With the nulling resistor at 3.3 kOhm it missed the 15% at two corners, and a complex pole pair with a zero in place of its two real poles did not help at every corner (``doc/design_notes.rst``).
+
+The model's wake-up is not comparable with the transistors' yet. The transistors wake in 0.58 to 0.85 us (R7), nearly all of it spent settling from the wake kick, while the model wakes at INP after its bias delay of 0.21 to 0.33 us and never leaves the 1 mV band, so its wake-up time reads 0 and ``wake_error_pct`` 100%. The project's row ``model_wake`` stands in ``signoff/pending`` with the wake kick.
+
+The model has no input range. The transistors stop following 262 to 397 mV below VDD (see the input range), but the model follows INP up to VDD - out_high_v. Its supply paths are fitted up to 10 MHz, its poles around the unity-gain frequency, and its slew rates with 100 pF, so use it with the specification's load.
 
 .. image:: settle_model.png
 
@@ -321,21 +341,21 @@ The TCFC amplifier was first built in a 0.35 um CMOS process, where it reached 2
 
 **The class-AB output.** A floating class-AB control, MB1 and MB2 between GP and GN with translinear diode stacks, sets MP and MN at 96.3 uA idle at typical (schematic operating point, R11) and keeps the idle device on while the other drives the load. Its stack feeds are self-cascode pairs, because at 1.14 V a cascode on them does not fit, and they hold the idle current within 25% of typical at every corner. GP is referred to VDD and GN to VSS, so the output stage's gates follow their own rails and low-frequency supply noise does not reach OUT through the output devices.
 
-**The load.** The load is 100 pF of decoupling in parallel with 20 kOhm to mid-rail, rather than a capacitance alone. The resistor draws 21 uA at 1.14 V with the output 0.15 V from a rail and lowers the output stage's gain, so the gain rows are judged with it. The outer Miller capacitor Cm1 and the inner Cm2 were sized for 100 pF and enlarged to damp the output pole pair with heavier loads, with Rz in series with Cm1. Cm1 was then brought back to 4.0 pF, so that the unity-gain frequency keeps 10% over 3 MHz at the slow hot corner, and the follower is stable from 0 to 100 pF at every corner and crossing.
+**The load.** The load is 100 pF of decoupling in parallel with 20 kOhm to mid-rail, rather than a capacitance alone. The resistor draws 21 uA at 1.14 V with the output 0.15 V from a rail and lowers the output stage's gain, so the gain rows are judged with it. The outer Miller capacitor Cm1 and the inner Cm2 were sized for 100 pF and enlarged to damp the output pole pair with heavier loads, with Rz in series with Cm1. Cm1 was then brought back to 4.0 pF, so that the unity-gain frequency keeps 10% over 3 MHz at the slow hot corner, and the follower is stable from 0 to 100 pF at every corner and crossing, with 1 degree of phase margin to spare at ff, 1.32 V, 85 C.
 
-**Power-down.** The original design has no power-down. This one adds PD, with a switch at the IREF pin, clamps on every bias line and on the output stage's gates, and a small capacitor from SLEEP to OUT that returns part of the charge moved onto OUT on entering power-down. The buffer sleeps at 12 nA at typical and wakes within 0.8 us, but with a kick on OUT that the power-down section states.
+**Power-down.** The original design has no power-down. This one adds PD, with a switch at the IREF pin, clamps on every bias line and on the output stage's gates, and a small capacitor from SLEEP to OUT that returns part of the charge moved onto OUT on entering power-down. The buffer sleeps at 12 nA at typical and wakes within 0.85 us, but with a kick on OUT that the power-down section states.
 
 **The second-stage ratio.** The specification writes k = gm2/gmf = 2. In this circuit the signal current of the second stage enters X, where Cm2 lands, and passes through gmf. The local loop at X then needs gmf above gm2. The built ratio is gm2/gmf = 0.50 to 0.54 over the corners (gm2 0.29 mS and gmf 0.55 mS at typical, schematic operating point, R10). It is set mainly by the 1:2 PMOS mirror, which gives M24 twice the current of M21. The bound that the specification writes, wu < (gm3/CL) Cm2/(Cp2 k), becomes wu < (gm3/CL)(Cm2/Cp2)(1 - gm2/gmf) for this connection.
 
-``make ratio`` (R10, ``doc/ratio.rst``) keeps a variant of the second stage at the literal ratio as a patch and runs it beside the built circuit at the five corners, on the schematic. The variant reaches gm2/gmf = 1.89 to 2.02 with every device that must be saturated above its VDSAT. Its phase margin is negative at 4 of the 5 corners with 100 pF and at 2 of the 5 with 20 pF, and its settling exceeds 1.5 us at 4 of the 5 corners, while the built circuit keeps at least 55.7 degrees and 9.19 dB with 100 pF on the same runs. That record is the reason for the built ratio.
+``make ratio`` (R10, ``doc/ratio.rst``) keeps a variant of the second stage at the literal ratio as a patch and runs it beside the built circuit at the five corners, on the schematic. The variant reaches gm2/gmf = 1.89 to 2.02 with every device that must be saturated above its VDSAT. Its phase margin is negative at 3 of the 5 corners with 100 pF and at 1 with 20 pF, and its settling exceeds 1.5 us at 2 of the 5 corners, while the built circuit keeps at least 52.2 degrees and 10.3 dB with 100 pF on the same runs (schematic). That record is the reason for the built ratio.
 
 Known limitations
 -----------------
 
-- Waking from power-down kicks OUT by 180 to 254 mV for about 0.2 us (the power-down section), against the project's 20 mV.
+- Waking from power-down kicks OUT by 183 to 258 mV for about 0.2 us (the power-down section), against the project's 20 mV.
 - The model has no wake-up kick, so its wake-up time cannot be compared with the transistors'.
 - The bias block is not drawn. Its seven lines carry 5 fF of estimated wire load each, and every extracted figure runs it from its schematic.
 - Mismatch is judged by signoff on the offset row and on the supply-current spread, at typical. The spread of the supply rejection is a record (R5), not a row.
-- The stated load range is 0 to 100 pF. 150 pF is stable at the five corners, but at two crossings it gives 49.6 degrees and 5.46 dB (R2), and 200 pF misses at the fast corners.
+- The stated load range is 0 to 100 pF. 150 pF and 200 pF miss the project's 50 degrees and 6 dB at the fast corners (R2, R4), and the phase margin with 100 pF is 51.0 degrees at ff, 1.32 V, 85 C, 1 degree over the specification's limit.
 - The BN overshoot on a fast IREF step is 8.8% at ff, 1.32 V, 85 C with no capacitance at the source, close to the 10% that the project holds. A source of 1 pF or more takes it under 1%.
-- The ripple stretch row is missed (37.2 mVpp against 3 mVpp).
+- The ripple stretch row is missed (36.3 mVpp against 3 mVpp).

@@ -246,12 +246,12 @@ The first powerdown deck averaged the current over 15 to 20 us and read -5.4 nA 
 Floating pair dumped GP into GN at wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With GP, PG, GN and NG clamped and released together as planned, the first wake bench pulled OUT from mid-rail to 15 mV with 20 pF at typical, a kick of 586 mV (schematic). The PMOS stack sink MS1 is gated by BN, the first line to settle, so PG fell from VDD to 0.46 V in about 50 ns. GP was still at VDD, because nothing sinks it until BNC and BPS arrive about 100 ns later. MB1 saw a VSG of 0.74 V, carried GP's charge into GN, GN rose to 0.71 V while the GN sink was still off, and MN pulled OUT down. A 1.4 pF gate capacitor from PG to VDD (XCPG) slows PG so that it follows GP rather than leads it, and its twin from NG to VSS (XCNG) does the same for MB2. Both hold the stack gates to their rails in normal operation, which the class-AB control wants anyway. The wake kick fell to 216 mV, which the next entry explains.
+With GP, PG, GN and NG clamped and released together as planned, the first wake bench pulled OUT from mid-rail to 15 mV with 20 pF at typical, a kick of 586 mV (schematic). The PMOS stack sink MS1 is gated by BN, the first line to settle, so PG fell from VDD to 0.46 V in about 50 ns. GP was still at VDD, because nothing sinks it until BNC and BPS arrive about 100 ns later. MB1 saw a VSG of 0.74 V, carried GP's charge into GN, GN rose to 0.71 V while the GN sink was still off, and MN pulled OUT down. A 1.4 pF gate capacitor from PG to VDD (XCPG) slows PG so that it follows GP rather than leads it, and its twin from NG to VSS (XCNG) does the same for MB2. Both hold the stack gates to their rails in normal operation, which the class-AB control wants anyway. The wake kick fell to 216 mV (schematic), which the next entry explains.
 
 Wake kick from the parked Miller capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The project's rows ``wake_kick`` (at most 20 mV at 20 pF and 100 pF) and ``model_wake`` are missed and stand in ``signoff/pending``. The wake kick is 180 to 254 mV at the five corners on the extracted core, almost the same at 20 pF and at 100 pF.
+The project's rows ``wake_kick`` (at most 20 mV at 20 pF and 100 pF) and ``model_wake`` are missed and stand in ``signoff/pending``. The wake kick is 183 to 258 mV at the five corners on the extracted core, almost the same at 20 pF and at 100 pF.
 
 In power-down V1 is parked at VSS, while it works at 0.33 to 0.44 V. The charge on Cm1 is then short by Cm1 times that difference, about 1.6 pC at typical. When PD falls, only the input pair can return that charge, through its differential current, and the loop has to hold OUT away from INP until it has done so. The tail's 10 uA needs at least 160 ns for it, while the output stage is already live and drives OUT at up to a few mA. To first order the kick is the parking error of V1 seen at the output, whatever the load, so 20 mV needs V1 within a few tens of mV of its working level at every corner when PD falls. X carries the same kind of error, with Cm2 and the 150 mV by which X is parked above its working level.
 
@@ -262,20 +262,33 @@ These attempts were made, each at tt, 1.2 V, 27 C with 20 pF unless stated (sche
 #. Charge injection into V1 at wake-up, so that V1 starts near its working level: 1.5 pF from SLEEPB to V1 gave 132 mV, and 2.2 pF from the inner reference node to V1 gave 122 mV. Neither was kept. SLEEPB sits at VDD while the buffer works, so the first capacitor would couple the supply into the high-impedance node V1 and cost the supply rejection that is the buffer's headline. The second couples the bias reference into V1, slows the reference by the extra capacitance, and still left V1 at 0.22 V when the output stage came in. A fixed ratio of capacitors cannot follow V1's working level, which moves by 110 mV over the corners, closely enough anyway.
 #. As an experiment that cannot be built, V1 was parked at its working level of 0.388 V from an ideal source. The kick was still 77 mV, now from X, so X must be held near its working level too.
 
-Holding V1 and X at their working levels through power-down needs a bias that runs while the buffer sleeps, such as a keep-alive of a few hundred nA into replicas of M21 and of the second stage, or another compensation whose capacitors keep their charge. Both change the architecture, and the row stays in ``signoff/pending`` with its best figure of 254 mV. The model's wake-up cannot match the transistors' while they kick, so ``model_wake`` waits with it. The wake-up time itself meets its row with 0.50 to 0.77 us against 5 us, and the kick is gone within that time.
+Holding V1 and X at their working levels through power-down needs a bias that runs while the buffer sleeps, such as a keep-alive of a few hundred nA into replicas of M21 and of the second stage, or another compensation whose capacitors keep their charge. Both change the architecture, and the row stays in ``signoff/pending`` with its best figure of 258 mV. The model's wake-up cannot match the transistors' while they kick, so ``model_wake`` waits with it. The wake-up time itself meets its row with 0.51 to 0.85 us against 5 us, and the kick is gone within that time.
 
 Sleep kick from GP lifting GN
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kick on entering power-down is set by the charge that V1, X, GP, GN and SLEEP move onto OUT while the output stage is off. ``make saturation`` writes that budget for every corner into ``doc/saturation.rst``. Without a capacitor of its own it gives -0.11 to -0.73 pC, which is -3.5 to -23 mV at 20 pF, with ss, 1.14 V, -20 C the worst. Ck, 0.25 pF from SLEEP to OUT, returns 0.29 to 0.34 pC.
 
-The first cut had Ck of 0.49 pF, a V1 clamp of 0.5 um and a GN clamp of 1 um, and gave 22 mV at typical with 20 pF and 27.2 mV at ss, 1.14 V, -20 C. Two things spoiled the budget. GP's clamp lifted GP faster than GN's clamp held GN, so MB2, with NG still up, carried GP's rise into GN, MN came on for a few ns and took about 0.4 pC from OUT. And SLEEP's edge reaches OUT through Ck at once, while X rises over about 50 ns, so a larger Ck made the first peak worse. The GN clamp is now 8 um and the NG clamp 4 um, so GN stays down while GP rises, the V1 clamp is 2 um, so V1 falls within 2 ns, and Ck is 0.25 pF. The sleep kick is 1.9 to 14.7 mV over the five corners and both loads (extracted), with ss, 1.14 V, -20 C and 20 pF the worst.
+The first cut had Ck of 0.49 pF, a V1 clamp of 0.5 um and a GN clamp of 1 um, and gave 22 mV at typical with 20 pF and 27.2 mV at ss, 1.14 V, -20 C. Two things spoiled the budget. GP's clamp lifted GP faster than GN's clamp held GN, so MB2, with NG still up, carried GP's rise into GN, MN came on for a few ns and took about 0.4 pC from OUT. And SLEEP's edge reaches OUT through Ck at once, while X rises over about 50 ns, so a larger Ck made the first peak worse. The GN clamp is now 8 um and the NG clamp 4 um, so GN stays down while GP rises, the V1 clamp is 2 um, so V1 falls within 2 ns, and Ck is 0.25 pF. The sleep kick is 1.8 to 15.2 mV over the five corners and both loads (extracted), with ss, 1.14 V, -20 C and 20 pF the worst.
 
 Unity-gain frequency at the slow hot corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The repaired core gave 3.09 MHz with 100 pF at ss, 1.14 V, 85 C, 3% over the specification's 3 MHz. The project's row ``ugf_margin`` now holds 3.3 MHz at every corner. The pair runs in weak inversion, so its gm falls with temperature, and the MIM's wcs corner adds 10% to Cm1 at the slow corners, while the fast corners have bcs capacitors. The two ends of the unity-gain frequency therefore move apart by about 1.3 in ratio, and a tail current that rises with temperature would raise the fast hot corner too, where the phase margin binds. Cm1 went from 4.55 to 4.0 pF, which gives 3.50 MHz at ss, 1.14 V, 85 C (extracted).
+The repaired core gave 3.09 MHz with 100 pF at ss, 1.14 V, 85 C, 3% over the specification's 3 MHz. The project's row ``ugf_margin`` now holds 3.3 MHz at every corner. The pair runs in weak inversion, so its gm falls with temperature, and the MIM's wcs corner adds 10% to Cm1 at the slow corners, while the fast corners have bcs capacitors. The two ends of the unity-gain frequency therefore move apart by about 1.3 in ratio, and a tail current that rises with temperature would raise the fast hot corner too, where the phase margin binds. Cm1 went from 4.55 to 4.0 pF, which gives 3.41 MHz at ss, 1.14 V, 85 C (extracted).
 
 A tail current that rises with temperature was weighed first. With Cm1 at 4.55 pF and Rz at 2.4 kOhm, M0 was drawn at T/300 K of its width at each corner, which stands for a tail proportional to absolute temperature (schematic, one openloop run a corner). That gave 3.49 MHz at ss, 1.14 V, 85 C, 54.0 and 50.6 degrees with 100 and 150 pF at ff, 1.32 V, 85 C, and 12.2 and 9.4 dB at ff, 1.32 V, -20 C, so it would keep the cold gain margin that the smaller Cm1 costs. It was not built, because no reference on the die gives such a current without new trouble. A current set by rppd moves with the resistor corner, which the specification's corners pair with the slow and fast transistors, so it would fall at ss, 85 C and rise by about a third at ff, 85 C. A constant-gm bias ties gm1 to 1/R and the unity-gain frequency to 1/(R Cm1), which the wcs corners lower by about a sixth. Both also need a self-biased loop with its own start-up in power-down. The tail stays a copy of IREF.
 
-That cost phase margin at ff, 1.32 V, 85 C: 52.2 degrees with 100 pF and 48.9 degrees with 150 pF (schematic). Rz went from 2.4 to 3.3 kOhm, which moves the nulling zero to about 12 MHz and gives 54.5 and 50.8 degrees (extracted), at the price of gain margin at ff, 1.32 V, -20 C, 8.9 dB with 100 pF and 6.3 dB with 150 pF. A smaller Cm2 raised the phase margin and lowered the gain margin by about as much, and a larger one the other way round. At the crossings (``make crossings``, extracted) 100 pF still holds everywhere, with at least 53.8 degrees at ff, 1.14 V, 85 C with bcs passives and 7.90 dB at ff, 1.32 V, -20 C with wcs resistors, but 150 pF does not, with 49.6 degrees and 5.46 dB there. With 200 pF the phase margin is 47.5 degrees at ff, 1.32 V, 85 C and the gain margin 4.7 dB at ff, 1.32 V, -20 C (schematic), so the project's 200 pF aim yields to the unity-gain margin as planned. The load rows now run from 0 to 150 pF, and ``load_range_crossings`` stays in ``signoff/pending``.
+That cost phase margin at ff, 1.32 V, 85 C: 51.0 degrees with 100 pF and 47.5 degrees with 150 pF, against 56.6 and 54.1 before (extracted). The project's rows ``load_range_phase_margin`` and ``load_range_gain_margin`` (0 to 200 pF) are therefore missed at 150 pF and 200 pF at the fast corners, and stand in ``signoff/pending``, as the plan foresaw for 200 pF. The gain margin with 100 pF kept 10.0 dB. The next entry gives the attempt to win the phase margin back with the nulling resistor.
+
+Model could not follow a larger nulling resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rz at 3.3 kOhm instead of 2.4 kOhm gave 54.5 degrees with 100 pF and 50.8 degrees with 150 pF at ff, 1.32 V, 85 C (extracted), and a smaller or larger Cm2 only traded that phase margin for gain margin. But the locked row ``model_settling`` then failed, which no project aim may cost. The nulling zero near 12 MHz and the pair above the crossing shape the open loop in a way that the model's two real upper poles cannot follow. These attempts were made, each with the model bench at the five corners (schematic):
+
+#. The model as built with Rz at 3.3 kOhm: 18.1% at ss, 1.14 V, -20 C, and no figure at ff, 1.32 V, -20 C, where the fit's unity-gain frequency was 3.6% off.
+#. A left-half-plane zero added to the model and its fit: the fit found no use for it at any corner, and the figures stayed as in 1.
+#. A complex pole pair, a real pole and the zero in place of the two real poles, fitted on the same band: 2.4 to 10.0% at four corners and 19.7% at ss, 1.14 V, 85 C, where the 0.2 V step's last ring crosses the 0.2 mV band on one side for the transistors and on the other for the model. With Rz at 2.4 kOhm the same model gave 17.3% at ff, 1.32 V, 85 C, so it was not kept.
+#. Rz at 2.7 kOhm with the model as built: 3.7 to 11.1% at four corners and 16.7% at ff, 1.32 V, 85 C.
+
+With Rz at 2.4 kOhm the model as built gives 0.6 to 8.8% on the extracted core, so Rz stays there. The comparison at a 0.1% band is sensitive to the size of the last ring, and the model overshoots about two points less than the transistors at every corner (datasheet, R7).
+

@@ -223,7 +223,7 @@ The signed-off buffer was reviewed as netlists, layout and model, and run outsid
      - fit and model can drift apart unseen
      - The fit is checked against an expression written in the test, and a sine on the model's VDD is compared with the fit at 10 kHz, 100 kHz and 1 MHz. The model bench prints the model's own supply rejection at 100 kHz (``model_psrr_100k_db``).
      - ``make test-fit``, ``make test-model``; the model bench at the five corners
-     - Yes. The sine agrees within 0.1% and 0.1 degree at each frequency. At the five corners the model's own figure is within 0.3 dB of the transistors'.
+     - Yes. The sine agrees within 0.1% and 0.1 degree at each frequency. At the five corners the model's own figure is within 0.31 dB of the transistors' (R7, extracted).
    * - 30
      - Settling agreed within 8.7%, but the overshoot was 4.37 mV against 7.97 mV at typical, and halving the slew rates or doubling f1 still passed.
      - the agreement is carried by slewing, not the small-signal tail
@@ -269,7 +269,7 @@ The plan for power-down was reviewed by reading and by hand calculation against 
      - blocks the wake kick
      - No delayed release. Every line is released together, V1 is parked at VSS and X at VDD through M24 with BPC at VSS.
      - the wake bench at 20 pF and 100 pF, every corner
-     - Partly. The loop stays closed and the buffer wakes in 0.50 to 0.77 us, but OUT still kicks by 180 to 254 mV, because V1 parked at VSS leaves Cm1 short of about 1.6 pC, which the loop returns through the output. The plan's charge budget covered entering power-down only. ``wake_kick`` stays in ``signoff/pending`` (``doc/design_notes.rst``).
+     - Partly. The loop stays closed and the buffer wakes in 0.51 to 0.85 us, but OUT still kicks by 183 to 258 mV, because V1 parked at VSS leaves Cm1 short of about 1.6 pC, which the loop returns through the output. The plan's charge budget covered entering power-down only. ``wake_kick`` stays in ``signoff/pending`` (``doc/design_notes.rst``).
    * - 35
      - A cascode in the reference leg of the stack feeds does not fit at ss, 1.14 V, -20 C.
      - blocks the idle-current target
@@ -309,7 +309,7 @@ Rows 37 and the hv parts of rows 38 and 39 belong to the sg13_hv variant, which 
      - blocks the sleep kick
      - The charge budget is written per corner by ``make saturation``, Ck of 0.25 pF from SLEEP to OUT returns part of it, and the GN clamp is stronger than the GP clamp, so GP's rise cannot lift GN through MB2.
      - the wake bench at 20 pF and 100 pF, every corner; the kick budget in ``doc/saturation.rst``
-     - Yes. The sleep kick is at most 14.7 mV, at ss, 1.14 V, -20 C with 20 pF.
+     - Yes. The sleep kick is at most 15.2 mV, at ss, 1.14 V, -20 C with 20 pF.
    * - 40
      - The core's GDS held cells named after the kit's PCells, which a chip assembly merges with another macro's.
      - the macro cannot be placed beside another
@@ -319,7 +319,7 @@ Rows 37 and the hv parts of rows 38 and 39 belong to the sg13_hv variant, which 
    * - 41
      - The unity-gain frequency with 100 pF at ss, 1.14 V, 85 C was 3.09 MHz, 3% over the specification's 3 MHz.
      - a specification row with 3% margin
-     - Cm1 from 4.55 to 4.0 pF, Rz from 2.4 to 3.3 kOhm for the phase margin at ff, 1.32 V, 85 C, and the row ``ugf_margin`` of at least 3.3 MHz at every corner. The 200 pF aim yields, and the load rows run from 0 to 150 pF.
+     - Cm1 from 4.55 to 4.0 pF and the row ``ugf_margin`` of at least 3.3 MHz at every corner. The project's load-range aim up to 200 pF yields, as planned. A larger Rz for the phase margin at ff, 1.32 V, 85 C was tried and not kept, because the model's settling then missed its locked row.
      - ``ugf_margin`` in CI; ``make crossings``
-     - Yes. 3.50 MHz at ss, 1.14 V, 85 C. 200 pF is no longer stable at every corner, and ``load_range_crossings`` stays in ``signoff/pending``.
+     - Yes. 3.41 MHz at ss, 1.14 V, 85 C. The phase margin with 100 pF at ff, 1.32 V, 85 C fell from 56.6 to 51.0 degrees, and with 150 pF to 47.5 degrees, so ``load_range_phase_margin`` and ``load_range_gain_margin`` stand in ``signoff/pending``.
 

@@ -246,8 +246,8 @@ def main():
         found, folder, note = run("model", log="command.log")
         transistor_us, model_us = needed(found, ["transistor_settle_us", "model_settle_us"], "model")
         time, _, out = fit.two_signals(os.path.join(folder, "settle.txt"))
-        model_time, _, model_out = model_run.read_wave(os.path.join(folder, "model", model_run.WAVE))
-        settle_plot((list(time), list(out)), (list(model_time), list(model_out)), transistor_us, model_us)
+        wave = model_run.read_wave(os.path.join(folder, "model_settle", model_run.WAVE))
+        settle_plot((list(time), list(out)), (list(wave.time), list(wave.out)), transistor_us, model_us)
     except (CurveError, records.LogError, fit.FitError, model_run.ModelError) as error:
         problems.append(f"model: {error}")
 

@@ -10,7 +10,7 @@ hiprailbuffer is a class-AB, three-stage unity-gain buffer with a rail-to-rail o
          └───────┘ │ └──────┬───────┘ │ └───────────┘ GN            │
                    │        X         GP                              │
                    │        └────────────── Cm2 (6.9 pF) ─────────────┤
-                   └── Rz (3.3 kOhm) ── Cm1 (4.0 pF) ─────────────────┤
+                   └── Rz (2.4 kOhm) ── Cm1 (4.0 pF) ─────────────────┤
                                           SLEEP ── Ck (0.25 pF) ──────┘
    IREF (5 uA) ─┐
    PD ──────────┴─ hiprailbuffer_bias ── BP, BN, BPC, BNC, BPS, SLEEP, SLEEPB to every stage
@@ -52,34 +52,34 @@ Every figure carries a tag. **extracted** is the core's netlist as signoff extra
 |---|---|---|---|---|---|
 | Follower error at mid-rail | at most 1 mV | 0.047 mV | 0.134 mV, ff, 1.32 V, 85 C | extracted | R1, R2 |
 | Supply current (IREF included) | at most 220 uA | 185.5 uA | 203.0 uA, ff, 1.32 V, 85 C (own row) | extracted | R1, R2 |
-| Supply current, mean + 3 sigma, 50 samples (own row) | at most 220 uA | 211.5 uA | typical only | extracted | R5 |
+| Supply current, mean + 3 sigma, 50 samples (own row) | at most 220 uA | 210.3 uA | typical only | extracted | R5 |
 | Open-loop DC gain, 100 pF | at least 85 dB | 109.3 dB | 105.2 dB, ff, 1.32 V, 85 C | extracted | R1, R2 |
-| Unity-gain frequency, 100 pF | at least 3 MHz, and 3.3 MHz (own row `ugf_margin`) | 4.73 MHz | 3.50 MHz, ss, 1.14 V, 85 C | extracted | R1, R2 |
-| Phase margin, 100 pF / 20 pF | at least 50 deg | 61.4 / 64.1 deg | 54.5 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R1, R2 |
-| Gain margin, 100 pF (own row) | at least 8 dB | 11.2 dB | 8.93 dB, ff, 1.32 V, -20 C | extracted | R1, R2 |
-| Phase and gain margin, 0 to 150 pF (own rows) | at least 50 deg, 6 dB | 59.2 deg, 8.70 dB | 50.8 deg, ff, 1.32 V, 85 C; 6.32 dB, ff, 1.32 V, -20 C | extracted | R2, R4 |
+| Unity-gain frequency, 100 pF | at least 3 MHz, and 3.3 MHz (own row `ugf_margin`) | 4.57 MHz | 3.41 MHz, ss, 1.14 V, 85 C | extracted | R1, R2 |
+| Phase margin, 100 pF / 20 pF | at least 50 deg | 57.1 / 59.7 deg | 51.0 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R1, R2 |
+| Gain margin, 100 pF (own row) | at least 8 dB | 12.3 dB | 10.0 dB, ff, 1.32 V, -20 C | extracted | R1, R2 |
+| Phase and gain margin, 0 to 200 pF (own rows) | at least 50 deg, 6 dB | 52.5 deg, 7.39 dB | 42.8 deg, ff, 1.32 V, 85 C; 5.04 dB, ff, 1.32 V, -20 C; missed from 150 pF at the fast corners | extracted | R2, R4 |
 | Supply rejection at DC | at least 60 dB | 70.4 dB | 67.4 dB, ss, 1.14 V, -20 C | extracted | R1, R2 |
 | Supply rejection at 100 kHz | at least 26 dB | 63.8 dB | 60.2 dB, ss, 1.14 V, 85 C | extracted | R1, R2 |
-| 0.1% settling, 0.2 V step, 100 pF | at most 1.5 us | 0.229 us | 0.365 us, ss, 1.14 V, 85 C | extracted | R1, R3 |
+| 0.1% settling, 0.2 V step, 100 pF | at most 1.5 us | 0.295 us | 0.390 us, ss, 1.14 V, 85 C | extracted | R1, R3 |
 | Gain, output at 0.15 V, 1.14 V | at least 60 dB | 97.7 dB | 90.5 dB, ff, 85 C | extracted | R1, R2 |
 | Gain, output at VDD-0.15 V, 1.14 V | at least 60 dB | 109.7 dB | 104.2 dB, ff, 85 C | extracted | R1, R2 |
-| Offset sigma, 50 samples | at most 2 mV | 0.700 mV (0.663 mV over 200, 0.649 mV schematic over 200) | typical only | extracted, schematic | R1, R5 |
+| Offset sigma, 50 samples | at most 2 mV | 0.685 mV (0.617 mV over 200, 0.649 mV schematic over 200) | typical only | extracted, schematic | R1, R5 |
 | BN overshoot on a 10% IREF step (own row) | at most 10% | 6.8% | 8.8%, ff, 1.32 V, 85 C | extracted | R3 |
-| Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | 64.1 / 61.4 deg | 54.5 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R6 |
-| Model settling against the transistors | within 15% | MODREADME | model against extracted | R7 |
+| Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | 59.7 / 57.1 deg | 51.0 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R6 |
+| Model settling against the transistors | within 15% | 4.4% | 8.8%, ss, 1.14 V, -20 C | model against extracted | R7 |
 | Power-down current, VDD and IREF (own rows) | at most 1 uA typical, 10 uA every corner | 0.012 uA | 0.34 uA, ff, 1.32 V, 85 C | extracted | R3 |
-| Wake-up time, 20 pF and 100 pF (own row) | at most 5 us | 0.64 us | 0.77 us, ss, 1.14 V, 85 C | extracted | R3 |
-| Kick on entering power-down, 20 pF and 100 pF (own row) | at most 20 mV | 9.2 mV | 14.7 mV, ss, 1.14 V, -20 C, 20 pF | extracted | R3 |
-| Kick on waking, 20 pF and 100 pF (own row) | at most 20 mV | 218 mV, missed | 254 mV, ss, 1.14 V, -20 C, 100 pF | extracted | R3 |
+| Wake-up time, 20 pF and 100 pF (own row) | at most 5 us | 0.71 us | 0.85 us, ss, 1.14 V, 85 C | extracted | R3 |
+| Kick on entering power-down, 20 pF and 100 pF (own row) | at most 20 mV | 9.0 mV | 15.2 mV, ss, 1.14 V, -20 C, 20 pF | extracted | R3 |
+| Kick on waking, 20 pF and 100 pF (own row) | at most 20 mV | 221 mV, missed | 258 mV, ss, 1.14 V, -20 C, 100 pF | extracted | R3 |
 | Model wake-up against the transistors (own row) | within 15% | 100%, missed | 100% at every corner | model against extracted | R7 |
 | Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 24.3 nV/rtHz | 28.7 nV/rtHz, ss, 1.14 V, 85 C | extracted | R1, R3 |
-| Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 37.2 mVpp, missed | typical only | extracted | R1 |
+| Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 36.3 mVpp, missed | typical only | extracted | R1 |
 
-The devices and connections of the circuits and the layout script are those of commit f297139 in every run. The drawn core measures 67.2 um by 146.6 um, and signoff gives `hiprailbuffer_core.area_um2` = 9851.5 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 14.09 um and no wide-metal spacing below its rule on the built core (`make test`). The pair's wiring capacitance is 20.76 fF on INP and 20.63 fF on INN, each with 10.59 fF to TAIL (R12). Every cell of the GDS carries the prefix `hiprailbuffer_core_` (`make test-cell-names`).
+The devices and connections of the circuits and the layout script are those of commit 6f3a47e in every run. The drawn core measures 67.2 um by 146.6 um, and signoff gives `hiprailbuffer_core.area_um2` = 9851.5 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 14.09 um and no wide-metal spacing below its rule on the built core (`make test`). The pair's wiring capacitance is 20.76 fF on INP and 20.63 fF on INN, each with 10.59 fF to TAIL (R12). Every cell of the GDS carries the prefix `hiprailbuffer_core_` (`make test-cell-names`).
 
-The output idle current is 96.2 uA at typical and stays within -15.8% and +18.8% of it at every corner and crossing (R11, schematic). Cm1 is 4.0 pF so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C, and the stable load range that then holds at every corner and crossing is 0 to 100 pF (R2): 150 pF holds at the five corners but gives 49.6 degrees and 5.46 dB at two crossings, and 200 pF misses at the fast corners. At the specification's literal second-stage ratio (gm2/gmf = 2) a variant kept by `make ratio` is unstable with 100 pF, which is why the built ratio is 0.50 to 0.54 (R10).
+The output idle current is 96.2 uA at typical and stays within -15.8% and +18.8% of it at every corner and crossing (R11, schematic). Cm1 is 4.0 pF so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C. That leaves 51.0 degrees of phase margin with 100 pF at ff, 1.32 V, 85 C, and the stable load range that then holds at every corner and crossing is 0 to 100 pF (R2), with at least 50.4 degrees and 9.44 dB. The project's own load-range rows up to 200 pF are missed from 150 pF at the fast corners and stay open in `signoff/pending`. At the specification's literal second-stage ratio (gm2/gmf = 2) a variant kept by `make ratio` is unstable with 100 pF, which is why the built ratio is 0.50 to 0.54 (R10).
 
-With PD high the buffer draws 12 nA at typical and at most 0.34 uA, and it wakes within 0.77 us. Waking kicks OUT by 180 to 254 mV for about 0.2 us, against the project's 20 mV, because V1 rests at VSS in power-down and the loop must return Cm1's charge through the output. That row and the model's wake-up stay open in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
+With PD high the buffer draws 12 nA at typical and at most 0.34 uA, and it wakes within 0.85 us. Waking kicks OUT by 183 to 258 mV for about 0.2 us, against the project's 20 mV, because V1 rests at VSS in power-down and the loop must return Cm1's charge through the output. That row and the model's wake-up stay open in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
 
 The bias block is not drawn yet and keeps estimated wire loads on its seven lines. The noise figure includes the 4.1 nV/rtHz of the bench's 1 kOhm source. What is still open is listed in `signoff/pending`.
 
