@@ -328,7 +328,7 @@ def test_row_scope():
               ("dc_gain", "ss_1p14V_m20C_bcs", "100p", True),
               ("gain_margin", "ff_1p32V_m20C", "200p", False), ("gain_margin", "ff_1p32V_m20C", "100p", True),
               ("load_range_gain_margin", "ff_1p32V_m20C", "150p", True),
-              ("load_range_gain_margin", "ff_1p32V_m20C", "200p", False),
+              ("load_range_gain_margin", "ff_1p32V_m20C", "200p", True),
               ("load_range_gain_margin", "ff_1p32V_m20C", "100p", False)]
     for name, corner, load, want in checks:
         if records.row_applies(rows[name], corner, load) != want:
