@@ -292,3 +292,10 @@ Rz at 3.3 kOhm instead of 2.4 kOhm gave 54.5 degrees with 100 pF and 50.8 degree
 
 With Rz at 2.4 kOhm the model as built gives 0.6 to 8.8% on the extracted core, so Rz stays there. The comparison at a 0.1% band is sensitive to the size of the last ring, and the model overshoots about two points less than the transistors at every corner (datasheet, R7).
 
+
+Records and scripts out of date after the power-down change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ratio`` stopped, because ``benches/variants/literal_ratio.patch`` carried XMP3's old line, whose source is now YP3 behind its power-down switch, and an older comment of XCB as context. The patch was written again from the current files, with the git headers that the ratio page reads. ``make pz`` stopped for the same reason on the lines that it edits, and now names the current XM24 and XMP3. The saturation record missed PD among the top cell's ports and left the PD inverters' gates unresolved, and it now lists PD and names every power-down switch, clamp and gate capacitor among the devices that need not be saturated, with the reason.
+
+``make plots`` drew the model's curve from the wave of the model's wake-up run, because the model bench ran its settle step, its supply sine and its wake-up in one folder and the last run overwrote the first. Each run now has a folder of its own, and the plot reads the settle step's.
