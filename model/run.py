@@ -140,11 +140,9 @@ def step_points(time, inp, out, final_window=FINAL_WINDOW):
     t50 = crossing(time, inp, half, starts[0])
 
     # Average the final output over the last window
-    window = time >= time[-1] - final_window
-    if time[-1] - time[0] < final_window or np.count_nonzero(window) < 2:
+    if time[-1] - time[0] < final_window or np.count_nonzero(time >= time[-1] - final_window) < 2:
         raise ModelError("the wave is shorter than the final window")
-    span = time[window]
-    final = np.sum((out[window][1:] + out[window][:-1]) / 2 * np.diff(span)) / (span[-1] - span[0])
+    final = fit.window_mean(time, out, time[-1] - final_window, time[-1])
     return direction, t50, float(np.interp(t50, time, out)), final
 
 
@@ -156,16 +154,12 @@ def settle_time(time, inp, out, band, final_window=FINAL_WINDOW):
     _, t50, _, final = step_points(time, inp, out, final_window)
 
     # Find the last exit from the band
-    error = np.abs(out - final)
-    outside = np.nonzero(error > band)[0]
-    if outside.size == 0:
+    try:
+        t_exit = fit.last_exit(time, np.abs(out - final), band, time[0], final_window)
+    except fit.FitError as error:
+        raise ModelError(str(error)) from None
+    if t_exit is None:
         raise ModelError("the output never leaves the band")
-    last = outside[-1]
-    if last == time.size - 1:
-        raise ModelError("the output never settles into the band")
-    t_exit = crossing(time, error, band, last)
-    if t_exit >= time[-1] - final_window:
-        raise ModelError(f"the wave ends before settling (last exit at {t_exit * 1e6:.4g} us)")
     if t_exit < t50:
         raise ModelError("the output settles before the input's 50% point")
     return t_exit - t50
