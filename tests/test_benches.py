@@ -9,6 +9,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ngspice_tt  # noqa: E402
+from checks import expect_failure  # noqa: E402
 
 BENCHES = os.path.join(ROOT, "benches")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -96,12 +97,7 @@ def verdict(problems):
 
 
 def fails(label, action):
-    try:
-        action()
-    except RuntimeError as error:
-        print(f"    {label}: failed as it must ({error})")
-        return
-    raise AssertionError(f"{label}: passed, but must fail")
+    expect_failure(label, action, indent="    ")
 
 
 def bad_input(problems, bench, cell, required):

@@ -8,6 +8,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ngspice_tt  # noqa: E402
+from checks import expect_failure  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "bias_step.sp")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -87,15 +88,6 @@ def check_case(name, cell, shape, sign, csrc):
           f"overshoot_pct {got['overshoot_pct']:.4g}/{want_overshoot:.4g}")
     if problems:
         raise AssertionError(f"{name}: {', '.join(problems)} off")
-
-
-def expect_failure(label, action):
-    try:
-        action()
-    except RuntimeError as error:
-        print(f"  {label}: failed as it must ({error})")
-        return
-    raise AssertionError(f"{label}: passed, but must fail")
 
 
 def short_deck():

@@ -12,24 +12,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
+from checks import Checklist  # noqa: E402
 
-failures = []
-
-
-def check(name, condition, detail=""):
-    print(f"test_fit: {'ok  ' if condition else 'FAIL'} {name}" + (f" ({detail})" if detail else ""),
-          flush=True)
-    if not condition:
-        failures.append(name)
-
-
-def fails(name, action):
-    try:
-        action()
-    except fit.FitError as error:
-        check(name, True, str(error))
-    else:
-        check(name, False, "no error raised")
+CHECKS = Checklist("test_fit", (fit.FitError,))
+check, fails, failures = CHECKS.check, CHECKS.fails, CHECKS.failures
 
 
 def near(value, expected, tolerance):

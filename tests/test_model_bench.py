@@ -12,27 +12,13 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
 import model_bench  # noqa: E402
+from checks import Checklist  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "model_bench.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
-failures = []
-
-
-def check(name, condition, detail=""):
-    print(f"test_model_bench: {'ok  ' if condition else 'FAIL'} {name}" + (f" ({detail})" if detail else ""),
-          flush=True)
-    if not condition:
-        failures.append(name)
-
-
-def fails(name, action, errors=(fit.FitError,)):
-    try:
-        action()
-    except errors as error:
-        check(name, True, str(error))
-    else:
-        check(name, False, "no error raised")
+CHECKS = Checklist("test_model_bench", (fit.FitError,))
+check, fails, failures = CHECKS.check, CHECKS.fails, CHECKS.failures
 
 
 def write(folder, name, text):

@@ -9,6 +9,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ngspice_tt  # noqa: E402
+from checks import expect_failure  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "openloop.sp")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -116,15 +117,6 @@ def check_case(name, cell, cload, transfer, crossings):
     print(f"  {name}: {shown}")
     if problems:
         raise AssertionError(f"{name}: {', '.join(problems)} off")
-
-
-def expect_failure(label, action):
-    try:
-        action()
-    except RuntimeError as error:
-        print(f"  {label}: failed as it must ({error})")
-        return
-    raise AssertionError(f"{label}: passed, but must fail")
 
 
 def broken_deck():
