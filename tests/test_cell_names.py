@@ -2,7 +2,6 @@
 """Cell names of the core against another macro drawn from the kit's PCells"""
 
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -10,19 +9,11 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "hiprailbuffer_core.py")
 CORE = "hiprailbuffer_core"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_PYTHON = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
+sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import klayout.db as db  # noqa: E402
 
-# Load the kit's PCells through a temporary folder of this run alone, as the layout script does
-tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pcells_")
-try:
-    import sg13g2_pycell_lib  # noqa: E402, F401, registers the SG13_dev library
-finally:
-    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
-    tempfile.tempdir = None
+import kit_pcells  # noqa: E402, F401, registers the SG13_dev library, as the layout script does
 
 
 class CellNameError(Exception):

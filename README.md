@@ -146,9 +146,9 @@ These records are run by hand, outside CI, and each rewrites its page under `doc
 | Folder | Contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block, with the top `hiprailbuffer.sp` |
-| `layout/` | the script that draws the core, the script that pictures it, and `rules.py`, which measures LU.b and the wide-metal spacing on a built GDS |
+| `layout/` | the script that draws the core, `kit_pcells.py`, which loads the kit's PCells for it and for the cell-name test, the script that pictures it, and `rules.py`, which measures LU.b and the wide-metal spacing on a built GDS |
 | `model/` | the real-number SystemVerilog model, its step testbench, its runner and settle measure, the fit, and an example parameter file |
 | `benches/` | ngspice decks, one a bench, the model's command bench with its decks in `benches/model/`, the `.pz` record script, the literal-ratio variant in `benches/variants/`, the small module that runs ngspice at typical outside `signoff`, and the scripts and configuration of the records |
 | `signoff/` | the configurations of the buffer and of the drawn core, the locked limits and the pending list |
-| `tests/` | the project's own tests, their test cells in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | the project's own tests, the helpers that several of them share in `tests/checks.py`, their test cells in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, its plots, design notes, the design review table and the generated records |
