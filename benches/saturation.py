@@ -362,20 +362,20 @@ def kick_section(results, capacitors):
              "taken at the MIM's nominal {mim} fF/um2 at every corner, and the levels from the operating "
              "points above. The wake bench measures the kick itself, which also holds the timing of the "
              "moves.\n\n").format(mim=MIM_FF_PER_UM2, **capacitors)
+    header = (["Corner", "V1 (mV)", "X (mV)", "GP (mV)", "GN (mV)", "Cm1 (pC)", "Cm2 (pC)", "MP (pC)", "MN (pC)",
+               "Ck (pC)", "Sum less Ck (pC)", "Sum (pC)"] + [f"OUT, {load} pF (mV)" for load in KICK_LOADS_PF])
     rows = []
     for result in results:
         budget = kick_budget(result, capacitors)
         if budget is None:
-            rows.append([result["corner"]] + ["missing"] * 11)
+            rows.append([result["corner"]] + ["missing"] * (len(header) - 1))
             continue
         nodes, charges = budget["nodes"], budget["charges"]
         rows.append([result["corner"]] + [f"{1000 * nodes[name]:.0f}" for name in ("v1", "x", "gp", "gn")]
                     + [f"{charges[name]:+.3f}" for name in ("Cm1", "Cm2", "MP", "MN", "Ck")]
                     + [f"{budget['without_ck']:+.3f}", f"{budget['total']:+.3f}"]
                     + [f"{budget['moves'][load]:+.1f}" for load in KICK_LOADS_PF])
-    text += records.table(["Corner", "V1 (mV)", "X (mV)", "GP (mV)", "GN (mV)", "Cm1 (pC)", "Cm2 (pC)",
-                           "MP (pC)", "MN (pC)", "Ck (pC)", "Sum less Ck (pC)", "Sum (pC)"]
-                          + [f"OUT, {load} pF (mV)" for load in KICK_LOADS_PF], [row[:12] + row[12:] for row in rows])
+    text += records.table(header, rows)
     return text
 
 

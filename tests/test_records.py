@@ -435,6 +435,14 @@ def test_kick_budget():
     if saturation.kick_budget(dict(result, failed="ngspice stopped"), capacitors) is not None:
         raise AssertionError("a budget from a failed run")
 
+    # Write a failed corner as a row of missing figures beside a read one
+    text = saturation.kick_section([dict(result, corner="good"), dict(result, corner="broken", failed="stopped")],
+                                   capacitors)
+    broken = [line for line in text.splitlines() if line.startswith("broken ")]
+    good = [line for line in text.splitlines() if line.startswith("good ")]
+    if len(broken) != 1 or broken[0].split().count("missing") != 13 or len(good) != 1 or "+0.406" not in good[0]:
+        raise AssertionError(f"kick table rows: {good} {broken}")
+
     # Read the capacitors from their cap_cmim lines, and refuse a netlist without one of them
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "core.sp")
