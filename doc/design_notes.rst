@@ -296,6 +296,6 @@ With Rz at 2.4 kOhm the model as built gives 0.6 to 8.8% on the extracted core, 
 Records and scripts out of date after the power-down change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make ratio`` stopped, because ``benches/variants/literal_ratio.patch`` carried XMP3's old line, whose source is now YP3 behind its power-down switch, and an older comment of XCB as context. The patch was written again from the current files, with the git headers that the ratio page reads. ``make pz`` stopped for the same reason on the lines that it edits, and now names the current XM24 and XMP3. The saturation record missed PD among the top cell's ports and left the PD inverters' gates unresolved, and it now lists PD and names every power-down switch, clamp and gate capacitor among the devices that need not be saturated, with the reason.
+``make ratio`` stopped, because ``benches/variants/literal_ratio.patch`` carried XMP3's old line, whose source is now YP3 behind its power-down switch, and an older comment of XCB as context. The patch was written again from the current files, with the git headers that the ratio page reads. ``make pz`` stopped for the same reason on the lines that it edits, and now names the current XM24 and XMP3. The planted faults ``cm1_on_mirror.patch`` and ``pair_well_to_vdd.patch`` carry lines of the files they change as context, so each change of the core's ports, of Rz and Cm1, or of the layout script's length made them stale. They were written again after each such change and checked with ``git apply --check`` on a copy. A first CI run on the final circuit stopped in ``tests/test_records.py``, whose row-scope test still expected the load-range rows to end at 150 pF after they were brought back to 200 pF. The test now expects the rows as configured. The saturation record missed PD among the top cell's ports and left the PD inverters' gates unresolved, and it now lists PD and names every power-down switch, clamp and gate capacitor among the devices that need not be saturated, with the reason.
 
 ``make plots`` drew the model's curve from the wave of the model's wake-up run, because the model bench ran its settle step, its supply sine and its wake-up in one folder and the last run overwrote the first. Each run now has a folder of its own, and the plot reads the settle step's.
