@@ -1,11 +1,12 @@
 # hiprailbuffer
 
+# Configuration of the variant that the records run, such as CONFIG=signoff/hiprailbuffer_hv.toml
 CONFIG := signoff/hiprailbuffer.toml
 TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple bias_step powerdown wake
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz ratio crossings datasheet-records saturation mismatch wake-records plots layout layout-plot pair-caps test test-openloop test-bias-step test-benches test-ratio test-records test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-datasheet signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz ratio crossings datasheet-records saturation mismatch wake-records plots layout layout-plot pair-caps test test-openloop test-bias-step test-benches test-ratio test-records test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-hv-names test-datasheet signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -18,31 +19,31 @@ $(addprefix bench-,$(BENCHES)): bench-%: layout
 
 # Record the closed follower's poles for both second-stage ratios
 pz:
-	python3 benches/pz.py
+	python3 records/pz.py $(CONFIG)
 
 # Record the built circuit against the variant at the specification's literal ratio
 ratio:
-	python3 benches/ratio.py
+	python3 records/ratio.py $(CONFIG)
 
 # Record the benches at the corners and crossings, openloop from 0 to 200 pF
 crossings: layout
-	python3 benches/crossings.py
+	python3 records/crossings.py $(CONFIG)
 
 # Record the input range, the stable loads and the supply current at the corners
 datasheet-records: layout
-	python3 benches/datasheet.py
+	python3 records/datasheet.py $(CONFIG)
 
 # Record VDS - VDSAT of every MOS device and the idle currents at every corner and crossing
 saturation: layout
-	python3 benches/saturation.py
+	python3 records/saturation.py $(CONFIG)
 
 # Record the mismatch spread of offset, supply current and supply rejection
 mismatch: layout
-	python3 benches/mismatch.py
+	python3 records/mismatch.py $(CONFIG)
 
 # Record the wake-up under supply ripple, right after power-up and with PD pulses shorter than the wake-up
 wake-records: layout
-	python3 benches/wake_records.py
+	python3 records/wake_records.py $(CONFIG)
 
 # Plot the open loop and the supply rejection at typical, installing matplotlib where it is missing
 plots: layout
@@ -63,7 +64,7 @@ pair-caps: layout
 	$(PYTHON) layout/pair_caps.py build/extracted/hiprailbuffer_core.spice
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-bias-step test-benches test-ratio test-records test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-datasheet signoff
+test: test-openloop test-bias-step test-benches test-ratio test-records test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-hv-names test-datasheet signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
@@ -106,6 +107,10 @@ test-layout-hash:
 # Read the built core beside a macro of bare kit cells and look for shared cell names
 test-cell-names:
 	$(PYTHON) tests/test_cell_names.py
+
+# Check that every block of the hv variant has a name of its own
+test-hv-names:
+	python3 tests/test_hv_names.py
 
 test-datasheet:
 	python3 tests/test_datasheet.py

@@ -15,9 +15,10 @@ RMID mid_src mid 100
 RIN mid_src inp 1k
 
 * Feed IREF from a PMOS mirror leg, so the open pin rises to VDD with a real compliance
+* The mirror is of sg13_hv devices, because the deck also runs the hv variant at up to 3.6 V.
 IB irefd 0 PWL(0 0 10u 5u)
-XMB1 irefd irefd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB2 iref_leg irefd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB1 irefd irefd vdd vdd sg13_hv_pmos w=16u l=1u ng=2      ; VSG 0.86 V at 5 uA, ss, -20 C
+XMB2 iref_leg irefd vdd vdd sg13_hv_pmos w=16u l=1u ng=2   ; VDSAT 0.13 V against a VSD of 0.29 V at ss, 1.14 V, -20 C
 VSENSEREF iref_leg iref 0
 
 * Follower into the full load

@@ -180,7 +180,7 @@ The output idle current ran from 65.8 uA at ss, 1.14 V, -20 C to 171.8 uA at ff,
 
 Three attempts were recorded. Plain long devices (an NMOS mirror at L = 8 um) still left the stack current moving by 7%. Self-cascode pairs, a lower device of 1 um fingers at L = 2 um under an upper one eight times as wide, hold the stack current within 2% while PG moves 0.24 to 0.75 V, and they need no headroom beyond the lower device's few tens of mV. Every BN copy in the bias block and the stack sinks MS1 and MS2 are now built so (MS2 from a new line BPS, made by a self-cascoded PMOS diode). MB2 is self-cascoded too, which took the residual spread from about 15% to about 6% with the stack feeds held ideal. A self-cascoded MB1 was tried and dropped, because its larger gate area on PG and GP cost 1.8 dB of gain margin at 100 pF.
 
-With the repairs the idle current at typical is 96.3 uA and spans -15.8% (ss, 1.14 V, -20 C) to +19.5% (ff, 1.32 V, 85 C), inside the 25% that the project holds, and within that range at every crossing (``make saturation``, schematic operating points). The lower devices of the self-cascode pairs are in triode by design and are listed as exempt in ``benches/saturation.py``.
+With the repairs the idle current at typical is 96.3 uA and spans -15.8% (ss, 1.14 V, -20 C) to +19.5% (ff, 1.32 V, 85 C), inside the 25% that the project holds, and within that range at every crossing (``make saturation``, schematic operating points). The lower devices of the self-cascode pairs are in triode by design and are listed as exempt in ``records/saturation.py``.
 
 Idle current spread over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -197,7 +197,7 @@ Gain margin at 200 pF
 
 The load range aims at 6 dB of gain margin up to 200 pF. With the repairs it holds at 150 pF (at least 7.1 dB), but at 200 pF the schematic gave 4.83 dB at ff, 1.32 V, -20 C with wcs resistors and 5.15 dB at ss, 1.14 V, -20 C with bcs passives, against about 5.4 dB before the idle current was lowered. More Cm2 damps the output pole pair, whose damping falls as the load grows, but it trades the 100 pF phase margin at ff, 85 C.
 
-Four attempts were run on the schematic (``signoff sim benches/crossings.toml openloop --corner C --schematic --at cload=L`` at the cold crossings with 200 pF and the hot corners with 100 pF). Rz at 2.0 kOhm gained at most 0.4 dB at 200 pF and cost 1.7 degrees at 100 pF. Cm2 at 66 x 70 um gained 0.7 to 1.0 dB but left 55.5 degrees at ff, 1.14 V, 85 C with 100 pF. Cm1 at 66 x 47 um gained 2.5 degrees and 0.4 dB but took the unity-gain frequency to 3.14 MHz at ss, 1.14 V, 85 C. Cm1 at 66 x 46 um with Cm2 at 66 x 70 um was adopted: with 200 pF at least 6.13 dB (ff, 1.32 V, -20 C, wcs resistors) and 50.7 degrees (ff, 1.14 V, 85 C, bcs passives), with 100 pF at least 57.1 degrees and 10.6 dB, and 3.10 MHz at ss, 1.14 V, 85 C. The unity-gain frequency at the hot slow corner and the gain margin at the cold crossings move in opposite directions with Cm1, because the pair's weak-inversion gm falls with temperature, so the 200 pF aim leaves about 3% on the 3 MHz row.
+Four attempts were run on the schematic (``signoff sim records/crossings.toml openloop --corner C --schematic --at cload=L`` at the cold crossings with 200 pF and the hot corners with 100 pF). Rz at 2.0 kOhm gained at most 0.4 dB at 200 pF and cost 1.7 degrees at 100 pF. Cm2 at 66 x 70 um gained 0.7 to 1.0 dB but left 55.5 degrees at ff, 1.14 V, 85 C with 100 pF. Cm1 at 66 x 47 um gained 2.5 degrees and 0.4 dB but took the unity-gain frequency to 3.14 MHz at ss, 1.14 V, 85 C. Cm1 at 66 x 46 um with Cm2 at 66 x 70 um was adopted: with 200 pF at least 6.13 dB (ff, 1.32 V, -20 C, wcs resistors) and 50.7 degrees (ff, 1.14 V, 85 C, bcs passives), with 100 pF at least 57.1 degrees and 10.6 dB, and 3.10 MHz at ss, 1.14 V, 85 C. The unity-gain frequency at the hot slow corner and the gain margin at the cold crossings move in opposite directions with Cm1, because the pair's weak-inversion gm falls with temperature, so the 200 pF aim leaves about 3% on the 3 MHz row.
 
 The extracted core confirmed the schematic at the five corners (``make datasheet-records``): with 200 pF at least 50.9 degrees and 6.35 dB. At two crossings it falls just short (``make crossings``): 5.92 dB at ff, 1.32 V, -20 C with wcs resistors and 49.6 degrees at ff, 1.14 V, 85 C with bcs passives. The extraction took about 0.2 dB and 1 degree from the schematic's figures there. The aim stays open in ``signoff/pending``, and the datasheet states 0 to 150 pF at every corner and crossing.
 
@@ -214,9 +214,9 @@ The first run of both circuit faults under ``signoff run`` failed, because signo
 Ratio record read gm after the transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/ratio.py`` printed gm after the saturation deck's power-up transient, where ngspice reports the last time point rather than the operating point. The built circuit is stable, so its figures did not move, but the unstable variant read ratios of 1.15 to 2.63 against 1.88 to 2.01 at its operating point. gm is now printed right after the operating point, and a test covers it.
+``records/ratio.py`` printed gm after the saturation deck's power-up transient, where ngspice reports the last time point rather than the operating point. The built circuit is stable, so its figures did not move, but the unstable variant read ratios of 1.15 to 2.63 against 1.88 to 2.01 at its operating point. gm is now printed right after the operating point, and a test covers it.
 
-The same record had two more faults. Its page named ``signoff/hiprailbuffer.toml`` while openloop and settle ran through ``benches/crossings.toml``, and it said that the built circuit holds its margins without reading them. The runs now go through the configuration that the page names, and the page claims a margin only when every corner was read and met, with tests for both. Its test was tied to the old patch's line count and one device's width, and now works for any patch.
+The same record had two more faults. Its page named ``signoff/hiprailbuffer.toml`` while openloop and settle ran through ``records/crossings.toml``, and it said that the built circuit holds its margins without reading them. The runs now go through the configuration that the page names, and the page claims a margin only when every corner was read and met, with tests for both. Its test was tied to the old patch's line count and one device's width, and now works for any patch.
 
 Records judged only the locked rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -296,6 +296,6 @@ With Rz at 2.4 kOhm the model as built gives 0.6 to 8.8% on the extracted core, 
 Records and scripts out of date after the power-down change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make ratio`` stopped, because ``benches/variants/literal_ratio.patch`` carried XMP3's old line, whose source is now YP3 behind its power-down switch, and an older comment of XCB as context. The patch was written again from the current files, with the git headers that the ratio page reads. ``make pz`` stopped for the same reason on the lines that it edits, and now names the current XM24 and XMP3. The planted faults ``cm1_on_mirror.patch`` and ``pair_well_to_vdd.patch`` carry lines of the files they change as context, so each change of the core's ports, of Rz and Cm1, or of the layout script's length made them stale. They were written again after each such change and checked with ``git apply --check`` on a copy. A first CI run on the final circuit stopped in ``tests/test_records.py``, whose row-scope test still expected the load-range rows to end at 150 pF after they were brought back to 200 pF. The test now expects the rows as configured. The saturation record missed PD among the top cell's ports and left the PD inverters' gates unresolved, and it now lists PD and names every power-down switch, clamp and gate capacitor among the devices that need not be saturated, with the reason.
+``make ratio`` stopped, because ``records/variants/literal_ratio.patch`` carried XMP3's old line, whose source is now YP3 behind its power-down switch, and an older comment of XCB as context. The patch was written again from the current files, with the git headers that the ratio page reads. ``make pz`` stopped for the same reason on the lines that it edits, and now names the current XM24 and XMP3. The planted faults ``cm1_on_mirror.patch`` and ``pair_well_to_vdd.patch`` carry lines of the files they change as context, so each change of the core's ports, of Rz and Cm1, or of the layout script's length made them stale. They were written again after each such change and checked with ``git apply --check`` on a copy. A first CI run on the final circuit stopped in ``tests/test_records.py``, whose row-scope test still expected the load-range rows to end at 150 pF after they were brought back to 200 pF. The test now expects the rows as configured. The saturation record missed PD among the top cell's ports and left the PD inverters' gates unresolved, and it now lists PD and names every power-down switch, clamp and gate capacitor among the devices that need not be saturated, with the reason.
 
 ``make plots`` drew the model's curve from the wave of the model's wake-up run, because the model bench ran its settle step, its supply sine and its wake-up in one folder and the last run overwrote the first. Each run now has a folder of its own, and the plot reads the settle step's.

@@ -140,7 +140,7 @@ The first circuit met every row at the five corners. It was run at the crossings
      - The pole-record script named a variable that does not exist on an ngspice failure.
      - a failure would be misreported
      - It reports the return code it received.
-     - ``benches/pz.py`` run once on a copy with a broken deck
+     - ``records/pz.py`` run once on a copy with a broken deck
      - Yes. It stopped with "gmf_2gm2 20p: ngspice exited 1".
 
 Review of the drawn core and the model
@@ -173,7 +173,7 @@ The signed-off buffer was reviewed as netlists, layout and model, and run outsid
    * - 21
      - The record for gm2 = 2 gmf ran at 1.69 with devices out of saturation.
      - the specification's k = 2 departed from without valid evidence
-     - A variant at the literal ratio, kept as ``benches/variants/literal_ratio.patch`` and run by ``make ratio`` on a copy.
+     - A variant at the literal ratio, kept as ``records/variants/literal_ratio.patch`` and run by ``make ratio`` on a copy.
      - ``make ratio`` (``doc/ratio.rst``, schematic)
      - Yes. The variant reaches gm2/gmf = 1.88 to 2.01 with every device that must be saturated above VDSAT at every corner, but with 100 pF its phase margin is negative at 4 of 5 corners and its gain margin negative at all 5, so it is not adopted. The datasheet cites that page for the built ratio (0.50 to 0.54).
    * - 22

@@ -9,7 +9,7 @@ import shutil
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "records"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit  # noqa: E402
 import records  # noqa: E402
@@ -18,7 +18,7 @@ import run as model_run  # noqa: E402
 CONFIG = "signoff/hiprailbuffer.toml"
 CORNER = "tt_1p20V_27C"
 SOURCE = "Extracted core, bias block from its schematic, at tt, 1.2 V, 27 C"
-OUT = os.path.join(records.WORK, "plots")
+OUT = os.path.join(ROOT, "build", "records", "plots")
 
 # 700 x 450 pixels
 SIZE = (7.0, 4.5)
@@ -95,7 +95,7 @@ def run(bench, at=None, log="run.log"):
     """Run one bench at typical and return its printed figures, run folder and netlist note."""
     out = os.path.join(OUT, bench)
     shutil.rmtree(out, ignore_errors=True)
-    result = records.run_bench(bench, CORNER, out, at=at, config=CONFIG, log=log)
+    result = records.run_bench(bench, CORNER, out, CONFIG, at=at, log=log)
     records.progress(f"{bench} {CORNER}{' ' + at if at else ''}: signoff exit {result['code']}")
     if result["failed"]:
         raise CurveError(f"{bench}: {result['failed']}")
@@ -214,7 +214,7 @@ def settle_plot(transistor, model, transistor_us, model_us):
 
 
 def main():
-    limits = records.load_limits()
+    limits = records.Variant(CONFIG).settings
     least = next(row["min"] for row in limits["spec"] if row["name"] == "psrr_100k")
     problems = []
 

@@ -160,8 +160,6 @@ module hiprailbuffer (
         require(f3_hz <= 1e12, "f3_hz", "at most 1e12");
         require(sr_rise_v_per_us > 0 && sr_rise_v_per_us <= 1e4, "sr_rise_v_per_us", "above 0 and at most 1e4");
         require(sr_fall_v_per_us > 0 && sr_fall_v_per_us <= 1e4, "sr_fall_v_per_us", "above 0 and at most 1e4");
-        require(out_high_v >= 0 && out_high_v <= 0.6, "out_high_v", "from 0 to 0.6");
-        require(out_low_v >= 0 && out_low_v <= 0.6, "out_low_v", "from 0 to 0.6");
         require(supply_in >= -0.1 && supply_in <= 0.1, "supply_in", "from -0.1 to 0.1");
         require(supply_zero_hz >= 1 && supply_zero_hz <= 1e12 || supply_zero_hz <= -1 && supply_zero_hz >= -1e12,
                 "supply_zero_hz", "from 1 to 1e12 in size, negative for a right-half-plane zero");
@@ -207,6 +205,14 @@ module hiprailbuffer (
         // Start at mid-rail once the supply is driven
         #(dt_ns);
         vdd0 = VDD;
+
+        // Check the output limits against the supply, which is first driven here
+        require(vdd0 > 0, "VDD", "above 0");
+        require(out_high_v >= 0 && out_high_v <= vdd0 / 2.0, "out_high_v",
+                $sformatf("from 0 to VDD/2, %.4g V", vdd0 / 2.0));
+        require(out_low_v >= 0 && out_low_v <= vdd0 / 2.0, "out_low_v",
+                $sformatf("from 0 to VDD/2, %.4g V", vdd0 / 2.0));
+
         supply_last = 0.0;
         lead = 0.0;
         direct_low = 0.0;

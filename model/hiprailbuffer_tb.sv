@@ -10,8 +10,7 @@ module hiprailbuffer_tb;
     real vdd_step = 0.0;
     real vdd_sine_v = 0.0;
     real vdd_sine_hz = 1e5;
-    real v_from = 0.4;
-    real v_to = 0.6;
+    real v_from, v_to;
     real t_step_us = 1.0;
     real t_edge_ns = 5.0;
     real t_stop_us = 6.0;
@@ -59,6 +58,10 @@ module hiprailbuffer_tb;
         number("vdd_step", vdd_step);
         number("vdd_sine_v", vdd_sine_v);
         number("vdd_sine_hz", vdd_sine_hz);
+
+        // Step 0.2 V up onto mid-rail unless told otherwise
+        v_to = vdd_dc / 2.0;
+        v_from = v_to - 0.2;
         number("v_from", v_from);
         number("v_to", v_to);
         number("t_step_us", t_step_us);

@@ -22,6 +22,7 @@ WAVE = "wave.txt"
 FAILURE = re.compile(r"^(FATAL|ERROR|WARNING)\b|hiprailbuffer(_tb)?: ")
 FINISHED = re.compile(r"\$finish called at")
 FINAL_WINDOW = 0.5e-6
+STEP = 0.2
 
 
 class ModelError(Exception):
@@ -62,15 +63,20 @@ def read_wave(path, t_stop=None):
     return wave
 
 
-def simulate(params_path, folder, vdd=1.2, v_from=0.4, v_to=0.6, t_step=1e-6, t_edge=5e-9, t_stop=6e-6,
+def simulate(params_path, folder, vdd=1.2, v_from=None, v_to=None, t_step=1e-6, t_edge=5e-9, t_stop=6e-6,
              vdd_step=0.0, dt=1e-10, write_every=10, vdd_sine=0.0, sine_hz=1e5, pd_rise=None, pd_fall=None,
              load=None, load_tau=2e-6):
     """Run the testbench in folder and return its wave.
 
-    PD rises at pd_rise (0 for high from the start) and falls at pd_fall, with 1 ns edges; None
-    leaves out the edge. The load returns to load (mid-rail by default) with the time constant
-    load_tau.
+    The input steps from v_from to v_to, by default 0.2 V up onto mid-rail as the settle bench
+    steps it. PD rises at pd_rise (0 for high from the start) and falls at pd_fall, with 1 ns
+    edges; None leaves out the edge. The load returns to load (mid-rail by default) with the time
+    constant load_tau.
     """
+    if v_to is None:
+        v_to = vdd / 2
+    if v_from is None:
+        v_from = vdd / 2 - STEP
     image = compile_model(folder)
     wave = os.path.join(folder, WAVE)
     if os.path.exists(wave):
@@ -247,14 +253,15 @@ def main():
     parser = argparse.ArgumentParser(description="Run the buffer model's step and print its settling")
     parser.add_argument("params")
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--from", dest="v_from", type=float, default=0.4)
-    parser.add_argument("--to", dest="v_to", type=float, default=0.6)
+    parser.add_argument("--from", dest="v_from", type=float, help="default 0.2 V below mid-rail")
+    parser.add_argument("--to", dest="v_to", type=float, help="default mid-rail")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "model"))
     arguments = parser.parse_args()
+    v_to = arguments.vdd / 2 if arguments.v_to is None else arguments.v_to
+    v_from = arguments.vdd / 2 - STEP if arguments.v_from is None else arguments.v_from
     try:
-        wave = simulate(arguments.params, arguments.folder, vdd=arguments.vdd, v_from=arguments.v_from,
-                        v_to=arguments.v_to)
-        settle = settle_time(wave.time, wave.inp, wave.out, 1e-3 * abs(arguments.v_to - arguments.v_from))
+        wave = simulate(arguments.params, arguments.folder, vdd=arguments.vdd, v_from=v_from, v_to=v_to)
+        settle = settle_time(wave.time, wave.inp, wave.out, 1e-3 * abs(v_to - v_from))
     except ModelError as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1

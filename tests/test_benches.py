@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "records"))
 import ngspice_tt  # noqa: E402
 from checks import expect_failure  # noqa: E402
 

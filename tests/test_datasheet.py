@@ -8,7 +8,7 @@ import tempfile
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "records"))
 sys.path.insert(0, os.path.join(ROOT, "doc"))
 import datasheet  # noqa: E402
 import ngspice_tt  # noqa: E402
@@ -134,7 +134,7 @@ def openloop_case(corner, load, pm_deg, gm_db):
 
 
 def test_page():
-    limits = records.load_limits()
+    variant = records.Variant(records.DEFAULT_CONFIG)
     cases = [
         {"bench": "cmrange", "corner": "tt_1p20V_27C", "load": None, "note": "Schematic of hiprailbuffer_bias",
          "failed": None, "figures": {"cm_low_v": 0.111, "cm_high_v": 0.862}},
@@ -150,7 +150,7 @@ def test_page():
 
     # Pick the same least margins from either order, and leave the crossing out of them
     for order in (cases, cases[::-1]):
-        text = datasheet.page(order, limits, 0.0)
+        text = datasheet.page(order, variant, 0.0)
         if "least phase margin is 48.5 deg (ff_1p32V_85C, 200 pF)" not in text:
             raise AssertionError("the least phase margin is not ff_1p32V_85C at 200 pF")
         if "least gain margin is 6.1 dB (ss_1p14V_85C, 100 pF)" not in text:
@@ -159,7 +159,7 @@ def test_page():
             raise AssertionError("the phase margin below 50 deg is not named")
 
     # Keep the failed run, the missing figure and the derived headroom
-    text = datasheet.page(cases, limits, 0.0)
+    text = datasheet.page(cases, variant, 0.0)
     lines = text.splitlines()
     typical = [line for line in lines if line.startswith("tt_1p20V_27C ")]
     input_row, supply_row = typical[0], typical[-1]

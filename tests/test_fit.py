@@ -189,6 +189,16 @@ for name, values in (("rising", out), ("falling", out[::-1])):
 fails("an output above VDD fails", lambda: fit.output_limits(sweep + 0.1, 1.2))
 fails("an output stuck at mid-rail fails", lambda: fit.output_limits(0.6 + 0 * sweep, 1.2))
 
+# Output limits on the 3.3 V supply, each above the 0.6 V that half of 1.2 V allows
+sweep = np.linspace(0, 3.3, 661)
+out = np.clip(sweep, 0.7, 2.4)
+result = fit.output_limits(out, 3.3)
+check("output limits at 3.3 V", near(result["out_low_v"], 0.7, 1e-6) and near(result["out_high_v"], 0.9, 1e-6),
+      f"{result['out_low_v']:.4f}, {result['out_high_v']:.4f}")
+fails("a 3.3 V sweep read against a 1.2 V supply fails", lambda: fit.output_limits(out, 1.2))
+fails("an output above VDD at 3.3 V fails", lambda: fit.output_limits(sweep + 0.1, 3.3))
+fails("an output stuck at mid-rail at 3.3 V fails", lambda: fit.output_limits(1.65 + 0 * sweep, 3.3))
+
 # Bias delay: from PD's falling 50% point to BP's last exit from 1 mV of its final level
 time = np.arange(0, 20001) * 1e-9
 pd = np.interp(time, [0, 10e-6, 10.001e-6, 20e-6], [1.2, 1.2, 0, 0])
@@ -206,6 +216,15 @@ fails("PD rising again fails", lambda: fit.wake_delay(time, np.where(time > 15e-
 fails("a line still moving at the end fails", lambda: fit.wake_delay(time, pd, line + 1e4 * (time - 10e-6) * (time > 10e-6)))
 fails("a nan in the line fails", lambda: fit.wake_delay(time, pd, np.where(time == time[15000], np.nan, line)))
 fails("unequal lengths fail", lambda: fit.wake_delay(time, pd[:-1], line))
+
+# Bias delay with PD switching the 3.3 V supply
+pd_hv = pd * 3.3 / 1.2
+line = np.where(time < 10.1e-6, 3.3, 2.5 + 0.8 * np.exp(-(time - 10.1e-6) / 50e-9))
+result = fit.wake_delay(time, pd_hv, line)
+want = (0.1e-6 + 50e-9 * math.log(0.8 / 1e-3) - 0.5e-9) * 1e6
+check("bias delay with PD at 3.3 V", abs(result["wake_delay_us"] - want) < 1e-5,
+      f"{result['wake_delay_us']:.6f} against {want:.6f} us")
+fails("PD held at 3.3 V fails", lambda: fit.wake_delay(time, np.full(time.size, 3.3), line))
 
 # Supply currents asleep and awake, on an uneven time axis
 uneven = np.sort(np.concatenate([time, np.linspace(0, 20e-6, 7001)[1:-1] + 0.3e-9]))

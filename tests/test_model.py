@@ -651,12 +651,55 @@ def test_wake(folder):
         close(switched - fall, 0.5e-6, 1e-9, "IDD's switch to the active current")
 
 
+def test_hv_supply(folder):
+    # Hold limits above 0.6 V, which half of 1.2 V would refuse, on the 3.3 V supply
+    params = write_params(folder, "hv.params", dict(BASE, out_high_v="0.9", out_low_v="0.7"))
+    for v_to, want in ((3.29, 2.4), (0.01, 0.7)):
+        time, inp, out, *_ = run.simulate(params, folder, vdd=3.3, v_from=1.65, v_to=v_to)
+        print(f"    {v_to} V at 3.3 V supply: stops at {out[-1]:.6f} V against {want} V")
+        close(out[-1], want, 1e-9, f"limit toward {v_to} V at 3.3 V")
+
+    # Step 0.2 V onto mid-rail by default, from run.py and from the testbench alone
+    wave = run.simulate(params, folder, vdd=3.3)
+    code, output = run_plain(folder, f"+params={params}", "+load_tau_us=2", "+vdd=3.3")
+    if code != 0:
+        raise AssertionError(f"the testbench at +vdd=3.3 exited {code}: {output.strip()}")
+    plain = run.read_wave(os.path.join(folder, run.WAVE), 6e-6)
+    for label, steps in (("run.py", wave), ("testbench", plain)):
+        print(f"    {label} default step at 3.3 V: {steps.inp[0]:.4f} V to {steps.inp[-1]:.4f} V")
+        close(steps.inp[0], 1.45, 1e-9, f"{label} default step start at 3.3 V")
+        close(steps.inp[-1], 1.65, 1e-9, f"{label} default step end at 3.3 V")
+
+    # Refuse a limit above half the supply at either supply, and a garbled one at 3.3 V
+    cases = [("high_at_1v2.params", 1.2, dict(BASE, out_high_v="0.9"), "out_high_v"),
+             ("low_at_1v2.params", 1.2, dict(BASE, out_low_v="0.7"), "out_low_v"),
+             ("high_at_3v3.params", 3.3, dict(BASE, out_high_v="1.7"), "out_high_v"),
+             ("low_at_3v3.params", 3.3, dict(BASE, out_low_v="1.66"), "out_low_v"),
+             ("word_at_3v3.params", 3.3, dict(BASE, out_high_v="0.9 V"), "out_high_v"),
+             ("negative_at_3v3.params", 3.3, dict(BASE, out_low_v="-0.01"), "out_low_v")]
+    for name, vdd, settings, key in cases:
+        path = write_params(folder, name, settings)
+        message = fails(lambda: run.simulate(path, folder, vdd=vdd), name, (name, key))
+        reason = [line.strip() for line in message.splitlines() if key in line][-1]
+        print(f"    {name} at {vdd} V: {reason}")
+
+    # Run the script at 3.3 V with its default step, which must settle as the same step does above
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "run.py"), params, "--vdd", "3.3",
+                             "--folder", folder], capture_output=True, text=True)
+    found = re.fullmatch(r"model_settle_us = (\S+)\n", result.stdout)
+    if result.returncode != 0 or not found:
+        raise AssertionError(f"run.py at 3.3 V: {result.returncode} {result.stdout}{result.stderr}")
+    want = run.settle_time(wave.time, wave.inp, wave.out, 0.2e-3) * 1e6
+    print(f"    run.py at 3.3 V: model_settle_us = {found.group(1)} against {want:.6g}")
+    relative(float(found.group(1)), want, 1e-5, "run.py's settling at 3.3 V")
+
+
 TESTS = [test_settle_exponential, test_settle_last_exit, test_settle_first_crossing, test_settle_failures,
          test_wave_file, test_settle_one_percent, test_overshoot_measure, test_settle_rms_measure, test_phasor_measure,
          test_wake_measure]
 MODEL_TESTS = [test_single_pole, test_slew, test_soft_slew, test_output_limits, test_supply_path,
                test_second_pole_damping, test_third_pole_damping, test_supply_corner, test_supply_sine,
-               test_power_down, test_wake, test_parameter_file, test_script]
+               test_power_down, test_wake, test_parameter_file, test_script, test_hv_supply]
 
 
 def main():

@@ -52,6 +52,14 @@ with tempfile.TemporaryDirectory() as folder:
         fails(f"empty ${name} fails", lambda: model_bench.settings(dict(good, **{name: ""})))
     for text in ("1.2V", "nan", "0", "12"):
         fails(f"$SIGNOFF_VDD of '{text}' fails", lambda: model_bench.settings(dict(good, SIGNOFF_VDD=text)))
+
+    # Supply of the hv variant
+    hv = dict(good, SIGNOFF_CORNER="ss_3p00V_m20C", SIGNOFF_VDD="3.0")
+    config = model_bench.settings(hv)
+    check("the hv supply reads back", config["vdd"] == 3.0 and config["corner"] == "ss_3p00V_m20C",
+          f"{config['vdd']} V at {config['corner']}")
+    for text in ("3.3 V", "33", "-3.3"):
+        fails(f"$SIGNOFF_VDD of '{text}' fails", lambda: model_bench.settings(dict(hv, SIGNOFF_VDD=text)))
     fails("a missing header file fails",
           lambda: model_bench.settings(dict(good, SIGNOFF_HEADER=os.path.join(folder, "none.spice"))))
     fails("a missing netlist file fails",
@@ -67,6 +75,10 @@ with tempfile.TemporaryDirectory() as folder:
                          ("time", (0.4, 0.6, 1.0045e-6)), ("direction", (0.6, 0.4, 1.0025e-6))):
         fails(f"steps of another {label} fail", lambda: model_bench.same_step(step, other))
         fails(f"steps of another {label} fail, swapped", lambda: model_bench.same_step(other, step))
+    hv_step = (1.45, 1.65, 1.0025e-6)
+    model_bench.same_step(hv_step, hv_step)
+    check("equal steps onto the 3.3 V mid-rail pass", True)
+    fails("a step onto the 1.2 V mid-rail against the 3.3 V one fails", lambda: model_bench.same_step(hv_step, step))
     model_bench.same_wake(10.0005e-6, 10.0005e-6)
     fails("PD falling 2 ns apart fails", lambda: model_bench.same_wake(10.0005e-6, 10.0025e-6))
     fails("PD falling 2 ns apart fails, swapped", lambda: model_bench.same_wake(10.0025e-6, 10.0005e-6))

@@ -6,8 +6,10 @@ import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "records"))
 import ratio  # noqa: E402
+
+SETUP = ratio.records.Variant(ratio.records.DEFAULT_CONFIG)
 
 WORK = os.path.join(ROOT, "build", "tests", "ratio")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -98,29 +100,29 @@ def test_run_config():
     calls = []
 
     # Stand in for signoff and keep the arguments of each run
-    def fake_run_bench(bench, corner, out, **options):
-        calls.append(options)
+    def fake_run_bench(bench, corner, out, config, **options):
+        calls.append(dict(options, config=config))
         return {"code": 0, "output": "", "folder": None, "figures": {"pm_deg": 60.0}, "failed": None}
 
     real_run_bench = ratio.records.run_bench
     ratio.records.run_bench = fake_run_bench
     try:
-        ratio.run_sim(("built", WORK, "openloop", "tt_1p20V_27C", "20p"))
+        ratio.run_sim(SETUP, ("built", WORK, "openloop", "tt_1p20V_27C", "20p"))
     finally:
         ratio.records.run_bench = real_run_bench
-    if calls[0].get("config") != ratio.CONFIG or calls[0].get("at") != "cload=20p":
+    if calls[0].get("config") != SETUP.config or calls[0].get("at") != "cload=20p":
         raise AssertionError(f"openloop ran with {calls[0]}")
-    text = ratio.page([], 0.0)
-    if f"signoff sim {ratio.CONFIG} BENCH" not in text:
-        raise AssertionError(f"the page does not name {ratio.CONFIG}")
-    print(f"  runs: openloop and settle through {ratio.CONFIG}, as the page says")
+    text = ratio.page([], 0.0, SETUP)
+    if f"signoff sim {SETUP.config} BENCH" not in text:
+        raise AssertionError(f"the page does not name {SETUP.config}")
+    print(f"  runs: openloop and settle through {SETUP.config}, as the page says")
 
 
 def margin_cases(phase_margins):
     """Openloop and settle runs of both circuits, every margin met but the variant's phase margins given."""
     cases = []
     for variant, _ in ratio.VARIANTS:
-        for number, corner in enumerate(ratio.records.LOCKED_CORNERS):
+        for number, corner in enumerate(SETUP.corners):
             margin = phase_margins[number] if variant == "literal" else 60.0
             for load in ratio.LOADS:
                 cases.append({"variant": variant, "bench": "openloop", "corner": corner, "load": load, "failed": None,
@@ -131,14 +133,14 @@ def margin_cases(phase_margins):
 
 
 def test_margin_page():
-    text = ratio.page(margin_cases([60.0, 52.0, 40.0, 60.0, 60.0]), 0.0)
+    text = ratio.page(margin_cases([60.0, 52.0, 40.0, 60.0, 60.0]), 0.0, SETUP)
     if "The built circuit holds these margins at every corner" not in text:
         raise AssertionError("the page does not say that the built circuit holds its margins")
     for line in ("- Literal ratio: phase margin with 100 pF, at least 55 deg, missed at 2 of 5 corners, by 15 at ss_1p14V_85C",
                  "- Literal ratio: phase margin with 20 pF, at least 50 deg, missed at 1 of 5 corners, by 10 at ss_1p14V_85C"):
         if line not in text:
             raise AssertionError(f"the page lacks '{line}'")
-    text = ratio.page([], 0.0)
+    text = ratio.page([], 0.0, SETUP)
     if "holds these margins" in text or "could not be read" not in text:
         raise AssertionError("the page claims margins that were not read")
     print("  margin page: shortfalls counted and measured, no claim without runs")
@@ -164,8 +166,8 @@ def test_patch():
     names = {line.split()[0] for line in added}
     if not {"XM21", "XM24"} <= names or not about.startswith("Variant"):
         raise AssertionError(f"patch summary: devices {sorted(names)}, '{about[:30]}'")
-    devices = ratio.write_op_deck(root)
-    deck = open(os.path.join(root, "benches", "saturation.sp")).read()
+    devices = ratio.write_op_deck(root, SETUP)
+    deck = open(os.path.join(root, SETUP.bench_deck("saturation"))).read()
     transient = deck.index("\ntran ")
     for name in [ratio.M21, ratio.M22, ratio.M24] + ratio.M23:
         instance = next(entry["instance"] for entry in devices if entry["name"] == name)

@@ -1,20 +1,27 @@
 #!/usr/bin/env python3
 """Tests of the design records' parsing and statistics"""
 
+import contextlib
 import glob
+import io
 import math
 import os
+import shutil
 import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "records"))
 import crossings  # noqa: E402
+import datasheet  # noqa: E402
 import mismatch  # noqa: E402
+import ratio  # noqa: E402
 import records  # noqa: E402
 import saturation  # noqa: E402
+import wake_records  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
+TYPICAL = "tt_1p20V_27C"
 
 LOG = """\
 Circuit: * run at tt, 1.2 v, 27 c
@@ -123,7 +130,7 @@ def test_idle_current():
                idle_result("ff_1p32V_m20C", [137.0, 140.0, 4.0, 4.9], op_scale=1.02),
                idle_result("ff_1p32V_85C", [], failed="timestep too small")]
     for order in (results, results[::-1]):
-        rows = {row["corner"]: row for row in saturation.idle_rows(order)}
+        rows = {row["corner"]: row for row in saturation.idle_rows(order, TYPICAL)}
         close(rows["ss_1p14V_m20C"]["ratio"]["XCORE.XOUT.XMN"], 0.6, 1e-12, "MN ratio at ss")
         if rows["ss_1p14V_m20C"]["within"] is not False or rows["tt_1p20V_27C"]["within"] is not True:
             raise AssertionError("ss at 0.6 of typical must be outside, typical within")
@@ -133,7 +140,7 @@ def test_idle_current():
         close(rows["tt_1p20V_27C"]["difference"], 0.0, 1e-9, "equal operating point")
         if rows["ff_1p32V_85C"]["failed"] != "timestep too small":
             raise AssertionError("a failed corner is not kept")
-    lines = saturation.idle_section(results).splitlines()
+    lines = saturation.idle_section(results, TYPICAL).splitlines()
     if not any(line.startswith("ff_1p32V_85C ") and line.split()[1] == "failed" for line in lines):
         raise AssertionError("the idle table hides the failed corner")
     if not any(line.startswith("ff_1p32V_m20C ") and line.split()[-1] == "2.00" for line in lines):
@@ -142,7 +149,7 @@ def test_idle_current():
         raise AssertionError("the failed corner is not named under the idle table")
 
     # Give no ratio without a typical run
-    rows = saturation.idle_rows([results[0], idle_result("tt_1p20V_27C", [], failed="no log")])
+    rows = saturation.idle_rows([results[0], idle_result("tt_1p20V_27C", [], failed="no log")], TYPICAL)
     if rows[0]["within"] is not None or rows[0]["ratio"]:
         raise AssertionError(f"a ratio without typical: {rows[0]}")
 
@@ -321,7 +328,7 @@ def test_load_minima():
 
 
 def test_row_scope():
-    limits = records.load_limits()
+    limits = records.Variant(records.DEFAULT_CONFIG).settings
     rows = {row["name"]: row for row in limits["spec"]}
     checks = [("supply_current", "ff_1p32V_85C", None, False), ("supply_current", "tt_1p20V_27C", None, True),
               ("phase_margin", "ff_1p32V_85C", "150p", False), ("phase_margin", "ff_1p32V_85C", "20p", True),
@@ -339,7 +346,7 @@ def test_row_scope():
 
 def fake_signoff(logs):
     """A stand-in for records.simulate that writes the given run logs, {seed or None: text}, and no others."""
-    def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=records.CONFIG):
+    def simulate(bench, corner, out, config, at=None, samples=None, schematic=False):
         for sample, text in logs.items():
             if (sample is None) != (samples in (None, 0)):
                 continue
@@ -366,13 +373,14 @@ def test_mismatch_samples():
             2: "offset_mv = 2.0e-01x\nidd_ua = 2.1e+02\n",
             3: "offset_mv = -3.0e-01\n",
             5: "offset_mv = 1.0e-01\nidd_ua = 2.3e+02\n"}
-    keep = (records.simulate, mismatch.OUT)
+    variant = records.Variant(records.DEFAULT_CONFIG)
+    keep = records.simulate
     with tempfile.TemporaryDirectory() as folder:
-        records.simulate, mismatch.OUT = fake_signoff(logs), folder
+        records.simulate, variant.work = fake_signoff(logs), folder
         try:
-            result = mismatch.run(("offset_extracted", "offset", "tt_1p20V_27C", 5, False, ["offset_mv", "idd_ua"]))
+            result = mismatch.run(variant, ("offset_extracted", "offset", TYPICAL, 5, False, ["offset_mv", "idd_ua"]))
         finally:
-            records.simulate, mismatch.OUT = keep
+            records.simulate = keep
     if sorted(result["failed"]) != [2, 4]:
         raise AssertionError(f"failed seeds {sorted(result['failed'])}, want the garbled 2 and the absent 4")
     close(result["nominal"]["offset_mv"], 0.1, 1e-12, "nominal offset")
@@ -383,10 +391,10 @@ def test_mismatch_samples():
     text = mismatch.failed_section([result])
     if "2.0e-01x" not in text or "no run folder" not in text:
         raise AssertionError(f"the failed seeds are not listed: {text}")
-    current = mismatch.current_section([result]).splitlines()
+    current = mismatch.current_section([result], TYPICAL).splitlines()
     if not any(line.startswith("1 to 5 ") and line.split()[3] == "2" for line in current):
         raise AssertionError(f"the supply current row does not read 2 of 5 seeds: {current}")
-    table = mismatch.samples_section([result])
+    table = mismatch.samples_section([result], TYPICAL)
     if not any(line.startswith("4 ") and "failed" in line for line in table.splitlines()):
         raise AssertionError("seed 4 does not read failed in the samples table")
     if not any(line.startswith("3 ") and "missing" in line for line in table.splitlines()):
@@ -396,13 +404,12 @@ def test_mismatch_samples():
 # Pages keep failures
 
 def test_crossings_page():
-    limits = records.load_limits()
-    config = {"corner": limits["corner"]}
+    variant = records.Variant(records.DEFAULT_CONFIG)
     good = {"bench": "psrr", "corner": "ss_1p14V_m20C", "load": None, "note": None, "failed": None,
             "figures": {"psrr_dc_db": 61.0}, "verdicts": {"psrr_dc": "met"}}
     broken = {"bench": "psrr", "corner": "tt_1p20V_27C", "load": None, "note": None,
               "failed": "ngspice stopped", "figures": {}, "verdicts": {}}
-    text = crossings.page([good, broken], limits, config, 0.0)
+    text = crossings.page([good, broken], variant, 0.0)
     row = [line for line in text.splitlines() if line.startswith("ss_1p14V_m20C ")][-1]
     if "missing" not in row or "missed" not in row:
         raise AssertionError(f"the missing psrr_100k_db and the missed 63 dB margin are not shown: {row}")
@@ -456,10 +463,204 @@ def test_kick_budget():
         fails(lambda: saturation.kick_capacitors(path), "no Ck", (KeyError,))
 
 
+# Configurations
+
+HV_CONFIG = """\
+include = "signoff/hiprailbuffer_hv.limits.toml"
+
+[library]
+cells = ["hiprailbuffer_bias", "hiprailbuffer_core"]
+schematic = "circuit/hv/{cell}.sp"
+"""
+
+HV_CORE = """\
+.subckt hiprailbuffer_core VDD VSS INP INN OUT BP BN BPC BNC BPS SLEEP SLEEPB
+XOUT VDD VSS GP GN OUT output_stage_hv
+XCLASSAB VDD VSS GP GN BN BPS classab_control_hv
+.ends hiprailbuffer_core
+
+.subckt output_stage_hv VDD VSS GP GN OUT
+XMP OUT GP VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1
+XMN OUT GN VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+.ends output_stage_hv
+
+.subckt classab_control_hv VDD VSS GP GN BN BPS
+XMS1 GP BN VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMS2 GN BPS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+.ends classab_control_hv
+"""
+
+HV_BIAS = """\
+.subckt hiprailbuffer_bias VDD VSS IREF PD BP BN BPC BNC BPS SLEEP SLEEPB
+XMR BN BN VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+.ends hiprailbuffer_bias
+"""
+
+
+def copy_into(folder, name):
+    os.makedirs(os.path.dirname(os.path.join(folder, name)), exist_ok=True)
+    shutil.copy(os.path.join(ROOT, name), os.path.join(folder, name))
+
+
+def hv_project(folder):
+    """A project in folder with the locked hv limits, the hv crossings, a stand-in hv configuration and small hv
+    cells, so that the test does not follow the hv circuit as it is being written."""
+    for name in ("signoff/hiprailbuffer_hv.limits.toml", "records/crossings_hv.toml", "circuit/hiprailbuffer.sp"):
+        copy_into(folder, name)
+    write(os.path.join(folder, "signoff"), "hiprailbuffer_hv.toml", HV_CONFIG)
+    os.makedirs(os.path.join(folder, "circuit", "hv"))
+    write(os.path.join(folder, "circuit", "hv"), "hiprailbuffer_core.sp", HV_CORE)
+    write(os.path.join(folder, "circuit", "hv"), "hiprailbuffer_bias.sp", HV_BIAS)
+    return records.Variant("signoff/hiprailbuffer_hv.toml", root=folder)
+
+
+def expect(got, want, label):
+    if got != want:
+        raise AssertionError(f"{label}: {got!r}, want {want!r}")
+
+
+def test_known_configs():
+    # Read the 1.2 V configuration and its crossings
+    variant = records.Variant(records.DEFAULT_CONFIG)
+    expect(variant.corners, ["tt_1p20V_27C", "ss_1p14V_m20C", "ss_1p14V_85C", "ff_1p32V_m20C", "ff_1p32V_85C"],
+           "1.2 V corners")
+    expect(variant.typical, "tt_1p20V_27C", "1.2 V typical")
+    expect(variant.slow_cold, "ss_1p14V_m20C", "1.2 V slow cold corner")
+    expect(variant.circuit, "circuit", "1.2 V circuit folder")
+    expect(variant.page("crossings.rst"), "doc/crossings.rst", "1.2 V page")
+    expect(variant.work, os.path.join(ROOT, "build", "records"), "1.2 V run folder")
+    expect(variant.crossings, "records/crossings.toml", "1.2 V crossings")
+    expect(variant.crossing_corners, ["ss_1p14V_m20C_bcs", "ff_1p14V_85C_bcs", "ff_1p14V_85C_wcs",
+                                      "ff_1p32V_m20C_reswcs"], "1.2 V crossings")
+    expect(variant.bench_deck("saturation"), "benches/saturation.sp", "1.2 V saturation deck")
+    expect(variant.command("crossings"), "make crossings", "1.2 V command")
+    close(saturation.headroom_budget_mv(variant), 545.0, 1e-9, "1.2 V headroom budget")
+
+    # Read the hv limits and crossings through a stand-in configuration
+    with tempfile.TemporaryDirectory() as folder:
+        variant = hv_project(folder)
+        expect(variant.corners, ["tt_3p30V_27C", "ss_3p00V_m20C", "ss_3p00V_85C", "ff_3p60V_m20C", "ff_3p60V_85C"],
+               "hv corners")
+        expect(variant.typical, "tt_3p30V_27C", "hv typical")
+        expect(variant.slow_cold, "ss_3p00V_m20C", "hv slow cold corner")
+        expect(variant.circuit, "circuit/hv", "hv circuit folder")
+        expect(variant.page("saturation.rst"), "doc/hv/saturation.rst", "hv page")
+        expect(variant.work, os.path.join(folder, "build", "hv", "records"), "hv run folder")
+        expect(variant.crossings, "records/crossings_hv.toml", "hv crossings")
+        expect(variant.crossing_corners, ["ss_3p00V_m20C_bcs", "ff_3p00V_85C_bcs", "ff_3p00V_85C_wcs",
+                                          "ff_3p60V_m20C_reswcs"], "hv crossings")
+        expect(variant.bench_deck("saturation"), "build/hv/saturation.sp", "hv saturation deck")
+        expect(variant.command("saturation"), "make saturation CONFIG=signoff/hiprailbuffer_hv.toml", "hv command")
+        close(saturation.headroom_budget_mv(variant), 1475.0, 1e-9, "hv headroom budget")
+        swing = [row for row in variant.settings["spec"] if row["figure"].startswith("swing.")]
+        if "a 3.0 V supply" not in crossings.supply_sentence(swing):
+            raise AssertionError(f"swing supply: {crossings.supply_sentence(swing)}")
+
+        # Write an hv deck from the variant's cells below the top cell of circuit/
+        devices = saturation.flatten(saturation.read_subckts(saturation.circuit_files(variant)), saturation.TOP,
+                                     "xdut", saturation.TOP_NETS)
+        kinds = sorted((device["name"], device["polarity"]) for device in devices)
+        expect(kinds, [("XBIAS.XMR", "nmos"), ("XCORE.XCLASSAB.XMS1", "nmos"), ("XCORE.XCLASSAB.XMS2", "pmos"),
+                       ("XCORE.XOUT.XMN", "nmos"), ("XCORE.XOUT.XMP", "pmos")], "hv devices")
+        deck = saturation.deck(devices, variant.circuit, saturation.top_file(variant))
+        for line in ("* Generated by records/saturation.py from circuit/hv/*.sp; edit the script, not this deck",
+                     ".include circuit/hiprailbuffer.sp", "print @n.xdut.xcore.xout.xmp.nsg13_hv_pmos[vdss]"):
+            if line not in deck.splitlines():
+                raise AssertionError(f"the hv deck lacks '{line}'")
+
+
+def test_refused_configs():
+    with tempfile.TemporaryDirectory() as folder:
+        copy_into(folder, "signoff/hiprailbuffer.limits.toml")
+        write(folder, "good.toml", 'include = "signoff/hiprailbuffer.limits.toml"\n'
+                                   '[library]\nschematic = "circuit/{cell}.sp"\n')
+        records.Variant("good.toml", root=folder)
+        write(folder, "no_tt.toml", '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.14\ntemp = -20\n'
+                                    '[library]\nschematic = "circuit/{cell}.sp"\n')
+        write(folder, "two_tt.toml", 'include = "signoff/hiprailbuffer.limits.toml"\n'
+                                     '[[corner]]\nname = "tt_hot"\nprocess = "tt"\nvdd = 1.2\ntemp = 85\n'
+                                     '[library]\nschematic = "circuit/{cell}.sp"\n')
+        write(folder, "garbled.toml", '[[corner]\nname = "tt"\n')
+        write(folder, "no_library.toml", 'include = "signoff/hiprailbuffer.limits.toml"\n')
+        write(folder, "outside.toml", 'include = "signoff/hiprailbuffer.limits.toml"\n'
+                                      '[library]\nschematic = "cells/{cell}.sp"\n')
+        write(folder, "loop.toml", 'include = "loop.toml"\n')
+        write(folder, "missing_include.toml", 'include = "signoff/none.limits.toml"\n')
+        for name in ("no_tt.toml", "two_tt.toml", "garbled.toml", "no_library.toml", "outside.toml", "loop.toml",
+                     "missing_include.toml", "none.toml"):
+            fails(lambda: records.Variant(name, root=folder), name, (records.ConfigError,))
+        try:
+            records.Variant("no_tt.toml", root=folder)
+        except records.ConfigError as error:
+            if "tt" not in str(error):
+                raise AssertionError(f"the message does not name the missing tt corner: {error}")
+
+        # Refuse the hv crossings without its configuration
+        copy_into(folder, "records/crossings_hv.toml")
+        write(folder, "hv.toml", 'include = "signoff/hiprailbuffer.limits.toml"\n'
+                                 '[library]\nschematic = "circuit/hv/{cell}.sp"\n')
+        fails(lambda: records.Variant("hv.toml", root=folder).crossing_corners, "hv crossings without hv",
+              (records.ConfigError,))
+
+        # Refuse the ratio record on any variant but the 1.2 V one
+        fails(lambda: ratio.check_config(records.Variant("hv.toml", root=folder)), "ratio on hv",
+              (records.ConfigError,))
+    ratio.check_config(records.Variant(records.DEFAULT_CONFIG))
+
+    # Stop a record with a message, and exit 2, on a missing or garbled configuration
+    with tempfile.TemporaryDirectory() as folder:
+        garbled = write(folder, "garbled.toml", "include = \n")
+        for config in (os.path.join(folder, "none.toml"), garbled):
+            for module in (crossings, datasheet, mismatch, saturation, wake_records, ratio):
+                message = io.StringIO()
+                with contextlib.redirect_stderr(message):
+                    try:
+                        module.main(["--list", config])
+                    except SystemExit as stop:
+                        if stop.code != 2 or os.path.basename(config) not in message.getvalue():
+                            raise AssertionError(f"{module.__name__} stopped with {stop.code}: {message.getvalue()}")
+                        continue
+                raise AssertionError(f"{module.__name__} ran on {config}")
+
+
+def test_case_lists():
+    variant = records.Variant(records.DEFAULT_CONFIG)
+    runs = crossings.jobs(variant)
+    expect(len(runs), 72, "1.2 V crossings runs")
+    expect(sorted({corner for _, corner, _ in runs}), sorted(variant.all_corners), "1.2 V crossings corners")
+    expect(datasheet.jobs(variant)[30], ("openloop", "ff_1p14V_85C_bcs", "150p"), "1.2 V datasheet crossing")
+    expect(len(datasheet.jobs(variant)), 36, "1.2 V datasheet runs")
+    expect([(key, corner) for key, _, corner, *_ in mismatch.runs(variant)],
+           [("offset_extracted", TYPICAL), ("offset_schematic", TYPICAL), ("psrr", "ss_1p14V_m20C")],
+           "1.2 V mismatch runs")
+    expect(sorted({corner for _, corner, _ in wake_records.jobs(variant)}), ["ss_1p14V_m20C", TYPICAL],
+           "1.2 V wake corners")
+
+    with tempfile.TemporaryDirectory() as folder:
+        variant = hv_project(folder)
+        runs = crossings.jobs(variant)
+        expect(len(runs), 72, "hv crossings runs")
+        expect(sorted({corner for _, corner, _ in runs}), sorted(variant.all_corners), "hv crossings corners")
+        expect(datasheet.jobs(variant)[30], ("openloop", "ff_3p00V_85C_bcs", "150p"), "hv datasheet crossing")
+        expect(mismatch.runs(variant)[-1][2], "ss_3p00V_m20C", "hv psrr corner")
+        expect(sorted({corner for _, corner, _ in wake_records.jobs(variant)}), ["ss_3p00V_m20C", "tt_3p30V_27C"],
+               "hv wake corners")
+
+    # List the runs of the 1.2 V records from their command lines
+    for module in (crossings, datasheet, mismatch, saturation, wake_records, ratio):
+        listing = io.StringIO()
+        with contextlib.redirect_stdout(listing):
+            code = module.main(["--list", records.DEFAULT_CONFIG])
+        last = listing.getvalue().splitlines()[-1]
+        if code != 0 or "runs" not in last:
+            raise AssertionError(f"{module.__name__} --list: exit {code}, '{last}'")
+
+
 TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_idle_current, test_transient_currents,
          test_logs, test_signoff_output, test_statistics, test_regularized_gamma, test_chi_square_quantile,
          test_sigma_interval, test_worst, test_worst_by_group, test_load_minima, test_row_scope, test_current_spread,
-         test_mismatch_samples, test_crossings_page, test_kick_budget]
+         test_mismatch_samples, test_crossings_page, test_kick_budget, test_known_configs, test_refused_configs,
+         test_case_lists]
 
 
 def main():
@@ -469,7 +670,7 @@ def main():
         try:
             test()
             print(f"  {test.__name__}: pass")
-        except (AssertionError, KeyError, ValueError, records.LogError) as error:
+        except (AssertionError, KeyError, ValueError, records.LogError, records.ConfigError) as error:
             print(f"  FAIL {test.__name__}: {error}")
             failed += 1
     print("records: " + ("FAIL" if failed else "PASS"))

@@ -9,10 +9,11 @@ VSUP vdd 0 {vdd}
 VMID mid 0 {vdd/2}
 
 * Feed IREF from a kit PMOS mirror leg, since the pin is open in power-down
+* The mirror is of sg13_hv devices, because the deck also runs the hv variant at up to 3.6 V.
 VREF vref 0 {vdd}
 IB irefd 0 5u
-XMB1 irefd irefd vref vref sg13_lv_pmos w=4u l=2u ng=1
-XMB2 iref irefd vref vref sg13_lv_pmos w=4u l=2u ng=1
+XMB1 irefd irefd vref vref sg13_hv_pmos w=16u l=1u ng=2    ; VSG 0.86 V at 5 uA, ss, -20 C
+XMB2 iref irefd vref vref sg13_hv_pmos w=16u l=1u ng=2     ; VDSAT 0.13 V against a VSD of 0.29 V at ss, 1.14 V, -20 C
 
 * Asleep from the start, PD falls at 10 us with a 1 ns edge through a logic driver's resistance
 VPD pd_src 0 PWL(0 {vdd} 10u {vdd} 10.001u 0)

@@ -12,10 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import records
 import saturation
 
-PATCH = "benches/variants/literal_ratio.patch"
-CONFIG = "signoff/hiprailbuffer.toml"
-OP_CONFIG = "benches/crossings.toml"
-OUT = os.path.join(records.WORK, "ratio")
+PATCH = "records/variants/literal_ratio.patch"
 VARIANTS = [("built", None), ("literal", PATCH)]
 LABELS = {"built": "As built", "literal": "Literal ratio"}
 LOADS = ["20p", "100p"]
@@ -35,18 +32,32 @@ MARGINS = [
 ]
 
 
+def out_folder(setup):
+    return os.path.join(setup.work, "ratio")
+
+
+def check_config(setup):
+    """Refuse any configuration but the one whose circuit the patch is written for."""
+    if setup.config != records.DEFAULT_CONFIG:
+        raise records.ConfigError(f"{PATCH} is written for the circuit of {records.DEFAULT_CONFIG}, "
+                                  f"so the ratio record runs on that configuration only, not on {setup.config} "
+                                  f"({setup.circuit}/)")
+
+
 # Copies of the project
 
-def tracked_files():
-    result = subprocess.run(["git", "ls-files"], cwd=records.ROOT, capture_output=True, text=True, check=True)
-    return [line for line in result.stdout.splitlines() if line]
+def project_files():
+    """The tracked files and the untracked ones that git does not ignore."""
+    result = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=records.ROOT,
+                            capture_output=True, text=True, check=True)
+    return sorted({line for line in result.stdout.splitlines() if line})
 
 
-def make_copy(variant, patch, base=OUT):
+def make_copy(variant, patch, base):
     """Copy the project's tracked files into a fresh folder and apply the variant's patch."""
     root = os.path.join(base, variant, "project")
     shutil.rmtree(root, ignore_errors=True)
-    for name in tracked_files():
+    for name in project_files():
         source = os.path.join(records.ROOT, name)
         if os.path.isfile(source):
             os.makedirs(os.path.dirname(os.path.join(root, name)), exist_ok=True)
@@ -59,11 +70,11 @@ def make_copy(variant, patch, base=OUT):
     return root
 
 
-def write_op_deck(root):
+def write_op_deck(root, setup):
     """Write the copy's operating-point deck, with gm of every device, and return its devices."""
-    paths = sorted(glob.glob(os.path.join(root, "circuit", "*.sp")))
+    paths = sorted(glob.glob(os.path.join(root, setup.circuit, "*.sp")))
     devices = saturation.flatten(saturation.read_subckts(paths), saturation.TOP, "xdut", saturation.TOP_NETS)
-    text = saturation.deck(devices)
+    text = saturation.deck(devices, setup.circuit, saturation.top_file(setup))
     gm_lines = "\n* Print each device's transconductance\n"
     gm_lines += "".join(f"print @{device['instance']}[gm]\n" for device in devices)
 
@@ -72,7 +83,7 @@ def write_op_deck(root):
         raise RuntimeError("the operating-point deck has no single op and tran")
     at = text.index("\ntran ")
     at = text.rindex("\n\n", 0, at) + 1
-    with open(os.path.join(root, saturation.DECK), "w") as handle:
+    with open(os.path.join(root, setup.bench_deck("saturation")), "w") as handle:
         handle.write(text[:at] + gm_lines + text[at:])
     return devices
 
@@ -117,10 +128,10 @@ def margin_state(value, bound, sense):
 
 # Runs
 
-def run_sim(job):
+def run_sim(setup, job):
     variant, root, bench, corner, load = job
-    out = os.path.join(OUT, variant, bench, corner + (f"_{load}" if load else ""))
-    run = records.run_bench(bench, corner, out, at=f"cload={load}" if load else None, config=CONFIG,
+    out = os.path.join(out_folder(setup), variant, bench, corner + (f"_{load}" if load else ""))
+    run = records.run_bench(bench, corner, out, setup.config, at=f"cload={load}" if load else None,
                             schematic=True, root=root)
     case = {"variant": variant, "bench": bench, "corner": corner, "load": load,
             "figures": run["figures"], "failed": run["failed"], "note": records.netlist_note(run["output"])}
@@ -129,10 +140,10 @@ def run_sim(job):
     return case
 
 
-def run_op(job):
+def run_op(setup, job):
     variant, root, devices, corner = job
-    out = os.path.join(OUT, variant, "op", corner)
-    run = records.run_bench("saturation", corner, out, config=OP_CONFIG, schematic=True, root=root)
+    out = os.path.join(out_folder(setup), variant, "op", corner)
+    run = records.run_bench("saturation", corner, out, setup.crossings, schematic=True, root=root)
     case = {"variant": variant, "bench": "op", "corner": corner, "load": None, "failed": run["failed"],
             "gm": None, "points": {}, "least": None, "note": records.netlist_note(run["output"])}
     try:
@@ -179,12 +190,13 @@ def patch_summary():
     return about, added
 
 
-def page(cases, elapsed):
+def page(cases, elapsed, setup):
     notes = sorted({case["note"] for case in cases if case["note"]})
     about, added = patch_summary()
+    count = records.spelled(len(setup.corners))
     text = records.heading("Second-stage ratio", "=")
     text += f"""
-This page is generated by ``make ratio`` (``benches/ratio.py``) from {records.revision()}. If you need to change it, edit the script or the patch and run the target again. The script copies the project twice, applies ``{PATCH}`` to the second copy, and runs each bench by ``signoff sim {CONFIG} BENCH --corner CORNER --schematic`` in each copy (the saturation deck from ``{OP_CONFIG}``), two runs at a time. Both circuits are simulated from their schematics, because the variant changes devices of the drawn core and ``@...[gm]`` needs the schematic. signoff reported the netlists as follows: {"; ".join(notes) if notes else "nothing"}. The {len(cases)} runs took {elapsed:.0f} s.
+This page is generated by ``{setup.command("ratio")}`` (``records/ratio.py``) from {records.revision()}. If you need to change it, edit the script or the patch and run the target again. The script copies the project twice, applies ``{PATCH}`` to the second copy, and runs each bench by ``signoff sim {setup.config} BENCH --corner CORNER --schematic`` in each copy (the saturation deck from ``{setup.crossings}``), two runs at a time. Both circuits are simulated from their schematics, because the variant changes devices of the drawn core and ``@...[gm]`` needs the schematic. signoff reported the netlists as follows: {"; ".join(notes) if notes else "nothing"}. The {len(cases)} runs took {elapsed:.0f} s.
 
 gm2 is gm(M21) times the small-signal mirror ratio (gm(M23A) + gm(M23B)) / gm(M22), and gmf is gm(M24), both from the operating point of the follower at mid-rail with 100 pF and 20 kOhm (the saturation deck). The specification writes k = gm2/gmf = 2.
 
@@ -197,7 +209,7 @@ gm2 is gm(M21) times the small-signal mirror ratio (gm(M23A) + gm(M23B)) / gm(M2
     for bench, name, load, bound, sense, label in MARGINS:
         row = [label]
         for variant, _ in VARIANTS:
-            values = [(corner, figure(cases, variant, bench, corner, load, name)) for corner in records.LOCKED_CORNERS]
+            values = [(corner, figure(cases, variant, bench, corner, load, name)) for corner in setup.corners]
             found = [(corner, value) for corner, value in values if value is not None]
             if len(found) < len(values):
                 row += ["missing", "-", "missing"]
@@ -219,7 +231,7 @@ gm2 is gm(M21) times the small-signal mirror ratio (gm(M23A) + gm(M23B)) / gm(M2
         text += "\nThe built circuit misses some of these margins."
     else:
         text += "\nSome of the built circuit's margins could not be read."
-    text += " Each entry gives the worst value over the five corners.\n\n"
+    text += f" Each entry gives the worst value over the {count} corners.\n\n"
     text += records.table(["Margin", "Built", "Where", "Status", "Variant", "Where", "Status"], rows)
     if shortfalls:
         text += "\nThese margins are missed, each by the worst corner's distance from its bound:\n\n" + "".join(shortfalls)
@@ -228,7 +240,7 @@ gm2 is gm(M21) times the small-signal mirror ratio (gm(M23A) + gm(M23B)) / gm(M2
     text += "\ngm in mS, the smallest VDS - VDSAT of a device that must be saturated in mV.\n\n"
     rows = []
     for variant, _ in VARIANTS:
-        for corner in records.LOCKED_CORNERS:
+        for corner in setup.corners:
             case = find(cases, variant, "op", corner)
             if case is None or case["failed"]:
                 rows.append([LABELS[variant], corner] + ["failed"] * 5 + ["-"])
@@ -243,7 +255,7 @@ gm2 is gm(M21) times the small-signal mirror ratio (gm(M23A) + gm(M23B)) / gm(M2
     text += "\nPhase and gain margin in deg and dB, unity-gain frequency in MHz, 0.1% settling of the 0.2 V step in us.\n\n"
     rows = []
     for variant, _ in VARIANTS:
-        for corner in records.LOCKED_CORNERS:
+        for corner in setup.corners:
             row = [LABELS[variant], corner]
             for load in LOADS:
                 row += [records.fmt(figure(cases, variant, "openloop", corner, load, name))
@@ -256,28 +268,46 @@ gm2 is gm(M21) times the small-signal mirror ratio (gm(M23A) + gm(M23B)) / gm(M2
     return text
 
 
-def main():
+def main(arguments=None):
+    parser = records.argument_parser("Record the built second stage against the variant at the literal ratio.")
+    options = parser.parse_args(arguments)
+    setup = records.variant_of(parser, options.config)
+    try:
+        check_config(setup)
+        setup.bench_deck("saturation")
+    except records.ConfigError as error:
+        parser.error(str(error))
+    out = out_folder(setup)
+    if options.list:
+        for variant, patch in VARIANTS:
+            records.progress(f"{variant}: " + (f"copy with {patch}" if patch else "copy as built") + ", "
+                             + ", ".join(f"openloop {load}" for load in LOADS) + ", settle and op at "
+                             + ", ".join(setup.corners))
+        records.progress(f"{len(VARIANTS) * len(setup.corners) * (len(LOADS) + 2)} runs through {setup.config} "
+                         f"and {setup.crossings} in {out}, page {setup.page('ratio.rst')}")
+        return 0
     started = time.monotonic()
 
     # Copy the project, patch the variant and write each copy's operating-point deck
-    shutil.rmtree(OUT, ignore_errors=True)
+    shutil.rmtree(out, ignore_errors=True)
     jobs, op_jobs = [], []
     for variant, patch in VARIANTS:
-        root = make_copy(variant, patch)
-        devices = write_op_deck(root)
+        root = make_copy(variant, patch, out)
+        devices = write_op_deck(root, setup)
         records.progress(f"{variant}: copy in {root}, {len(devices)} MOS devices")
-        for corner in records.LOCKED_CORNERS:
+        for corner in setup.corners:
             jobs += [(variant, root, "openloop", corner, load) for load in LOADS]
             jobs.append((variant, root, "settle", corner, None))
             op_jobs.append((variant, root, devices, corner))
 
     # Run everything, two runs at a time
-    records.progress(f"{len(jobs) + len(op_jobs)} runs in {OUT}")
+    records.progress(f"{len(jobs) + len(op_jobs)} runs in {out}")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        cases = list(pool.map(run_op, op_jobs)) + list(pool.map(run_sim, jobs))
+        cases = (list(pool.map(lambda job: run_op(setup, job), op_jobs))
+                 + list(pool.map(lambda job: run_sim(setup, job), jobs)))
 
     # Write the page, then report
-    records.write_page("ratio.rst", page(cases, time.monotonic() - started))
+    records.write_page(setup, "ratio.rst", page(cases, time.monotonic() - started, setup))
     problems = []
     for case in cases:
         label = f"{case['variant']} {case['bench']} {case['corner']}" + (f" {case['load']}" if case["load"] else "")
@@ -285,7 +315,7 @@ def main():
             problems.append(f"{label}: failed, {case['failed']}")
     for variant, _ in VARIANTS:
         for bench, name, load, bound, sense, label in MARGINS:
-            for corner in records.LOCKED_CORNERS:
+            for corner in setup.corners:
                 value = figure(cases, variant, bench, corner, load, name)
                 if value is None:
                     problems.append(f"{variant} {bench} {corner}: {name} missing")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Mismatch spread of offset, supply current and supply rejection"""
 
-import argparse
 import math
 import os
 import re
@@ -12,15 +11,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 import records
 
-OUT = os.path.join(records.WORK, "mismatch")
-TYPICAL = "tt_1p20V_27C"
-
-# Runs, longest first: (key, bench, corner, samples, schematic, figures)
-RUNS = [
-    ("offset_extracted", "offset", TYPICAL, 200, False, ["offset_mv", "idd_ua"]),
-    ("offset_schematic", "offset", TYPICAL, 200, True, ["offset_mv", "idd_ua"]),
-    ("psrr", "psrr", "ss_1p14V_m20C", 20, False, ["psrr_dc_db", "psrr_100k_db"]),
-]
 NETLISTS = {"offset_extracted": "extracted core", "offset_schematic": "schematic"}
 
 # The offset row's own sample count in the locked limits, and the supply current against its row
@@ -36,6 +26,19 @@ NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 SPREAD = re.compile(rf"(\w+)=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)")
 
 
+def out_folder(variant):
+    return os.path.join(variant.work, "mismatch")
+
+
+def runs(variant):
+    """The runs, longest first: (key, bench, corner, samples, schematic, figures)."""
+    return [
+        ("offset_extracted", "offset", variant.typical, 200, False, ["offset_mv", "idd_ua"]),
+        ("offset_schematic", "offset", variant.typical, 200, True, ["offset_mv", "idd_ua"]),
+        ("psrr", "psrr", variant.slow_cold, 20, False, ["psrr_dc_db", "psrr_100k_db"]),
+    ]
+
+
 def signoff_spread(output):
     """signoff's own summary of the samples, as {figure: (least, greatest, sigma)}."""
     found = {}
@@ -46,15 +49,16 @@ def signoff_spread(output):
     return found
 
 
-def run(job):
+def run(variant, job):
     """Run the nominal circuit and the samples of one bench, and read every log."""
     key, bench, corner, samples, schematic, names = job
-    out = os.path.join(OUT, key)
+    out = os.path.join(out_folder(variant), key)
     result = {"key": key, "bench": bench, "corner": corner, "count": samples, "schematic": schematic,
               "names": names, "nominal": {}, "samples": {}, "failed": {}, "notes": set(), "signoff": {}}
 
     # Run the nominal circuit
-    code, output = records.simulate(bench, corner, os.path.join(out, "nominal"), samples=0, schematic=schematic)
+    code, output = records.simulate(bench, corner, os.path.join(out, "nominal"), variant.crossings, samples=0,
+                                    schematic=schematic)
     result["notes"].add(records.netlist_note(output))
     folders = records.run_folders(os.path.join(out, "nominal"), bench)
     nominal = [folder for name, folder in folders.items() if records.sample_number(name) is None]
@@ -66,8 +70,8 @@ def run(job):
         result["failed"]["nominal"] = str(error)
 
     # Run the samples
-    code, output = records.simulate(bench, corner, os.path.join(out, "samples"), samples=samples,
-                                    schematic=schematic)
+    code, output = records.simulate(bench, corner, os.path.join(out, "samples"), variant.crossings,
+                                    samples=samples, schematic=schematic)
     result["notes"].add(records.netlist_note(output))
     result["signoff"] = signoff_spread(output)
     for name, folder in records.run_folders(os.path.join(out, "samples"), bench).items():
@@ -137,11 +141,11 @@ def interval_text(stats):
 
 # Page
 
-def offset_section(results, count):
+def offset_section(results, count, typical):
     low, high = records.sigma_interval(1.0, ROW_SAMPLES)
     text = records.heading("Input offset", "-")
     text += f"""
-The offset bench ramps the supply from 0 in 1 us, holds INP at mid-rail through 1 kOhm with 100 pF and 20 kOhm on the output, and averages OUT - INP over 9 to 10 us. It was run at {TYPICAL} on the schematic (``--schematic``) and on the extracted core, with {count} samples each. Sigma is the sample standard deviation (n - 1), and its interval is the 95% confidence interval for a normal population (chi-square with n - 1 degrees of freedom).
+The offset bench ramps the supply from 0 in 1 us, holds INP at mid-rail through 1 kOhm with 100 pF and 20 kOhm on the output, and averages OUT - INP over 9 to 10 us. It was run at {typical} on the schematic (``--schematic``) and on the extracted core, with {count} samples each. Sigma is the sample standard deviation (n - 1), and its interval is the 95% confidence interval for a normal population (chi-square with n - 1 degrees of freedom).
 
 The offset row in CI (at most 2 mV) is judged on {ROW_SAMPLES} samples, which are seeds 1 to {ROW_SAMPLES} of the extracted run. A sigma from {ROW_SAMPLES} samples carries about {100 / math.sqrt(2 * (ROW_SAMPLES - 1)):.0f}% of uncertainty (one standard error), and its 95% interval spans {100 * (low - 1):.0f}% to +{100 * (high - 1):.0f}% of the sigma. The extraction gives one device a finger, so the kit's mismatch draws of a seed land on other devices than in the schematic, and only the two distributions compare.
 
@@ -176,13 +180,13 @@ The offset row in CI (at most 2 mV) is judged on {ROW_SAMPLES} samples, which ar
     return text
 
 
-def current_section(results):
+def current_section(results, typical):
     text = "\n" + records.heading("Supply current", "-")
     result = next((result for result in results if result["key"] == CURRENT_RUN), None)
     total = result["count"] if result else CURRENT_SAMPLES
     count = min(CURRENT_SAMPLES, total)
     text += f"""
-The supply current (``idd_ua``, IREF and its 10 MOhm included) is averaged by the offset bench over the same microsecond as the offset, at {TYPICAL} on the extracted core. The project holds mean + 3 sigma over seeds 1 to {count} to at most {CURRENT_LIMIT_UA:.0f} uA, the limit of the supply-current row. All {total} seeds are given as well, because their spread is the better estimate.
+The supply current (``idd_ua``, IREF and its 10 MOhm included) is averaged by the offset bench over the same microsecond as the offset, at {typical} on the extracted core. The project holds mean + 3 sigma over seeds 1 to {count} to at most {CURRENT_LIMIT_UA:.0f} uA, the limit of the supply-current row. All {total} seeds are given as well, because their spread is the better estimate.
 
 """
     rows = []
@@ -245,11 +249,11 @@ The psrr bench was run at {result['corner']}, its worst corner, on the extracted
     return text
 
 
-def samples_section(results):
+def samples_section(results, typical):
     text = "\n" + records.heading("Samples", "-")
     offsets = [result for result in results if result["key"] in NETLISTS]
     if offsets:
-        text += "\nOffset (mV) and supply current (uA) of every seed at " + TYPICAL + ".\n\n"
+        text += "\nOffset (mV) and supply current (uA) of every seed at " + typical + ".\n\n"
         header = ["Seed"]
         for result in offsets:
             header += [f"Offset, {NETLISTS[result['key']]}", f"IDD, {NETLISTS[result['key']]}"]
@@ -290,40 +294,52 @@ def failed_section(results):
     return text + records.table(["Run", "Seed", "Reason"], [[key, sample, reason] for key, sample, reason in failures])
 
 
-def page(results, limits, elapsed, reduced):
+def page(results, variant, elapsed, reduced):
     notes = sorted(set().union(*(result["notes"] for result in results)))
     text = records.heading("Mismatch", "=")
     text += f"""
-This page is generated by ``make mismatch`` (``benches/mismatch.py``) from {records.revision()}. If you need to change it, edit the script and run the target again. Each run is ``signoff sim {records.CONFIG} BENCH --corner CORNER --samples N``, with ``--schematic`` for the schematic, which runs N mismatch samples whose seeds signoff fixes (1 to N), and the nominal circuit with ``--samples 0``. signoff reported the netlists as follows: {"; ".join(notes) if notes else "nothing"}. The runs took {elapsed:.0f} s, two at a time.
+This page is generated by ``{variant.command("mismatch")}`` (``records/mismatch.py``) from {records.revision()}. If you need to change it, edit the script and run the target again. Each run is ``signoff sim {variant.crossings} BENCH --corner CORNER --samples N``, with ``--schematic`` for the schematic, which runs N mismatch samples whose seeds signoff fixes (1 to N), and the nominal circuit with ``--samples 0``. signoff reported the netlists as follows: {"; ".join(notes) if notes else "nothing"}. The runs took {elapsed:.0f} s, two at a time.
 """
     if reduced:
         text += f"\nThis page was written with ``--samples {reduced}``, fewer samples than the record holds.\n"
     text += "\n"
     count = max((result["count"] for result in results if result["key"] in NETLISTS), default=0)
-    text += offset_section(results, count)
-    text += current_section(results)
-    text += psrr_section(results, limits)
-    text += samples_section(results)
+    text += offset_section(results, count, variant.typical)
+    text += current_section(results, variant.typical)
+    text += psrr_section(results, variant.settings)
+    text += samples_section(results, variant.typical)
     text += failed_section(results)
     return text
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Record the mismatch spread at typical and at the psrr corner.")
+    parser = records.argument_parser("Record the mismatch spread at typical and at the slow cold corner.")
     parser.add_argument("--samples", type=int, help="run at most this many samples of every bench, for a quick check")
     options = parser.parse_args(arguments)
     if options.samples is not None and options.samples < 2:
         parser.error("--samples must be at least 2")
+    variant = records.variant_of(parser, options.config)
+    try:
+        planned = runs(variant)
+    except records.ConfigError as error:
+        parser.error(str(error))
     jobs = [(key, bench, corner, min(samples, options.samples or samples), schematic, names)
-            for key, bench, corner, samples, schematic, names in RUNS]
+            for key, bench, corner, samples, schematic, names in planned]
+    out = out_folder(variant)
+    if options.list:
+        for key, bench, corner, samples, schematic, names in jobs:
+            records.progress(f"{key}: {bench} {corner}, nominal and {samples} samples"
+                             + (", schematic" if schematic else ""))
+        records.progress(f"{sum(job[3] + 1 for job in jobs)} runs through {variant.crossings} in {out}, "
+                         f"page {variant.page('mismatch.rst')}")
+        return 0
 
     # Run the samples, two benches at a time
     started = time.monotonic()
-    limits = records.load_limits()
-    shutil.rmtree(OUT, ignore_errors=True)
-    records.progress(f"{sum(job[3] + 1 for job in jobs)} runs in {OUT}")
+    shutil.rmtree(out, ignore_errors=True)
+    records.progress(f"{sum(job[3] + 1 for job in jobs)} runs in {out}")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(run, jobs))
+        results = list(pool.map(lambda job: run(variant, job), jobs))
 
     # Compare with signoff's own summary
     for result in results:
@@ -336,8 +352,8 @@ def main(arguments=None):
                                      f"{theirs[2]:.4g} from signoff")
 
     # Write the page, then report
-    reduced = options.samples if any(job[3] < run_[3] for job, run_ in zip(jobs, RUNS)) else None
-    records.write_page("mismatch.rst", page(results, limits, time.monotonic() - started, reduced))
+    reduced = options.samples if any(job[3] < full[3] for job, full in zip(jobs, planned)) else None
+    records.write_page(variant, "mismatch.rst", page(results, variant, time.monotonic() - started, reduced))
     problems = []
     for result in results:
         for name in result["names"]:

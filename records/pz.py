@@ -8,9 +8,9 @@ import shutil
 import sys
 
 import ngspice_tt
+import records
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-WORK = os.path.join(ROOT, "build", "pz")
+ROOT = records.ROOT
 
 # gm2 = 2 gmf: M24 narrowed into strong inversion, BPC lowered to keep its current
 SPEC_RATIO = [
@@ -20,17 +20,36 @@ SPEC_RATIO = [
      "XMP3 BPC BPC YP3 VDD sg13_lv_pmos w=0.8u l=4u ng=1"),
 ]
 
+# The edits name lines of the circuit in this folder only
+SPEC_RATIO_CIRCUIT = "circuit"
+
 VARIANTS = [("gmf_2gm2", []), ("gm2_2gmf", SPEC_RATIO)]
 LOADS = ["20p", "100p"]
 POLE = re.compile(r"^pole\(\d+\)\s*=\s*([-+0-9.eE]+),\s*([-+0-9.eE]+)")
 PEAK = re.compile(r"^peak\s*=\s*([-+0-9.eE]+)\s+at=\s*([-+0-9.eE]+)")
 
 
-def run(variant, edits, cload):
-    folder = os.path.join(WORK, f"{variant}_{cload}")
+def variants(setup):
+    """The circuits to run, the literal-ratio edits only on the circuit that they are written for."""
+    if setup.circuit == SPEC_RATIO_CIRCUIT:
+        return VARIANTS
+    return [variant for variant in VARIANTS if not variant[1]]
+
+
+def copy_circuit(setup, circuit):
+    """Copy the top cell and the variant's cells into one folder, as the decks include them."""
+    os.makedirs(circuit)
+    for folder in dict.fromkeys(["circuit", setup.circuit]):
+        for name in sorted(os.listdir(os.path.join(ROOT, folder))):
+            if name.endswith(".sp"):
+                shutil.copy(os.path.join(ROOT, folder, name), circuit)
+
+
+def run(setup, variant, edits, cload):
+    folder = os.path.join(ROOT, setup.build, "pz", f"{variant}_{cload}")
     circuit = os.path.join(folder, "circuit")
     shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(os.path.join(ROOT, "circuit"), circuit)
+    copy_circuit(setup, circuit)
 
     # Apply the variant's edits
     for name, old, new in edits:
@@ -42,7 +61,10 @@ def run(variant, edits, cload):
 
     deck = open(os.path.join(ROOT, "benches", "pz.sp")).read().splitlines()[1:]
     deck = [f".param cload={cload}" if line.startswith(".param cload") else line for line in deck]
-    code, log = ngspice_tt.run(folder, ngspice_tt.header("closed follower poles") + "\n".join(deck) + "\n", 600)
+    # Load both model sets, since a variant may be built from either
+    typical = setup.corner_settings[setup.typical]
+    code, log = ngspice_tt.run(folder, ngspice_tt.header("closed follower poles", typical, hv=True)
+                               + "\n".join(deck) + "\n", 600)
     poles = [complex(float(m.group(1)), float(m.group(2)))
              for m in map(POLE.match, log.splitlines()) if m]
     gave_up = "iteration limit reached" in log
@@ -65,11 +87,23 @@ def damping(peak):
     return math.sqrt((1 - math.sqrt(1 - 1 / peak ** 2)) / 2)
 
 
-def main():
+def main(arguments=None):
+    parser = records.argument_parser("Print the closed follower's poles and peaking at typical.")
+    options = parser.parse_args(arguments)
+    setup = records.variant_of(parser, options.config)
+    chosen = variants(setup)
+    if len(chosen) < len(VARIANTS):
+        print(f"the gm2 = 2 gmf edits are written for {SPEC_RATIO_CIRCUIT}/, so only the built circuit of "
+              f"{setup.circuit}/ is run")
+    if options.list:
+        for variant, _ in chosen:
+            print(f"{variant}: CL={', '.join(LOADS)} at {setup.typical} in {os.path.join(setup.build, 'pz')}")
+        return 0
+
     floor = 2 * math.pi * 10e3
-    for variant, edits in VARIANTS:
+    for variant, edits in chosen:
         for cload in LOADS:
-            poles, peak, fpeak = run(variant, edits, cload)
+            poles, peak, fpeak = run(setup, variant, edits, cload)
             zeta = damping(peak)
             shown = "0.707 or more" if zeta is None else f"{zeta:.2f}"
             print(f"{variant} CL={cload}: closed-loop peak {20 * math.log10(peak):.2f} dB "

@@ -15,17 +15,31 @@ FIGURES = {
     "hold": ["idd_ua"],
 }
 LOADS = ["0", "20p", "100p", "150p", "200p"]
-CROSSING_LOAD = ("ff_1p14V_85C_bcs", "150p")
-
-OUT = os.path.join(records.WORK, "datasheet")
+CROSSING_LOAD = "150p"
 
 
-def jobs():
+def out_folder(variant):
+    return os.path.join(variant.work, "datasheet")
+
+
+def fast_hot_crossing(variant):
+    """The crossing of fast transistors, low supply, the highest temperature and best-case passives, or None."""
+    corners = [corner for corner in variant.crossing_settings()["corner"]
+               if corner["name"] in variant.crossing_corners and corner["process"] == "ff"
+               and corner.get("res") == "bcs" and corner.get("cap") == "bcs"]
+    if not corners:
+        return None
+    return min(corners, key=lambda corner: (corner["vdd"], -corner["temp"]))
+
+
+def jobs(variant):
     """Every (bench, corner, load) run, in the order of the page."""
-    found = [("cmrange", corner, None) for corner in records.LOCKED_CORNERS]
-    found += [("openloop", corner, load) for corner in records.LOCKED_CORNERS for load in LOADS]
-    found.append(("openloop",) + CROSSING_LOAD)
-    found += [("hold", corner, None) for corner in records.LOCKED_CORNERS]
+    found = [("cmrange", corner, None) for corner in variant.corners]
+    found += [("openloop", corner, load) for corner in variant.corners for load in LOADS]
+    crossing = fast_hot_crossing(variant)
+    if crossing:
+        found.append(("openloop", crossing["name"], CROSSING_LOAD))
+    found += [("hold", corner, None) for corner in variant.corners]
     return found
 
 
@@ -38,12 +52,12 @@ def label(case):
     return f"{case['bench']} {case['corner']}" + (f" {case['load']}" if case["load"] else "")
 
 
-def run_case(job):
+def run_case(variant, job):
     """Run one bench at one corner and load, and read its figures."""
     bench, corner, load = job
-    out = os.path.join(OUT, bench, corner + (f"_{load}" if load else ""))
+    out = os.path.join(out_folder(variant), bench, corner + (f"_{load}" if load else ""))
     at = f"cload={load}" if load else None
-    run = records.run_bench(bench, corner, out, at=at)
+    run = records.run_bench(bench, corner, out, variant.crossings, at=at)
     case = {"bench": bench, "corner": corner, "load": load, "figures": run["figures"],
             "note": records.netlist_note(run["output"]), "failed": run["failed"]}
     state = "failed: " + case["failed"] if case["failed"] else f"signoff exit {run['code']}"
@@ -70,12 +84,8 @@ def source_sentence(cases):
     return "signoff reported the netlists as follows: " + "; ".join(f"'{note}'" for note in notes) + "."
 
 
-def corner_settings(limits):
-    return {corner["name"]: corner for corner in limits["corner"]}
-
-
-def input_section(cases, limits):
-    settings = corner_settings(limits)
+def input_section(cases, variant):
+    settings = variant.corner_settings
     chosen = [case for case in cases if case["bench"] == "cmrange"]
     rows = []
     for case in chosen:
@@ -97,14 +107,26 @@ Both ends are set by the input stage. At the top, the pair's VSG and the tail's 
     return text
 
 
-def load_section(cases, limits):
+def crossing_sentence(variant):
+    """Name the crossing of the last row, when the variant has one."""
+    crossing = fast_hot_crossing(variant)
+    if crossing is None:
+        return ""
+    lowest = min(corner["vdd"] for corner in variant.corner_settings.values())
+    supply = "low supply" if crossing["vdd"] == lowest else f"{records.volts(crossing['vdd'])} V"
+    return (f"The last row is the crossing of fast transistors, {supply}, {crossing['temp']} C and best-case "
+            f"passives that ``{variant.crossings}`` adds. ")
+
+
+def load_section(cases, variant):
+    limits = variant.settings
     chosen = [case for case in cases if case["bench"] == "openloop"]
     rows = [[case["corner"], picofarads(case["load"]),
              cell(case, "pm_deg"), cell(case, "gain_margin_db"), cell(case, "ugf_mhz")] for case in chosen]
     phase_row = next(row for row in limits["spec"] if row["name"] == "phase_margin")
     least = phase_row["min"]
     stated = " and ".join(picofarads(load) for load in phase_row["at"]["cload"])
-    locked = [case for case in chosen if case["corner"] in records.LOCKED_CORNERS and not case["failed"]]
+    locked = [case for case in chosen if case["corner"] in variant.corners and not case["failed"]]
     margins = [(f"{case['corner']}, {picofarads(case['load'])}", case["figures"]["pm_deg"])
                for case in locked if "pm_deg" in case["figures"]]
     gains = [(f"{case['corner']}, {picofarads(case['load'])}", case["figures"]["gain_margin_db"])
@@ -113,31 +135,33 @@ def load_section(cases, limits):
 
     text = records.heading("Stable load range", "-")
     text += f"""
-The phase margin (PM), gain margin (GM) and unity-gain frequency (UGF) come from the openloop bench, which closes the loop at DC through 1 GH, opens it in AC and loads the output with 20 kOhm and the load shown (0 pF is a 0 F capacitor, which leaves the 20 kOhm alone). The last row is the crossing of fast transistors, low supply, 85 C and best-case passives that ``{records.CONFIG}`` adds. {source_sentence(chosen)}
+The phase margin (PM), gain margin (GM) and unity-gain frequency (UGF) come from the openloop bench, which closes the loop at DC through 1 GH, opens it in AC and loads the output with 20 kOhm and the load shown (0 pF is a 0 F capacitor, which leaves the 20 kOhm alone). {crossing_sentence(variant)}{source_sentence(chosen)}
 
 """
     text += records.table(["Corner", "Load", "PM (deg)", "GM (dB)", "UGF (MHz)"], rows)
     text += "\n"
+    count = records.spelled(len(variant.corners))
     if margins:
         where, value = records.worst(margins, "min")
-        text += f"At the five corners the least phase margin is {records.fmt(value)} deg ({where})"
+        text += f"At the {count} corners the least phase margin is {records.fmt(value)} deg ({where})"
         if gains:
             gain_where, gain_value = records.worst(gains, "min")
             text += f", and the least gain margin is {records.fmt(gain_value)} dB ({gain_where})"
         text += ". "
     else:
-        text += "No phase margin was read at the five corners. "
+        text += f"No phase margin was read at the {count} corners. "
     if low:
         text += f"The phase margin falls below {least:g} deg at {', '.join(low)}. "
     elif margins:
-        text += f"Every phase margin at the five corners is at least {least:g} deg. "
+        text += f"Every phase margin at the {count} corners is at least {least:g} deg. "
     text += (f"Note that the specification's phase-margin row ({least:g} deg) states {stated} only, "
              "so the other loads are given for your information.\n")
     return text
 
 
-def supply_section(cases, limits):
-    settings = corner_settings(limits)
+def supply_section(cases, variant):
+    limits = variant.settings
+    settings = variant.corner_settings
     chosen = [case for case in cases if case["bench"] == "hold"]
     rows = [[case["corner"], f"{settings[case['corner']]['vdd']:.2f}", settings[case["corner"]]["temp"],
              cell(case, "idd_ua")] for case in chosen]
@@ -153,17 +177,17 @@ The supply current is taken from the hold bench, with the follower at mid-rail i
     return text
 
 
-def page(cases, limits, elapsed):
+def page(cases, variant, elapsed):
     text = records.heading("Operating range", "=")
     text += f"""
-hiprailbuffer is a unity-gain follower. This page gives you the input range over which it follows, the loads that it drives stably, and its supply current, at the five corners of the specification. Unless a table says otherwise, the follower runs from 5 uA of IREF with 10 MOhm in parallel.
+{variant.name} is a unity-gain follower. This page gives you the input range over which it follows, the loads that it drives stably, and its supply current, at the {records.spelled(len(variant.corners))} corners of the specification. Unless a table says otherwise, the follower runs from 5 uA of IREF with 10 MOhm in parallel.
 
-This page is generated by ``make datasheet-records`` (``python3 benches/datasheet.py``) from {records.revision()}. Each bench was run by ``signoff sim {records.CONFIG} BENCH --corner CORNER [--at cload=LOAD] --out DIR``, one corner and load a run. The {len(cases)} runs took {elapsed:.0f} s. A run that did not complete reads ``failed`` and is listed at the end of the page, and a figure that the bench did not print reads ``missing``.
+This page is generated by ``{variant.command("datasheet-records")}`` (``python3 records/datasheet.py {variant.config}``) from {records.revision()}. Each bench was run by ``signoff sim {variant.crossings} BENCH --corner CORNER [--at cload=LOAD] --out DIR``, one corner and load a run. The {len(cases)} runs took {elapsed:.0f} s. A run that did not complete reads ``failed`` and is listed at the end of the page, and a figure that the bench did not print reads ``missing``.
 
 """
-    text += input_section(cases, limits) + "\n"
-    text += load_section(cases, limits) + "\n"
-    text += supply_section(cases, limits)
+    text += input_section(cases, variant) + "\n"
+    text += load_section(cases, variant) + "\n"
+    text += supply_section(cases, variant)
     text += records.failed_section(cases)
     return text
 
@@ -180,19 +204,31 @@ def problems_of(cases):
     return found
 
 
-def main():
-    started = time.monotonic()
-    limits = records.load_limits()
+def main(arguments=None):
+    parser = records.argument_parser("Record the input range, the stable loads and the supply current of a variant.")
+    options = parser.parse_args(arguments)
+    variant = records.variant_of(parser, options.config)
+    try:
+        work = jobs(variant)
+    except records.ConfigError as error:
+        parser.error(str(error))
+    out = out_folder(variant)
+    if options.list:
+        for bench, corner, load in work:
+            records.progress(f"{bench} {corner}" + (f" {load}" if load else ""))
+        records.progress(f"{len(work)} runs through {variant.crossings} in {out}, "
+                         f"page {variant.page('operating_range.rst')}")
+        return 0
 
     # Run every bench at every corner, two runs at a time
-    shutil.rmtree(OUT, ignore_errors=True)
-    work = jobs()
-    records.progress(f"{len(work)} runs in {OUT}")
+    started = time.monotonic()
+    shutil.rmtree(out, ignore_errors=True)
+    records.progress(f"{len(work)} runs in {out}")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        cases = list(pool.map(run_case, work))
+        cases = list(pool.map(lambda job: run_case(variant, job), work))
 
     # Write the page, then report what is missing
-    records.write_page("operating_range.rst", page(cases, limits, time.monotonic() - started))
+    records.write_page(variant, "operating_range.rst", page(cases, variant, time.monotonic() - started))
     return records.exit_status(problems_of(cases))
 
 

@@ -6,17 +6,21 @@ import subprocess
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 
-HEADER = """* {title}, tt, 1.2 V, 27 C
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-"""
+TYPICAL = {"vdd": 1.2, "temp": 27}
 
 
-def header(title):
-    return HEADER.format(title=title, models=os.path.join(KIT, "models"))
+def header(title, corner=TYPICAL, hv=False):
+    """The models and settings of a typical corner, with the sg13_hv models only when asked for."""
+    models = os.path.join(KIT, "models")
+    lines = [f"* {title}, tt, {corner['vdd']:g} V, {corner['temp']:g} C",
+             f".lib {models}/cornerMOSlv.lib mos_tt"]
+    if hv:
+        lines.append(f".lib {models}/cornerMOShv.lib mos_tt")
+    lines += [f".lib {models}/cornerRES.lib res_typ",
+              f".lib {models}/cornerCAP.lib cap_typ",
+              f".temp {corner['temp']:g}",
+              f".param vdd={corner['vdd']:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def run(folder, text, timeout):
@@ -82,7 +86,10 @@ def run_bench(deck, cell_file, cell, folder, required, params=None, options=None
         unused = sorted(set(name.upper() for name in cell) - set(placed))
         if unused:
             raise RuntimeError(f"{deck} has no instance {', '.join(unused)}")
-    text = header(f"{os.path.basename(deck)} known-answer run")
+
+    # Load the sg13_hv models only where the deck or the cell uses them
+    body = "\n".join(lines) + open(cell_file).read()
+    text = header(f"{os.path.basename(deck)} known-answer run", hv="sg13_hv_" in body.lower())
     if options:
         text += f".option {options}\n"
     text += f".include {os.path.abspath(cell_file)}\n" + "\n".join(lines) + "\n"

@@ -1,5 +1,6 @@
 """Design records outside CI"""
 
+import argparse
 import math
 import os
 import re
@@ -7,14 +8,7 @@ import subprocess
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIG = "benches/crossings.toml"
-LIMITS = "signoff/hiprailbuffer.limits.toml"
-OWN_ROWS = "signoff/hiprailbuffer.toml"
-WORK = os.path.join(ROOT, "build", "records")
-
-LOCKED_CORNERS = ["tt_1p20V_27C", "ss_1p14V_m20C", "ss_1p14V_85C", "ff_1p32V_m20C", "ff_1p32V_85C"]
-CROSSINGS = ["ss_1p14V_m20C_bcs", "ff_1p14V_85C_bcs", "ff_1p14V_85C_wcs", "ff_1p32V_m20C_reswcs"]
-ALL_CORNERS = LOCKED_CORNERS + CROSSINGS
+DEFAULT_CONFIG = "signoff/hiprailbuffer.toml"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PROBE = re.compile(r"^\s*(@[\w.]+\[\w+\]|v\([\w.]+\))\s*=\s*(\S+)\s*$")
@@ -26,6 +20,10 @@ NETLIST_NOTE = re.compile(r"^Not a sign-off\. (.*?)(; runs in .*)?$")
 
 class LogError(Exception):
     """A simulation log that is missing, failed or can't be read"""
+
+
+class ConfigError(Exception):
+    """A configuration that is missing, garbled or lacks what the records need"""
 
 
 def progress(text):
@@ -244,17 +242,183 @@ def saturation_margin_mv(polarity, drain, source, vdsat):
     return 1000 * (drain_source(polarity, drain, source) - vdsat)
 
 
+# Configurations
+
+def project_path(path, root=ROOT):
+    """A configuration's path relative to the project, given from the project or from the working folder."""
+    if os.path.isabs(path):
+        return os.path.relpath(path, root)
+    if os.path.exists(os.path.join(root, path)) or not os.path.exists(path):
+        return os.path.normpath(path)
+    return os.path.relpath(os.path.abspath(path), root)
+
+
+def read_config(path, root=ROOT, within=()):
+    """A configuration with the files that it includes added in, as signoff reads it."""
+    full = os.path.join(root, path)
+    if not os.path.isfile(full):
+        raise ConfigError(f"no configuration {path}" + (f", included by {within[-1]}" if within else ""))
+    try:
+        with open(full, "rb") as handle:
+            settings = tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ConfigError(f"{path} is not valid TOML: {error}") from None
+    includes = settings.pop("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    if not isinstance(includes, list) or not all(isinstance(include, str) for include in includes):
+        raise ConfigError(f"{path}: include must name a file or a list of files")
+    merged = {}
+    for include in includes:
+        if include in within + (path,):
+            raise ConfigError(f"{path} includes {include} in a loop")
+        add_settings(merged, read_config(include, root, within + (path,)))
+    add_settings(merged, settings)
+    return merged
+
+
+def add_settings(into, extra):
+    """Add one file's settings to another's: arrays of tables add up and tables merge."""
+    for key, value in extra.items():
+        if isinstance(value, list) and isinstance(into.get(key), list):
+            into[key] = into[key] + value
+        elif isinstance(value, dict) and isinstance(into.get(key), dict):
+            add_settings(into[key], value)
+        else:
+            into[key] = value
+
+
+def read_corners(settings, path):
+    """The corners of a configuration, each with its name, process, supply and temperature."""
+    corners = settings.get("corner", [])
+    if not isinstance(corners, list) or not corners:
+        raise ConfigError(f"{path} has no [[corner]]")
+    for corner in corners:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+        if missing:
+            raise ConfigError(f"{path}: corner {corner.get('name', '?')} has no {', '.join(missing)}")
+    return corners
+
+
+class Variant:
+    """One variant of the buffer, as its sign-off configuration gives it
+
+    A variant with its schematics in circuit/NAME/ writes its pages to doc/NAME/, runs in build/NAME/
+    and takes its crossings from records/crossings_NAME.toml. The one in circuit/ uses doc/, build/
+    and records/crossings.toml.
+    """
+
+    def __init__(self, config, root=ROOT):
+        self.root = root
+        self.config = project_path(config, root)
+        self.settings = read_config(self.config, root)
+        self.name = self.settings.get("name", os.path.basename(self.config).removesuffix(".toml"))
+        corners = read_corners(self.settings, self.config)
+        self.corners = [corner["name"] for corner in corners]
+        self.corner_settings = {corner["name"]: corner for corner in corners}
+
+        # Take the one corner of typical process
+        typical = [corner["name"] for corner in corners if corner["process"] == "tt"]
+        if len(typical) != 1:
+            raise ConfigError(f"{self.config} has {len(typical)} corners with process tt, "
+                              "and the records need exactly one typical corner")
+        self.typical = typical[0]
+
+        # Place the pages, runs and crossings after the circuit folder
+        schematic = self.settings.get("library", {}).get("schematic")
+        if not isinstance(schematic, str) or "{cell}" not in schematic:
+            raise ConfigError(f"{self.config} has no [library] schematic with {{cell}} in it")
+        self.schematic_pattern = schematic
+        self.circuit = os.path.normpath(os.path.dirname(schematic))
+        folder = os.path.relpath(self.circuit, "circuit")
+        if folder.startswith(".."):
+            raise ConfigError(f"{self.config} takes its schematics from {self.circuit}, outside circuit/")
+        self.folder = "" if folder == "." else folder
+        self.pages = os.path.join("doc", self.folder) if self.folder else "doc"
+        self.build = os.path.join("build", self.folder) if self.folder else "build"
+        self.work = os.path.join(root, self.build, "records")
+        self.crossings = (f"records/crossings_{self.folder.replace(os.sep, '_')}.toml" if self.folder
+                          else "records/crossings.toml")
+        self._crossing_settings = None
+
+    @property
+    def slow_cold(self):
+        """The ss corner at the lowest temperature, and at the lowest supply among those."""
+        slow = [self.corner_settings[name] for name in self.corners if self.corner_settings[name]["process"] == "ss"]
+        if not slow:
+            raise ConfigError(f"{self.config} has no corner with process ss")
+        return min(slow, key=lambda corner: (corner["temp"], corner["vdd"]))["name"]
+
+    def crossing_settings(self):
+        """The settings of the crossings configuration, read once."""
+        if self._crossing_settings is None:
+            settings = read_config(self.crossings, self.root)
+            read_corners(settings, self.crossings)
+            library = settings.get("library", {}).get("schematic")
+            if library != self.schematic_pattern:
+                raise ConfigError(f"{self.crossings} takes its schematics from {library}, "
+                                  f"{self.config} from {self.schematic_pattern}")
+            self._crossing_settings = settings
+        return self._crossing_settings
+
+    @property
+    def crossing_corners(self):
+        """The corners that the crossings configuration adds to the locked ones."""
+        return [corner["name"] for corner in self.crossing_settings()["corner"] if corner["name"] not in self.corners]
+
+    @property
+    def all_corners(self):
+        return self.corners + self.crossing_corners
+
+    def bench_deck(self, bench):
+        """The deck of a bench as the crossings configuration names it."""
+        decks = [entry.get("deck") for entry in self.crossing_settings().get("bench", []) if entry.get("name") == bench]
+        if len(decks) != 1 or not decks[0]:
+            raise ConfigError(f"{self.crossings} has no single deck for the bench {bench}")
+        return decks[0]
+
+    def schematic(self, cell):
+        return self.schematic_pattern.format(cell=cell)
+
+    def command(self, target):
+        """The make command that writes a record of this variant."""
+        if self.config == DEFAULT_CONFIG:
+            return f"make {target}"
+        return f"make {target} CONFIG={self.config}"
+
+    def page(self, name):
+        return os.path.join(self.pages, name)
+
+
+def argument_parser(description):
+    """An argument parser that takes the configuration and a dry listing."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("config", help=f"sign-off configuration of the variant, such as {DEFAULT_CONFIG}")
+    parser.add_argument("--list", action="store_true", help="print the runs and stop")
+    return parser
+
+
+def variant_of(parser, config):
+    """The variant of a configuration, or stop with the parser's message."""
+    try:
+        return Variant(config)
+    except ConfigError as error:
+        parser.error(str(error))
+
+
+def volts(value):
+    """A supply as the pages write it, such as 1.14 or 3.0."""
+    text = f"{value:.2f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+def spelled(count):
+    """A small count in words, as the pages write it."""
+    words = ["no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven", "twelve"]
+    return words[count] if 0 <= count < len(words) else str(count)
+
+
 # Limits
-
-def load_limits():
-    """The locked limits, with the project's own rows of its configuration appended to their rows."""
-    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
-        limits = tomllib.load(handle)
-    with open(os.path.join(ROOT, OWN_ROWS), "rb") as handle:
-        own = tomllib.load(handle).get("spec", [])
-    limits["spec"] = limits.get("spec", []) + own
-    return limits
-
 
 def row_applies(row, corner, load=None):
     """Whether a limits row states this corner and load; signoff sim judges it anyway."""
@@ -272,7 +436,7 @@ def row_applies(row, corner, load=None):
 
 # signoff
 
-def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=CONFIG, root=ROOT):
+def simulate(bench, corner, out, config, at=None, samples=None, schematic=False, root=ROOT):
     """Run one bench through signoff sim on one core, in the project at root, and return its exit code and output."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
     for setting in ([at] if isinstance(at, str) else at or []):
@@ -289,13 +453,13 @@ def simulate(bench, corner, out, at=None, samples=None, schematic=False, config=
     return result.returncode, output
 
 
-def run_bench(bench, corner, out, at=None, config=CONFIG, log="run.log", schematic=False, root=ROOT):
+def run_bench(bench, corner, out, config, at=None, log="run.log", schematic=False, root=ROOT):
     """Run one bench at one corner and read the figures of its nominal run.
 
     Returns signoff's exit code and output, the run folder, the figures, and why the run
     failed (None when it did not).
     """
-    code, output = simulate(bench, corner, out, at=at, config=config, schematic=schematic, root=root)
+    code, output = simulate(bench, corner, out, config, at=at, schematic=schematic, root=root)
     result = {"code": code, "output": output, "folder": None, "figures": {}, "failed": None}
     folders = [path for name, path in run_folders(out, bench).items() if sample_number(name) is None]
     if len(folders) != 1:
@@ -332,15 +496,15 @@ def last_line(output):
 # Pages
 
 def revision():
-    """The commit of the worktree, marked when circuit/ or benches/ differ from it."""
+    """The commit of the worktree, marked when circuit/, benches/ or records/ differ from it."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "circuit", "benches"], cwd=ROOT,
+        changed = subprocess.run(["git", "status", "--porcelain", "circuit", "benches", "records"], cwd=ROOT,
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
-    return f"commit {commit}" + (" with uncommitted changes in circuit/ or benches/" if changed else "")
+    return f"commit {commit}" + (" with uncommitted changes in circuit/, benches/ or records/" if changed else "")
 
 
 def heading(text, mark):
@@ -369,11 +533,13 @@ def failed_section(cases):
                         [[case["bench"], case["corner"], case["load"] or "-", case["failed"]] for case in failed])
 
 
-def write_page(name, text):
-    path = os.path.join(ROOT, "doc", name)
+def write_page(variant, name, text):
+    page = variant.page(name)
+    path = os.path.join(variant.root, page)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
         handle.write(text)
-    progress(f"wrote doc/{name}")
+    progress(f"wrote {page}")
 
 
 def fmt(value, digits=4):

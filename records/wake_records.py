@@ -16,18 +16,25 @@ SEQUENCES = [
     ("short_wake", "PD low for 0.3 us only, then high", ["t_sleep=30.3u"]),
     ("short_sleep", "PD high for 0.3 us only at 40 us, then low again", ["t_wake2=40.3u"]),
 ]
-CORNERS = ["tt_1p20V_27C", "ss_1p14V_m20C"]
 LOADS = ["20p", "100p"]
 FIGURES = ["wake_us", "wake_kick_mv", "sleep_kick_mv", "end_error_mv"]
 
-OUT = os.path.join(records.WORK, "wake")
+
+def out_folder(variant):
+    return os.path.join(variant.work, "wake")
 
 
-def run_case(job):
+def jobs(variant):
+    """Every (sequence, corner, load) run, at typical and at the slow cold corner."""
+    corners = [variant.typical, variant.slow_cold]
+    return [(sequence, corner, load) for sequence in SEQUENCES for corner in corners for load in LOADS]
+
+
+def run_case(variant, job):
     """Run the wake deck for one sequence, corner and load."""
     sequence, corner, load = job
-    out = os.path.join(OUT, sequence[0], f"{corner}_{load}")
-    run = records.run_bench("wake", corner, out, at=[f"cload={load}"] + sequence[2])
+    out = os.path.join(out_folder(variant), sequence[0], f"{corner}_{load}")
+    run = records.run_bench("wake", corner, out, variant.crossings, at=[f"cload={load}"] + sequence[2])
     case = {"bench": "wake", "sequence": sequence[0], "corner": corner, "load": load,
             "figures": run["figures"], "failed": run["failed"], "note": records.netlist_note(run["output"])}
     records.progress(f"wake {sequence[0]} {corner} {load}: " + (case["failed"] or f"signoff exit {run['code']}"))
@@ -58,12 +65,25 @@ def page(cases, seconds):
     return text
 
 
-def main():
-    jobs = [(sequence, corner, load) for sequence in SEQUENCES for corner in CORNERS for load in LOADS]
+def main(arguments=None):
+    parser = records.argument_parser("Record the wake-up of a variant under other PD sequences.")
+    options = parser.parse_args(arguments)
+    variant = records.variant_of(parser, options.config)
+    try:
+        work = jobs(variant)
+    except records.ConfigError as error:
+        parser.error(str(error))
+    if options.list:
+        for sequence, corner, load in work:
+            records.progress(f"wake {sequence[0]} {corner} {load}")
+        records.progress(f"{len(work)} runs through {variant.crossings} in {out_folder(variant)}, "
+                         f"page {variant.page('wake.rst')}")
+        return 0
+
     start = time.time()
     with ThreadPoolExecutor(max_workers=4) as pool:
-        cases = list(pool.map(run_case, jobs))
-    records.write_page("wake.rst", page(cases, time.time() - start))
+        cases = list(pool.map(lambda job: run_case(variant, job), work))
+    records.write_page(variant, "wake.rst", page(cases, time.time() - start))
     problems = [f"{case['sequence']} {case['corner']} {case['load']}: {case['failed']}" for case in cases
                 if case["failed"]]
     return records.exit_status(problems)

@@ -1,0 +1,7 @@
+* Core test cell with a block of the 1.2 V name
+
+.include second_stage.sp
+
+.subckt hiprailbuffer_core VDD VSS INP INN OUT BP BN BPC BNC BPS SLEEP SLEEPB
+XSECOND INP OUT second_stage
+.ends hiprailbuffer_core

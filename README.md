@@ -130,15 +130,15 @@ make test
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is the case for the buffer's configuration while the wake kick is missed. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. On commit d595f5d that took 10 min 38 s on 8 cores. `signoff/hiprailbuffer_core.toml` gave SIGNOFF PASS, and `signoff/hiprailbuffer.toml` gave SIGNOFF OPEN, with 22 of its 26 rows met, the wake kick, the model's wake-up and the two load-range rows standing in `signoff/pending`, the stretch ripple row printed as missed, and its three faults caught. The longest part is the three faults, which rerun hold, openloop or powerdown at every corner (384 s), then the rows, among them the model bench and the wake bench at two loads (173 s).
 
-Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, `make pz` prints the closed-loop peaking record of the built circuit and of a variant at gm2 = 2 gmf, `make pair-caps` extracts the core and prints the wiring capacitance of INP and INN and their coupling to TAIL, `make plots` redraws the datasheet's open-loop, supply-rejection and settle plots from runs at typical, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS. `signoff sim signoff/hiprailbuffer.toml model --corner CORNER` fits the model at one corner and prints both settlings, and leaves the fitted parameter file `hiprailbuffer.params` in its run folder.
+Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one, `make pz` prints the closed-loop peaking record of the built circuit and of a variant at gm2 = 2 gmf (of the built circuit only with `CONFIG=signoff/hiprailbuffer_hv.toml`), `make pair-caps` extracts the core and prints the wiring capacitance of INP and INN and their coupling to TAIL, `make plots` redraws the datasheet's open-loop, supply-rejection and settle plots from runs at typical, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS. `signoff sim signoff/hiprailbuffer.toml model --corner CORNER` fits the model at one corner and prints both settlings, and leaves the fitted parameter file `hiprailbuffer.params` in its run folder.
 
-These records are run by hand, outside CI, and each rewrites its page under `doc/`:
+These records are run by hand, outside CI, and each rewrites its page under `doc/`. Each takes the configuration of a variant from `CONFIG`, which defaults to `signoff/hiprailbuffer.toml`. `make crossings CONFIG=signoff/hiprailbuffer_hv.toml` runs the same record on the 3.3 V variant at its own corners, with the crossings of `records/crossings_hv.toml`, in `build/hv/`, and writes `doc/hv/crossings.rst`. Where a record below names typical or ss, 1.14 V, -20 C, the 3.3 V variant takes its own typical and slow cold corners, tt_3p30V_27C and ss_3p00V_m20C. The records of the 1.2 V variant are:
 
-- `make crossings` runs openloop (0, 20, 100, 150 and 200 pF), hold, psrr and swing at the five corners and at the crossings that `benches/crossings.toml` adds, and writes `doc/crossings.rst` with the rows' verdicts and the project's own margins (about 210 s).
-- `make saturation` writes `benches/saturation.sp` from the devices in `circuit/`, runs it at the same corners, and writes VDS - VDSAT of every MOS device, the idle current of MP and MN against typical, the kick budget of entering power-down and the input headroom to `doc/saturation.rst` (about 10 s).
+- `make crossings` runs openloop (0, 20, 100, 150 and 200 pF), hold, psrr and swing at the five corners and at the crossings that `records/crossings.toml` adds, and writes `doc/crossings.rst` with the rows' verdicts and the project's own margins (about 210 s).
+- `make saturation` writes `benches/saturation.sp` from the devices in `circuit/` (`build/hv/saturation.sp` from `circuit/hv/` for the 3.3 V variant), runs it at the same corners, and writes VDS - VDSAT of every MOS device, the idle current of MP and MN against typical, the kick budget of entering power-down and the input headroom to `doc/saturation.rst` (about 10 s).
 - `make datasheet-records` runs the input-range bench, the openloop bench at 0, 20, 100, 150 and 200 pF, and hold's supply current at the five corners, and writes `doc/operating_range.rst` (about 110 s).
 - `make mismatch` runs the offset bench over 200 fixed-seed samples on the schematic and on the extracted core at typical, which give the offset sigma with its 95% interval and the supply-current spread, and 20 samples of psrr at ss, 1.14 V, -20 C, and writes `doc/mismatch.rst` (about 14 min).
-- `make ratio` runs openloop, settle and the saturation deck on the built circuit and on a copy with `benches/variants/literal_ratio.patch`, a second stage at gm2/gmf = 2, and writes `doc/ratio.rst` (about 1 min).
+- `make ratio` runs openloop, settle and the saturation deck on the built circuit and on a copy with `records/variants/literal_ratio.patch`, a second stage at gm2/gmf = 2, and writes `doc/ratio.rst` (about 1 min). The patch is written for `circuit/`, so this record refuses any other configuration.
 - `make wake-records` runs the wake bench at typical and at ss, 1.14 V, -20 C with 20 pF and 100 pF, with the rows' PD sequence, with the 50 mV, 10 MHz ripple on VDD, with PD falling right after power-up, and with PD pulses of 0.3 us, and writes `doc/wake.rst` (about 3 min).
 
 ## Layout of the repository
@@ -148,7 +148,8 @@ These records are run by hand, outside CI, and each rewrites its page under `doc
 | `circuit/` | one hand-written SPICE subcircuit a block, with the top `hiprailbuffer.sp` |
 | `layout/` | the script that draws the core, `kit_pcells.py`, which loads the kit's PCells for it and for the cell-name test, the script that pictures it, and `rules.py`, which measures LU.b and the wide-metal spacing on a built GDS |
 | `model/` | the real-number SystemVerilog model, its step testbench, its runner and settle measure, the fit, and an example parameter file |
-| `benches/` | ngspice decks, one a bench, the model's command bench with its decks in `benches/model/`, the `.pz` record script, the literal-ratio variant in `benches/variants/`, the small module that runs ngspice at typical outside `signoff`, and the scripts and configuration of the records |
+| `benches/` | ngspice decks, one a bench, and the model's command bench with its decks in `benches/model/` |
+| `records/` | the scripts of the records with their shared module `records.py`, the configurations of the crossings for each variant, the literal-ratio variant in `records/variants/`, and `ngspice_tt.py`, the small module that runs ngspice at typical outside `signoff` for the `.pz` record and the known-answer tests |
 | `signoff/` | the configurations of the buffer and of the drawn core, the locked limits and the pending list |
 | `tests/` | the project's own tests, the helpers that several of them share in `tests/checks.py`, their test cells in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, its plots, design notes, the design review table and the generated records |
