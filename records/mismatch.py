@@ -16,7 +16,6 @@ NETLISTS = {"offset_extracted": "extracted core", "offset_schematic": "schematic
 # The offset row's own sample count in the locked limits, and the supply current against its row
 ROW_SAMPLES = 50
 CURRENT_SAMPLES = 50
-CURRENT_RUN = "offset_extracted"
 CURRENT_LIMIT_UA = 220.0
 
 # Least DC supply rejection that the project holds itself to
@@ -31,12 +30,22 @@ def out_folder(variant):
 
 
 def runs(variant):
-    """The runs, longest first: (key, bench, corner, samples, schematic, figures)."""
-    return [
-        ("offset_extracted", "offset", variant.typical, 200, False, ["offset_mv", "idd_ua"]),
-        ("offset_schematic", "offset", variant.typical, 200, True, ["offset_mv", "idd_ua"]),
-        ("psrr", "psrr", variant.slow_cold, 20, False, ["psrr_dc_db", "psrr_100k_db"]),
-    ]
+    """The runs, longest first: (key, bench, corner, samples, schematic, figures).
+
+    A variant whose core is not drawn yet has its schematic only, so its offset runs once."""
+    offsets = [("offset_schematic", "offset", variant.typical, 200, True, ["offset_mv", "idd_ua"])]
+    if variant.drawn:
+        offsets.insert(0, ("offset_extracted", "offset", variant.typical, 200, False, ["offset_mv", "idd_ua"]))
+    return offsets + [("psrr", "psrr", variant.slow_cold, 20, not variant.drawn, ["psrr_dc_db", "psrr_100k_db"])]
+
+
+def current_run(variant):
+    """The run whose supply current the project judges: the extracted core where there is one."""
+    return "offset_extracted" if variant.drawn else "offset_schematic"
+
+
+def netlist_words(variant):
+    return "the extracted core" if variant.drawn else "the schematic"
 
 
 def signoff_spread(output):
@@ -141,13 +150,22 @@ def interval_text(stats):
 
 # Page
 
-def offset_section(results, count, typical):
+def offset_section(results, count, typical, variant):
     low, high = records.sigma_interval(1.0, ROW_SAMPLES)
+    if variant.drawn:
+        runs_sentence = (f"It was run at {typical} on the schematic (``--schematic``) and on the extracted core, "
+                         f"with {count} samples each.")
+        extraction_sentence = ("The extraction gives one device a finger, so the kit's mismatch draws of a seed "
+                               "land on other devices than in the schematic, and only the two distributions compare.")
+    else:
+        runs_sentence = (f"It was run at {typical} on the schematic (``--schematic``) with {count} samples, "
+                         "because this core is not drawn yet.")
+        extraction_sentence = ""
     text = records.heading("Input offset", "-")
     text += f"""
-The offset bench ramps the supply from 0 in 1 us, holds INP at mid-rail through 1 kOhm with 100 pF and 20 kOhm on the output, and averages OUT - INP over 9 to 10 us. It was run at {typical} on the schematic (``--schematic``) and on the extracted core, with {count} samples each. Sigma is the sample standard deviation (n - 1), and its interval is the 95% confidence interval for a normal population (chi-square with n - 1 degrees of freedom).
+The offset bench ramps the supply from 0 in 1 us, holds INP at mid-rail through 1 kOhm with 100 pF and 20 kOhm on the output, and averages OUT - INP over 9 to 10 us. {runs_sentence} Sigma is the sample standard deviation (n - 1), and its interval is the 95% confidence interval for a normal population (chi-square with n - 1 degrees of freedom).
 
-The offset row in CI (at most 2 mV) is judged on {ROW_SAMPLES} samples, which are seeds 1 to {ROW_SAMPLES} of the extracted run. A sigma from {ROW_SAMPLES} samples carries about {100 / math.sqrt(2 * (ROW_SAMPLES - 1)):.0f}% of uncertainty (one standard error), and its 95% interval spans {100 * (low - 1):.0f}% to +{100 * (high - 1):.0f}% of the sigma. The extraction gives one device a finger, so the kit's mismatch draws of a seed land on other devices than in the schematic, and only the two distributions compare.
+The offset row in CI (at most 2 mV) is judged on {ROW_SAMPLES} samples, which are seeds 1 to {ROW_SAMPLES} of the run on {netlist_words(variant)}. A sigma from {ROW_SAMPLES} samples carries about {100 / math.sqrt(2 * (ROW_SAMPLES - 1)):.0f}% of uncertainty (one standard error), and its 95% interval spans {100 * (low - 1):.0f}% to +{100 * (high - 1):.0f}% of the sigma. {extraction_sentence}
 
 """
     rows = []
@@ -180,13 +198,13 @@ The offset row in CI (at most 2 mV) is judged on {ROW_SAMPLES} samples, which ar
     return text
 
 
-def current_section(results, typical):
+def current_section(results, typical, variant):
     text = "\n" + records.heading("Supply current", "-")
-    result = next((result for result in results if result["key"] == CURRENT_RUN), None)
+    result = next((result for result in results if result["key"] == current_run(variant)), None)
     total = result["count"] if result else CURRENT_SAMPLES
     count = min(CURRENT_SAMPLES, total)
     text += f"""
-The supply current (``idd_ua``, IREF and its 10 MOhm included) is averaged by the offset bench over the same microsecond as the offset, at {typical} on the extracted core. The project holds mean + 3 sigma over seeds 1 to {count} to at most {CURRENT_LIMIT_UA:.0f} uA, the limit of the supply-current row. All {total} seeds are given as well, because their spread is the better estimate.
+The supply current (``idd_ua``, IREF and its 10 MOhm included) is averaged by the offset bench over the same microsecond as the offset, at {typical} on {netlist_words(variant)}. The project holds mean + 3 sigma over seeds 1 to {count} to at most {CURRENT_LIMIT_UA:.0f} uA, the limit of the supply-current row. All {total} seeds are given as well, because their spread is the better estimate.
 
 """
     rows = []
@@ -207,7 +225,7 @@ The supply current (``idd_ua``, IREF and its 10 MOhm included) is averaged by th
     return text
 
 
-def psrr_section(results, limits):
+def psrr_section(results, limits, variant):
     text = "\n" + records.heading("Supply rejection", "-")
     rows = []
     margins = []
@@ -215,7 +233,7 @@ def psrr_section(results, limits):
         if result["bench"] != "psrr":
             continue
         text += f"""
-The psrr bench was run at {result['corner']}, its worst corner, on the extracted core with {result['count']} samples.
+The psrr bench was run at {result['corner']}, the slow cold corner, on {netlist_words(variant)} with {result['count']} samples.
 
 """
         for name in result["names"]:
@@ -304,9 +322,9 @@ This page is generated by ``{variant.command("mismatch")}`` (``records/mismatch.
         text += f"\nThis page was written with ``--samples {reduced}``, fewer samples than the record holds.\n"
     text += "\n"
     count = max((result["count"] for result in results if result["key"] in NETLISTS), default=0)
-    text += offset_section(results, count, variant.typical)
-    text += current_section(results, variant.typical)
-    text += psrr_section(results, variant.settings)
+    text += offset_section(results, count, variant.typical, variant)
+    text += current_section(results, variant.typical, variant)
+    text += psrr_section(results, variant.settings, variant)
     text += samples_section(results, variant.typical)
     text += failed_section(results)
     return text
@@ -367,7 +385,7 @@ def main(arguments=None):
             if "nominal" not in result["failed"] and name not in result["nominal"]:
                 problems.append(f"{result['key']} nominal: {name} missing")
         problems += [f"{result['key']} {sample}: failed, {reason}" for sample, reason in result["failed"].items()]
-    current = next(result for result in results if result["key"] == CURRENT_RUN)
+    current = next(result for result in results if result["key"] == current_run(variant))
     for last in sorted({min(CURRENT_SAMPLES, current["count"]), current["count"]}):
         values = values_of(current, "idd_ua", last)
         if len(values) >= 2:

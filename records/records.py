@@ -337,6 +337,7 @@ class Variant:
         self.pages = os.path.join("doc", self.folder) if self.folder else "doc"
         self.build = os.path.join("build", self.folder) if self.folder else "build"
         self.work = os.path.join(root, self.build, "records")
+        self.drawn = any(isinstance(cell, dict) and cell.get("layout") for cell in self.settings.get("cell", []))
         self.crossings = (f"records/crossings_{self.folder.replace(os.sep, '_')}.toml" if self.folder
                           else "records/crossings.toml")
         self._crossing_settings = None

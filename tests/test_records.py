@@ -367,6 +367,21 @@ def test_current_spread():
     fails(lambda: mismatch.current_spread([200.0], 220.0), "one sample", (ValueError,))
 
 
+def test_mismatch_netlists():
+    drawn = records.Variant(records.DEFAULT_CONFIG)
+    schematic_only = records.Variant("signoff/hiprailbuffer_hv.toml")
+    if not drawn.drawn or schematic_only.drawn:
+        raise AssertionError(f"drawn reads {drawn.drawn} for 1.2 V and {schematic_only.drawn} for hv")
+    keys = [job[0] for job in mismatch.runs(drawn)]
+    if keys != ["offset_extracted", "offset_schematic", "psrr"] or mismatch.current_run(drawn) != "offset_extracted":
+        raise AssertionError(f"1.2 V runs {keys}, supply current from {mismatch.current_run(drawn)}")
+    jobs = mismatch.runs(schematic_only)
+    if [job[0] for job in jobs] != ["offset_schematic", "psrr"] or not all(job[4] for job in jobs):
+        raise AssertionError(f"hv runs {jobs}, which must all be on the schematic")
+    if mismatch.current_run(schematic_only) != "offset_schematic":
+        raise AssertionError("the hv supply current is not taken from the schematic run")
+
+
 def test_mismatch_samples():
     logs = {None: "offset_mv = 1.0e-01\nidd_ua = 1.9e+02\n",
             1: "offset_mv = 5.0e-01\nidd_ua = 2.0e+02\n",
@@ -391,7 +406,7 @@ def test_mismatch_samples():
     text = mismatch.failed_section([result])
     if "2.0e-01x" not in text or "no run folder" not in text:
         raise AssertionError(f"the failed seeds are not listed: {text}")
-    current = mismatch.current_section([result], TYPICAL).splitlines()
+    current = mismatch.current_section([result], TYPICAL, variant).splitlines()
     if not any(line.startswith("1 to 5 ") and line.split()[3] == "2" for line in current):
         raise AssertionError(f"the supply current row does not read 2 of 5 seeds: {current}")
     table = mismatch.samples_section([result], TYPICAL)
@@ -659,7 +674,7 @@ def test_case_lists():
 TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_idle_current, test_transient_currents,
          test_logs, test_signoff_output, test_statistics, test_regularized_gamma, test_chi_square_quantile,
          test_sigma_interval, test_worst, test_worst_by_group, test_load_minima, test_row_scope, test_current_spread,
-         test_mismatch_samples, test_crossings_page, test_kick_budget, test_known_configs, test_refused_configs,
+         test_mismatch_netlists, test_mismatch_samples, test_crossings_page, test_kick_budget, test_known_configs, test_refused_configs,
          test_case_lists]
 
 
