@@ -6,7 +6,7 @@ TYPICAL := tt_1p20V_27C
 BENCHES := hold openloop swing psrr settle offset noise ripple bias_step powerdown wake
 PYTHON ?= python3
 
-.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz ratio crossings datasheet-records saturation mismatch wake-records plots layout layout-plot pair-caps test test-openloop test-bias-step test-benches test-ratio test-records test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-hv-names test-datasheet signoff clean
+.PHONY: follower benches $(addprefix bench-,$(BENCHES)) pz ratio crossings datasheet-records saturation stress mismatch wake-records plots layout layout-plot pair-caps test test-openloop test-bias-step test-benches test-ratio test-records test-stress test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-hv-names test-datasheet signoff clean
 
 # Run the follower at typical and print its figures
 follower: bench-hold
@@ -37,6 +37,10 @@ datasheet-records: layout
 saturation: layout
 	python3 records/saturation.py $(CONFIG)
 
+# Record the largest VGS, VDS, VGD and VBS of every MOS device through settling, wake-up and power-up
+stress: layout
+	python3 records/stress.py $(CONFIG)
+
 # Record the mismatch spread of offset, supply current and supply rejection
 mismatch: layout
 	python3 records/mismatch.py $(CONFIG)
@@ -64,7 +68,7 @@ pair-caps: layout
 	$(PYTHON) layout/pair_caps.py build/extracted/hiprailbuffer_core.spice
 
 # Run the own tests, then every configuration, then show what is open
-test: test-openloop test-bias-step test-benches test-ratio test-records test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-hv-names test-datasheet signoff
+test: test-openloop test-bias-step test-benches test-ratio test-records test-stress test-model test-model-bench test-fit test-rules test-pair-caps test-layout-hash test-cell-names test-hv-names test-datasheet signoff
 
 test-openloop:
 	python3 tests/test_openloop.py
@@ -80,6 +84,9 @@ test-ratio:
 
 test-records:
 	python3 tests/test_records.py
+
+test-stress:
+	python3 tests/test_stress.py
 
 test-model:
 	python3 tests/test_model.py

@@ -178,6 +178,103 @@ def test_transient_currents():
     fails(lambda: saturation.deck(small), "no output stage", (KeyError,))
 
 
+# Output devices at the rails
+
+def rail_log(held, vdd=3.0, out_low=0.15, out_high=2.85, points=None):
+    """A rail run's log, with each device's (ids, vdss) in A and V from points, keyed (hold, MP or MN)."""
+    points = points or {}
+    lines = [f"v(vdd) = {vdd}", f"v(mid) = {vdd / 2}", f"v(outl) = {out_low}", f"v(outh) = {out_high}",
+             "v(xdutl.xcore.gp) = 2.0", "v(xdutl.xcore.gn) = 0.7", "v(xduth.xcore.gp) = 1.9",
+             "v(xduth.xcore.gn) = 0.6"]
+    for hold, devices in held.items():
+        for device, short in zip(devices, ("MP", "MN")):
+            current, vdsat = points.get((hold, short), (1e-4, 0.1))
+            quantities = {"vds": 0.0, "vgs": 0.0, "vdss": vdsat, "vth": 0.5, "ids": current, "cgdol": 1e-14}
+            lines += [f"@{device['instance']}[{name}] = {value}" for name, value in quantities.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_rails():
+    with tempfile.TemporaryDirectory() as folder:
+        variant = hv_project(folder)
+        close(saturation.rail_supply(variant), 3.0, 0, "hv swing supply")
+        held = saturation.rail_devices(saturation.read_subckts(saturation.circuit_files(variant)))
+        deck = saturation.rail_deck(held, variant.circuit, saturation.top_file(variant)).splitlines()
+        for line in ("XDUTL vdd 0 inpl innl outl irefl pd hiprailbuffer", "VSHL outl shl {0.15 - vdd/2}",
+                     "print v(outh)", "print v(xdutl.xcore.gn)", "print @n.xduth.xcore.xout.xmp.nsg13_hv_pmos[vdss]"):
+            if line not in deck:
+                raise AssertionError(f"the rail deck lacks '{line}'")
+
+        # Work VSD and VDS out from OUT at 3.0 V: MN at 150 mV against 120 mV, MP at 150 mV against 170 mV
+        points = {("low", "MN"): (1.04e-4, 0.12), ("high", "MP"): (-1.6e-4, 0.17)}
+        rows = saturation.rail_rows(records.probes(rail_log(held, points=points)), held, 3.0)
+        mp, mn = saturation.OUTPUT_DEVICES
+        low, high = rows["low"], rows["high"]
+        close(low["points"][mn]["vds_mv"], 150.0, 1e-9, "MN VDS at the low rail")
+        close(low["points"][mp]["vds_mv"], 2850.0, 1e-9, "MP VSD at the low rail")
+        close(low["points"][mn]["margin_mv"], 30.0, 1e-9, "MN margin at the low rail")
+        close(low["points"][mn]["id_ua"], 104.0, 1e-9, "MN current at the low rail")
+        close(low["load_ua"], 67.5, 1e-9, "load current at the low rail")
+        close(high["points"][mp]["vds_mv"], 150.0, 1e-9, "MP VSD at the high rail")
+        close(high["points"][mp]["margin_mv"], -20.0, 1e-9, "MP margin at the high rail")
+        close(high["points"][mn]["vds_mv"], 2850.0, 1e-9, "MN VDS at the high rail")
+        if not low["saturated"] or high["saturated"] or not low["held"] or not high["held"]:
+            raise AssertionError(f"saturated {low['saturated']}, {high['saturated']}; held {low['held']}, {high['held']}")
+        shifted = saturation.rail_rows(records.probes(rail_log(held, out_high=2.8)), held, 3.0)
+        if shifted["high"]["held"] or not shifted["low"]["held"]:
+            raise AssertionError("OUT 50 mV off VDD - 0.15 V reads as held")
+        fails(lambda: saturation.rail_rows(records.probes(rail_log(held, vdd=3.6)), held, 3.0), "run at 3.6 V")
+        short = rail_log(held).replace("v(outh) = 2.85\n", "")
+        fails(lambda: saturation.rail_rows(records.probes(short), held, 3.0), "no high output", (KeyError,))
+
+        # Take the least margin of the carrying device in both orders, and skip a failed corner
+        def result(corner, mn_vdsat, mp_vdsat, failed=None):
+            log = rail_log(held, points={("low", "MN"): (1e-4, mn_vdsat), ("high", "MP"): (-1e-4, mp_vdsat)})
+            return {"corner": corner, "failed": failed, "note": None,
+                    "rows": {} if failed else saturation.rail_rows(records.probes(log), held, 3.0)}
+        results = [result("ss_3p00V_m20C", 0.12, 0.17), result("ff_3p60V_85C", 0.138, 0.145),
+                   result("tt_3p30V_27C", 0.0, 0.0, failed="timestep too small")]
+        for order in (results, results[::-1]):
+            corner, margin = saturation.rail_margins(order, "low")
+            if corner != "ff_3p60V_85C":
+                raise AssertionError(f"least MN margin at {corner}")
+            close(margin, 12.0, 1e-9, "least MN margin")
+            corner, margin = saturation.rail_margins(order, "high")
+            if corner != "ss_3p00V_m20C":
+                raise AssertionError(f"least MP margin at {corner}")
+            close(margin, -20.0, 1e-9, "least MP margin")
+        if saturation.rail_margins(results[2:], "low") is not None:
+            raise AssertionError("a margin from a failed corner")
+        text = saturation.rail_section(results, 3.0, variant)
+        failed = [line for line in text.splitlines() if line.startswith("tt_3p30V_27C ")]
+        if len(failed) != 2 or any(line.split().count("failed") != 9 for line in failed):
+            raise AssertionError(f"the failed corner's rows: {failed}")
+        if "67.5 uA" not in text or "below VDSAT at ss_3p00V_m20C (high)" not in text:
+            raise AssertionError("the rail section misses the load current or the unsaturated MP")
+
+        # Fail a run whose log is missing, garbled or short
+        keep = records.simulate
+        try:
+            for logs, label in [({}, "no log"), ({None: rail_log(held).replace("3.0", "3.0x")}, "garbled log"),
+                                ({None: short}, "short log"), ({None: rail_log(held) + "Error: bad\n"}, "error")]:
+                records.simulate, variant.work = fake_signoff(logs), os.path.join(folder, label.replace(" ", "_"))
+                run = saturation.run_rails(variant, ("ss_3p00V_m20C", held, 3.0))
+                if not run["failed"] or run["rows"]:
+                    raise AssertionError(f"{label}: the rail run reads as good")
+            records.simulate, variant.work = fake_signoff({None: rail_log(held)}), os.path.join(folder, "good")
+            if saturation.run_rails(variant, ("ss_3p00V_m20C", held, 3.0))["failed"]:
+                raise AssertionError("a good rail run reads as failed")
+        finally:
+            records.simulate = keep
+
+        # Refuse swing rows at two supplies
+        write(folder, "two.toml", 'include = "signoff/hiprailbuffer_hv.toml"\n[[spec]]\nname = "extra"\n'
+                                  'figure = "swing.gain_low_db"\nmin = 60\nat = {vdd = 3.3}\n')
+        fails(lambda: saturation.rail_supply(records.Variant("two.toml", root=folder)), "two swing supplies",
+              (records.ConfigError,))
+    close(saturation.rail_supply(records.Variant(records.DEFAULT_CONFIG)), 1.14, 0, "1.2 V swing supply")
+
+
 # Logs and signoff output
 
 def test_logs():
@@ -675,7 +772,7 @@ TESTS = [test_saturation_margin, test_operating_point, test_flatten, test_idle_c
          test_logs, test_signoff_output, test_statistics, test_regularized_gamma, test_chi_square_quantile,
          test_sigma_interval, test_worst, test_worst_by_group, test_load_minima, test_row_scope, test_current_spread,
          test_mismatch_netlists, test_mismatch_samples, test_crossings_page, test_kick_budget, test_known_configs, test_refused_configs,
-         test_case_lists]
+         test_case_lists, test_rails]
 
 
 def main():

@@ -122,7 +122,7 @@ Run the main job, the follower at the typical corner, which prints its figures:
 make follower
 ```
 
-Run the tests, which are the known-answer tests of the openloop, bias_step, settle, psrr, hold, swing, powerdown and wake benches, the tests of the records and of the ratio record, of the model and its measures, of the model bench, of the model's fit, of the input-range bench and the plots' curve reading, of the kit-rule script (which then measures the built core), of the pair-capacitance measure (which then measures the extracted core), a check that two builds of the layout give one sha256, and a check that the core's GDS shares no cell name with a macro of bare kit cells, then draw the core (`make layout`, which writes `build/gds/hiprailbuffer_core.gds`), run `signoff run` on each configuration in `signoff/`, and print `signoff/pending`:
+Run the tests, which are the known-answer tests of the openloop, bias_step, settle, psrr, hold, swing, powerdown and wake benches, the tests of the records, of the stress record and of the ratio record, of the model and its measures, of the model bench, of the model's fit, of the input-range bench and the plots' curve reading, of the kit-rule script (which then measures the built core), of the pair-capacitance measure (which then measures the extracted core), a check that two builds of the layout give one sha256, and a check that the core's GDS shares no cell name with a macro of bare kit cells, then draw the core (`make layout`, which writes `build/gds/hiprailbuffer_core.gds`), run `signoff run` on each configuration in `signoff/`, and print `signoff/pending`:
 
 ```
 make test
@@ -135,7 +135,8 @@ Other targets: `make benches` runs each bench once at typical, `make bench-NAME`
 These records are run by hand, outside CI, and each rewrites its page under `doc/`. Each takes the configuration of a variant from `CONFIG`, which defaults to `signoff/hiprailbuffer.toml`. `make crossings CONFIG=signoff/hiprailbuffer_hv.toml` runs the same record on the 3.3 V variant at its own corners, with the crossings of `records/crossings_hv.toml`, in `build/hv/`, and writes `doc/hv/crossings.rst`. Where a record below names typical or ss, 1.14 V, -20 C, the 3.3 V variant takes its own typical and slow cold corners, tt_3p30V_27C and ss_3p00V_m20C. The records of the 1.2 V variant are:
 
 - `make crossings` runs openloop (0, 20, 100, 150 and 200 pF), hold, psrr and swing at the five corners and at the crossings that `records/crossings.toml` adds, and writes `doc/crossings.rst` with the rows' verdicts and the project's own margins (about 210 s).
-- `make saturation` writes `benches/saturation.sp` from the devices in `circuit/` (`build/hv/saturation.sp` from `circuit/hv/` for the 3.3 V variant), runs it at the same corners, and writes VDS - VDSAT of every MOS device, the idle current of MP and MN against typical, the kick budget of entering power-down and the input headroom to `doc/saturation.rst` (about 10 s).
+- `make saturation` writes `benches/saturation.sp` from the devices in `circuit/` (`build/hv/saturation.sp` from `circuit/hv/` for the 3.3 V variant), runs it at the same corners, and writes VDS - VDSAT of every MOS device, the idle current of MP and MN against typical, the kick budget of entering power-down and the input headroom to `doc/saturation.rst`. It also writes `build/saturation_rails.sp` (`build/hv/` for the 3.3 V variant), which holds OUT 0.15 V from each rail by a DC shift in an opened loop as the swing bench does, runs it at the five corners with the supply of the swing rows (1.14 V, or 3.0 V for the 3.3 V variant), and adds the current, VDS and VDSAT of MP and MN at each rail to the page (about 20 s).
+- `make stress` writes `build/stress_settle.sp`, `build/stress_wake.sp` and `build/stress_power_up.sp` from the devices in `circuit/` (in `build/hv/` from `circuit/hv/` for the 3.3 V variant). It runs the settle step, the wake bench's PD sequence at 20 pF and 100 pF, and a power-up with PD low at 20 pF and 100 pF, each fed as the wake bench feeds the buffer, at the ff corners of the highest supply. It writes the largest VGS, VDS, VGD and VBS of every MOS device, with the run and time where each was seen, to `doc/stress.rst`. An sg13_lv figure is set beside the corner's supply and an sg13_hv figure beside the 3.3 V for which the kit states its thick-oxide parameters, and a figure above it is flagged (about 25 s).
 - `make datasheet-records` runs the input-range bench, the openloop bench at 0, 20, 100, 150 and 200 pF, and hold's supply current at the five corners, and writes `doc/operating_range.rst` (about 110 s).
 - `make mismatch` runs the offset bench over 200 fixed-seed samples on the schematic and on the extracted core at typical, which give the offset sigma with its 95% interval and the supply-current spread, and 20 samples of psrr at ss, 1.14 V, -20 C, and writes `doc/mismatch.rst` (about 14 min).
 - `make ratio` runs openloop, settle and the saturation deck on the built circuit and on a copy with `records/variants/literal_ratio.patch`, a second stage at gm2/gmf = 2, and writes `doc/ratio.rst` (about 1 min). The patch is written for `circuit/`, so this record refuses any other configuration.
