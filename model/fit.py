@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 
-KEYS = ["a0_db", "f1_hz", "f2_hz", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us", "out_high_v", "out_low_v",
+KEYS = ["a0_db", "f1_hz", "f2_hz", "q2", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us", "out_high_v", "out_low_v",
         "supply_in", "supply_zero_hz", "supply_out", "supply_out_hz", "idd_ua", "pd_current_ua", "wake_delay_us"]
 
 
@@ -70,9 +70,10 @@ def two_signals(path):
     return signals(path, 2)
 
 
-def three_poles(frequency, a0, f1, f2, f3):
-    s = 1j * np.asarray(frequency)
-    return a0 / ((1 + s / f1) * (1 + s / f2) * (1 + s / f3))
+def open_loop(frequency, a0, f1, f2, q2, f3):
+    """A0 / ((1 + s/w1) (1 + s/(q2 w2) + (s/w2)^2) (1 + s/w3)), the model's loop gain."""
+    s = 1j * np.asarray(frequency, dtype=float)
+    return a0 / ((1 + s / f1) * (1 + s / (q2 * f2) + (s / f2) ** 2) * (1 + s / f3))
 
 
 def unity_crossing(frequency, response):
@@ -95,73 +96,97 @@ def phase_margin(frequency, response):
     return 180 + math.degrees(at)
 
 
-def fit_openloop(frequency, response):
-    """Fit A0 and three real poles to an open-loop response.
+def dominant_pole(frequency, response):
+    """A0 and f1 from the first decade of the open-loop sweep.
 
-    A0 and f1 come from the flat gain and its 3 dB point. f2 and f3 are the pair that best
-    matches the complex response from 0.3 to 1.5 times the unity-gain frequency, the band
-    that sets the follower's ringing, by a search on a log grid narrowed five times.
+    There the loop is one pole, so 1/H = (1 + j f/f1) / A0, whose real part gives A0 and whose
+    imaginary part rises as f / (A0 f1). This holds whether f1 lies above or below the sweep's
+    first point, as long as it is not ten times below it.
+    """
+    if frequency[0] > 10:
+        raise FitError(f"the sweep starts at {frequency[0]:g} Hz, above the dominant pole's range")
+    low = frequency <= 10 * frequency[0]
+    if np.count_nonzero(low) < 5:
+        raise FitError("fewer than 5 points in the first decade of the sweep")
+    inverse = 1 / response[low]
+    real = float(np.mean(inverse.real))
+    slope = float(np.sum(frequency[low] * inverse.imag) / np.sum(frequency[low] ** 2))
+    if not (real > 0 and slope > 0) or 1 / real < 10:
+        raise FitError(f"the gain at {frequency[0]:g} Hz is {response[0]:.4g}, not a large positive number "
+                       "behind one pole")
+    a0, f1 = 1 / real, real / slope
+    if frequency[0] > 10 * f1:
+        raise FitError(f"the sweep starts at {frequency[0]:g} Hz, over ten times the dominant pole at {f1:.3g} Hz")
+
+    # Refuse a first decade that one pole does not follow
+    apart = float(np.max(np.abs(np.log(a0 / (1 + 1j * frequency[low] / f1) / response[low]))))
+    if apart > 1e-3:
+        raise FitError(f"one pole at {f1:.4g} Hz misses the open loop's first decade by {apart:.3g} "
+                       "in log gain and phase")
+    return a0, f1
+
+
+def fit_openloop(frequency, response):
+    """Fit A0, the dominant pole, a pole pair and a third pole to an open-loop response.
+
+    A0 and f1 come from the sweep's first decade (dominant_pole). f2, q2 and f3 are those that
+    best match the complex response from 0.3 to 1.5 times the unity-gain frequency, the band that
+    sets the follower's ringing, by a search on a log grid narrowed seven times. q2 is held from
+    0.1 to 3, because a sharper pair lies above the band, where the fit cannot tell its sharpness,
+    and it rings at the 0.1% level where the transistors do not.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    if frequency[0] > 10:
-        raise FitError(f"the sweep starts at {frequency[0]:g} Hz, above the dominant pole's range")
-    magnitude = np.abs(response)
-    a0 = magnitude[0]
-    if np.real(response[0]) <= 0 or a0 < 10:
-        raise FitError(f"the DC gain is {response[0]:g}, not a large positive number")
-
-    # Take the dominant pole where the gain is 3 dB down
-    below = np.nonzero(magnitude < a0 / math.sqrt(2))[0]
-    if len(below) == 0 or below[0] == 0:
-        raise FitError("the open-loop gain has no 3 dB point in the sweep")
-    index = below[0]
-    f1 = math.exp(np.interp(-math.log(a0 / math.sqrt(2)),
-                            [-math.log(magnitude[index - 1]), -math.log(magnitude[index])],
-                            [math.log(frequency[index - 1]), math.log(frequency[index])]))
-
-    # Fit the two higher poles around the unity-gain frequency
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise FitError("the open-loop response has a value that is not finite")
+    a0, f1 = dominant_pole(frequency, response)
     crossing = unity_crossing(frequency, response)
+
+    # Fit the pair and the third pole around the unity-gain frequency
     band = (frequency >= crossing * 0.3) & (frequency <= crossing * 1.5)
     if np.count_nonzero(band) < 10:
         raise FitError("too few points around the unity-gain frequency")
     band_frequency, band_response = frequency[band], response[band]
 
-    def cost(f2, f3):
-        ratio = three_poles(band_frequency, a0, f1, f2, f3) / band_response
-        return float(np.sum(np.abs(np.log(ratio)) ** 2))
+    def costs(x2, xq, x3):
+        model = open_loop(band_frequency, a0, f1, np.exp(x2)[:, None, None, None], np.exp(xq)[None, :, None, None],
+                          np.exp(x3)[None, None, :, None])
+        return np.sum(np.abs(np.log(model / band_response)) ** 2, axis=-1)
 
-    # Search a log grid, then narrow each pole's window about the best pair
-    centre = [math.log(crossing * 20)] * 2
-    half = math.log(60)
+    # Search a log grid, then narrow each window about the best point
+    q_low, q_high = math.log(0.1), math.log(3)
+    centre = [math.log(crossing * 20), (q_low + q_high) / 2, math.log(crossing * 20)]
+    half = [math.log(60), (q_high - q_low) / 2, math.log(60)]
+    points = [41, 25, 41]
     best = None
-    for step in range(6):
-        grid2 = np.linspace(centre[0] - half, centre[0] + half, 41)
-        grid3 = np.linspace(centre[1] - half, centre[1] + half, 41)
-        for x2 in grid2:
-            for x3 in grid3[grid3 >= x2]:
-                value = cost(math.exp(x2), math.exp(x3))
-                if best is None or value < best[0]:
-                    best = (value, x2, x3)
-        if step == 0 and (best[1] == grid2[0] or best[2] == grid3[-1]):
+    for step in range(8):
+        grids = [np.linspace(middle - width, middle + width, count)
+                 for middle, width, count in zip(centre, half, points)]
+        grids[1] = np.clip(grids[1], q_low, q_high)
+        values = costs(*grids)
+        index = np.unravel_index(int(np.argmin(values)), values.shape)
+        if best is None or values[index] < best[0]:
+            best = (float(values[index]),) + tuple(float(grid[position]) for grid, position in zip(grids, index))
+        if step == 0 and (index[0] in (0, points[0] - 1) or index[2] in (0, points[2] - 1)):
             raise FitError(f"the pole fit lands on the edge of its search "
-                           f"({math.exp(best[1]):.3g} and {math.exp(best[2]):.3g} Hz)")
-        centre = [best[1], best[2]]
-        half /= 4
-    f2, f3 = math.exp(best[1]), math.exp(best[2])
-    model = three_poles(frequency, a0, f1, f2, f3)
+                           f"({math.exp(best[1]):.3g} and {math.exp(best[3]):.3g} Hz)")
+        centre = list(best[1:])
+        half = [width / 3 for width in half]
+    f2, q2, f3 = (math.exp(value) for value in best[1:])
+    model = open_loop(frequency, a0, f1, f2, q2, f3)
 
     # Refuse a fit that misses the crossing that sets the follower's settling
     fit_crossing = unity_crossing(frequency, model)
     margin, fit_margin = phase_margin(frequency, response), phase_margin(frequency, model)
     if abs(fit_crossing / crossing - 1) > 0.03 or abs(fit_margin - margin) > 1.5:
-        raise FitError(f"three real poles miss the response: unity gain at {fit_crossing / 1e6:.3f} "
+        raise FitError(f"the fitted poles miss the response: unity gain at {fit_crossing / 1e6:.3f} "
                        f"against {crossing / 1e6:.3f} MHz, phase margin {fit_margin:.2f} against "
                        f"{margin:.2f} deg")
     return {
         "a0_db": 20 * math.log10(a0),
         "f1_hz": f1,
         "f2_hz": f2,
+        "q2": q2,
         "f3_hz": f3,
         "ugf_mhz": crossing / 1e6,
         "pm_deg": margin,
@@ -179,8 +204,8 @@ def closed_loop_supply(frequency, poles, supply):
     (input path A + direct path) / (1 + A).
     """
     jf = 1j * np.asarray(frequency, dtype=float)
-    loop = three_poles(frequency, 10 ** (poles["a0_db"] / 20), poles["f1_hz"], poles["f2_hz"],
-                       poles["f3_hz"])
+    loop = open_loop(frequency, 10 ** (poles["a0_db"] / 20), poles["f1_hz"], poles["f2_hz"], poles["q2"],
+                     poles["f3_hz"])
     into = supply["supply_in"] * (1 + jf / supply["supply_zero_hz"]) / (1 + jf / poles["f3_hz"])
     direct = supply["supply_out"] * jf / (jf + supply["supply_out_hz"])
     return (into * loop + direct) / (1 + loop)

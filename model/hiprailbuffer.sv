@@ -14,7 +14,7 @@ module hiprailbuffer (
 );
 
     localparam real PI = 3.141592653589793;
-    localparam int COUNT = 15;
+    localparam int COUNT = 16;
 
     string path;
     real dt_ns = 0.1;
@@ -27,21 +27,22 @@ module hiprailbuffer (
     real values [0:COUNT-1];
     int counts [0:COUNT-1];
 
-    real a0_db, f1_hz, f2_hz, f3_hz;
+    real a0_db, f1_hz, f2_hz, q2, f3_hz;
     real sr_rise_v_per_us, sr_fall_v_per_us;
     real out_high_v, out_low_v;
     real supply_in, supply_zero_hz, supply_out, supply_out_hz;
     real idd_ua, pd_current_ua, wake_delay_us;
 
     real a0;
-    real weight1, weight2, weight3, weight_out, lead_gain;
+    real weight1, weight3, weight_out, lead_gain;
+    real pair_xx, pair_xv, pair_vx, pair_vv;
     real rise_step_v, fall_step_v;
     real weight_load;
     int wake_steps, waiting;
     bit awake;
 
     real demand, vdd0, supply, supply_last, lead, direct_low, e, high, low, change;
-    real x1, x2, x3;
+    real x1, x2, x3, rate2, offset2;
 
     function automatic string trim(string text);
         int first, last;
@@ -64,6 +65,36 @@ module hiprailbuffer (
     function automatic real weight(real pole_hz);
         return 1.0 - $exp(-2.0 * PI * pole_hz * dt_ns * 1e-9);
     endfunction
+
+    // Step the pole pair exactly over dt for a held input, exp(A dt) with
+    // A = [0 1; -w2^2 -w2/q2] acting on (x2 - x1, dx2/dt)
+    task automatic pair_step();
+        real w, sigma, h, root, decay, fast, slow, even, odd;
+        w = 2.0 * PI * f2_hz;
+        sigma = w / (2.0 * q2);
+        h = dt_ns * 1e-9;
+        if (q2 > 0.5) begin
+            root = w * $sqrt(1.0 - 1.0 / (4.0 * q2 * q2));
+            decay = $exp(-sigma * h);
+            even = decay * $cos(root * h);
+            odd = decay * $sin(root * h) / root;
+        end else if (q2 < 0.5) begin
+            // Take both real roots apart, since cosh and sinh overflow for a far pair
+            root = w * $sqrt(1.0 / (4.0 * q2 * q2) - 1.0);
+            fast = $exp(-(sigma + root) * h);
+            slow = $exp(-(sigma - root) * h);
+            even = (slow + fast) / 2.0;
+            odd = (slow - fast) / (2.0 * root);
+        end else begin
+            decay = $exp(-sigma * h);
+            even = decay;
+            odd = decay * h;
+        end
+        pair_xx = even + sigma * odd;
+        pair_xv = odd;
+        pair_vx = -w * w * odd;
+        pair_vv = even - sigma * odd;
+    endtask
 
     task automatic fail(string message);
         $fatal(1, "hiprailbuffer: %s: %s", path, message);
@@ -89,7 +120,7 @@ module hiprailbuffer (
         string line, text, key, value_text, rest;
         real number;
 
-        names = '{"a0_db", "f1_hz", "f2_hz", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us",
+        names = '{"a0_db", "f1_hz", "f2_hz", "q2", "f3_hz", "sr_rise_v_per_us", "sr_fall_v_per_us",
                   "out_high_v", "out_low_v", "supply_in", "supply_zero_hz", "supply_out",
                   "supply_out_hz", "idd_ua", "pd_current_ua", "wake_delay_us"};
         foreach (counts[index]) counts[index] = 0;
@@ -138,6 +169,7 @@ module hiprailbuffer (
         a0_db = setting("a0_db");
         f1_hz = setting("f1_hz");
         f2_hz = setting("f2_hz");
+        q2 = setting("q2");
         f3_hz = setting("f3_hz");
         sr_rise_v_per_us = setting("sr_rise_v_per_us");
         sr_fall_v_per_us = setting("sr_fall_v_per_us");
@@ -157,6 +189,7 @@ module hiprailbuffer (
         require(f1_hz < f2_hz, "f1_hz", "below f2_hz");
         require(f1_hz < f3_hz, "f1_hz", "below f3_hz");
         require(f2_hz <= 1e12, "f2_hz", "at most 1e12");
+        require(q2 >= 0.1 && q2 <= 10, "q2", "from 0.1 to 10");
         require(f3_hz <= 1e12, "f3_hz", "at most 1e12");
         require(sr_rise_v_per_us > 0 && sr_rise_v_per_us <= 1e4, "sr_rise_v_per_us", "above 0 and at most 1e4");
         require(sr_fall_v_per_us > 0 && sr_fall_v_per_us <= 1e4, "sr_fall_v_per_us", "above 0 and at most 1e4");
@@ -193,7 +226,7 @@ module hiprailbuffer (
 
         a0 = 10.0 ** (a0_db / 20.0);
         weight1 = weight(f1_hz);
-        weight2 = weight(f2_hz);
+        pair_step();
         weight3 = weight(f3_hz);
         weight_out = weight(supply_out_hz);
         lead_gain = weight3 * (1.0 / supply_zero_hz - 1.0 / f3_hz) / (2.0 * PI * dt_ns * 1e-9);
@@ -219,6 +252,7 @@ module hiprailbuffer (
         x1 = (VDD + VSS) / 2.0;
         x2 = x1;
         x3 = x1;
+        rate2 = 0.0;
         OUT = x1;
         awake = !(PD > VDD / 2.0);
         waiting = 0;
@@ -252,6 +286,7 @@ module hiprailbuffer (
                     x1 = clamp(OUT - supply_out * (supply - direct_low), low, high);
                     x2 = x1;
                     x3 = x1;
+                    rate2 = 0.0;
                 end
             end
             IDD = (awake ? idd_ua : pd_current_ua) * 1e-6;
@@ -272,8 +307,10 @@ module hiprailbuffer (
                 change = fall_step_v * $tanh(demand / fall_step_v);
             x1 = clamp(x1 + change, low, high);
 
-            // Second and third poles
-            x2 += (x1 - x2) * weight2;
+            // Pole pair, then the third pole
+            offset2 = x2 - x1;
+            x2 = x1 + pair_xx * offset2 + pair_xv * rate2;
+            rate2 = pair_vx * offset2 + pair_vv * rate2;
             x3 += (x2 - x3) * weight3;
 
             OUT = clamp(x3 + supply_out * (supply - direct_low), low, high);

@@ -36,34 +36,69 @@ def write(folder, name, text):
     return path
 
 
-# Recover three known poles
+# Recover a known pair and third pole, the pair above the third pole and below it
 frequency = np.logspace(0, 9, 451)
-for a0_db, f1, f2, f3 in ((97.0, 70.0, 15e6, 60e6), (80.0, 500.0, 30e6, 8e6)):
-    response = fit.three_poles(frequency, 10 ** (a0_db / 20), f1, f2, f3)
+for a0_db, f1, f2, q2, f3 in ((97.0, 70.0, 20e6, 2.0, 8e6), (80.0, 500.0, 6e6, 0.8, 30e6),
+                              (97.0, 70.0, 30e6, 0.3, 12e6)):
+    response = fit.open_loop(frequency, 10 ** (a0_db / 20), f1, f2, q2, f3)
     result = fit.fit_openloop(frequency, response)
-    low, high = sorted((f2, f3))
-    detail = ", ".join(f"{key} {result[key]:.4g}" for key in ("a0_db", "f1_hz", "f2_hz", "f3_hz"))
-    check(f"poles {f1:g}, {f2:g}, {f3:g} Hz come back", near(result["a0_db"], a0_db, 0.001)
-          and near(result["f1_hz"], f1, 0.01) and near(result["f2_hz"], low, 0.02)
-          and near(result["f3_hz"], high, 0.02), detail)
+    detail = ", ".join(f"{key} {result[key]:.4g}" for key in ("a0_db", "f1_hz", "f2_hz", "q2", "f3_hz"))
+    check(f"pair {f2:g} Hz with q2 {q2:g} and pole {f3:g} Hz come back", near(result["a0_db"], a0_db, 0.001)
+          and near(result["f1_hz"], f1, 0.01) and near(result["f2_hz"], f2, 0.01) and near(result["q2"], q2, 0.02)
+          and near(result["f3_hz"], f3, 0.01), detail)
     check(f"fitted phase margin matches at {a0_db:g} dB",
           abs(result["fit_pm_deg"] - result["pm_deg"]) < 0.2,
           f"{result['fit_pm_deg']:.2f} against {result['pm_deg']:.2f} deg")
 
+# Recover a dominant pole below the sweep's first point, as at 3.3 V
+low_pole = fit.open_loop(frequency, 10 ** (138 / 20), 0.5, 20e6, 2.0, 8e6)
+result = fit.fit_openloop(frequency, low_pole)
+check("A0 and a dominant pole at 0.5 Hz come back from a sweep that starts at 1 Hz",
+      abs(result["a0_db"] - 138) < 0.01 and near(result["f1_hz"], 0.5, 0.005),
+      f"{result['a0_db']:.3f} dB, {result['f1_hz']:.4g} Hz")
+a0, f1 = fit.dominant_pole(frequency, low_pole)
+check("the gain-bandwidth of a pole below the sweep is A0 f1", near(a0 * f1, 10 ** (138 / 20) * 0.5, 0.001),
+      f"{a0 * f1 / 1e6:.4f} MHz")
+
+# Follow three real poles, two of them as a pair below q2 = 0.5
+middle = math.sqrt(15e6 * 60e6)
+real_poles = fit.open_loop(frequency, 10 ** (97 / 20), 70.0, middle, middle / 75e6, 1e8)
+result = fit.fit_openloop(frequency, real_poles)
+check("three real poles are followed", result["fit_rms_error"] < 1e-3 and result["q2"] < 0.5,
+      f"q2 {result['q2']:.4g}, error {result['fit_rms_error']:.2g}")
+
+# Hold q2 to 3 where a sharper pair lies above the band
+sharp = fit.open_loop(frequency, 10 ** (97 / 20), 70.0, 20e6, 6.0, 8e6)
+result = fit.fit_openloop(frequency, sharp)
+check("a pair of q2 6 above the band is fitted with q2 of 3 at most", result["q2"] <= 3 + 1e-9,
+      f"q2 {result['q2']:.4g}")
+
 # Single pole: phase margin 90 degrees, unity gain at A0 f1
-response = fit.three_poles(frequency, 1e4, 100.0, 1e12, 1e12)
+response = fit.open_loop(frequency, 1e4, 100.0, 1e12, 0.5, 1e12)
 check("unity-gain frequency of one pole", near(fit.unity_crossing(frequency, response), 1e6, 0.005))
 check("phase margin of one pole", abs(fit.phase_margin(frequency, response) - 90) < 0.5)
 
 # Refuse responses that are not an amplifier's
-good = fit.three_poles(frequency, 10 ** (97 / 20), 70.0, 15e6, 60e6)
+good = fit.open_loop(frequency, 10 ** (97 / 20), 70.0, 20e6, 2.0, 8e6)
 fails("inverted gain fails", lambda: fit.fit_openloop(frequency, -good))
 fails("gain below 0 dB fails", lambda: fit.fit_openloop(frequency, good * 1e-6))
 fails("no 0 dB crossing fails", lambda: fit.fit_openloop(frequency[:200], good[:200]))
 fails("sweep from 1 kHz fails", lambda: fit.fit_openloop(frequency[150:], good[150:]))
+fails("sweep from 20 Hz fails", lambda: fit.fit_openloop(frequency[65:], good[65:]))
+too_low = fit.open_loop(frequency, 10 ** (150 / 20), 0.05, 20e6, 2.0, 8e6)
+fails("a dominant pole twenty times below the sweep's start fails", lambda: fit.fit_openloop(frequency, too_low))
+s_axis = 1j * frequency
+doublet = good * (1 + s_axis / 6) / (1 + s_axis / 3)
+fails("a doublet in the first decade fails", lambda: fit.fit_openloop(frequency, doublet))
+broken = np.where(frequency == frequency[3], np.nan, good)
+fails("a nan in the first decade fails", lambda: fit.fit_openloop(frequency, broken))
+
+# Refuse a pair sharper than the fit may follow near the crossing
+ringing = fit.open_loop(frequency, 10 ** (97 / 20), 70.0, 10e6, 8.0, 8e6)
+fails("a pair of q2 8 at twice the unity-gain frequency fails", lambda: fit.fit_openloop(frequency, ringing))
 
 # Supply paths: both gains with their signs, and both corners
-poles = {"a0_db": 97.0, "f1_hz": 70.0, "f2_hz": 13e6, "f3_hz": 33e6}
+poles = {"a0_db": 97.0, "f1_hz": 70.0, "f2_hz": 33e6, "q2": 1.5, "f3_hz": 13e6}
 sweep = np.logspace(0, 7, 141)
 for supply in ({"supply_in": -3e-4, "supply_zero_hz": -8e4, "supply_out": 0.28, "supply_out_hz": 2e6},
                {"supply_in": 1e-3, "supply_zero_hz": 3e4, "supply_out": -0.1, "supply_out_hz": 5e5}):
@@ -81,10 +116,10 @@ fails("supply gain above 1 fails", lambda: fit.fit_supply(sweep, 2 + 0 * sweep, 
 fails("supply sweep ending at 1 MHz fails", lambda: fit.fit_supply(sweep[:121], falling[:121], poles))
 
 # Supply paths against the follower's gain written from its loop and both paths in rad/s
-def follower_supply(frequency, a0_db, f1, f2, f3, supply_in, zero, supply_out, corner):
+def follower_supply(frequency, a0_db, f1, f2, q2, f3, supply_in, zero, supply_out, corner):
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     w1, w2, w3, wz, wo = (2 * math.pi * value for value in (f1, f2, f3, zero, corner))
-    gain = 10 ** (a0_db / 20) * w1 * w2 * w3 / ((s + w1) * (s + w2) * (s + w3))
+    gain = 10 ** (a0_db / 20) * w1 * w2 ** 2 * w3 / ((s + w1) * (s * s + s * w2 / q2 + w2 ** 2) * (s + w3))
     referred = supply_in * w3 * (s + wz) / (wz * (s + w3))
     direct = supply_out * s / (s + wo)
     return (gain * referred + direct) / (1 + gain)
@@ -93,8 +128,8 @@ def follower_supply(frequency, a0_db, f1, f2, f3, supply_in, zero, supply_out, c
 cases = (dict(poles, supply_in=-3e-4, supply_zero_hz=-8e4, supply_out=0.28, supply_out_hz=2e6),
          dict(poles, supply_in=1e-3, supply_zero_hz=3e4, supply_out=-0.1, supply_out_hz=5e5))
 for case in cases:
-    expected = follower_supply(sweep, case["a0_db"], case["f1_hz"], case["f2_hz"], case["f3_hz"], case["supply_in"],
-                               case["supply_zero_hz"], case["supply_out"], case["supply_out_hz"])
+    expected = follower_supply(sweep, case["a0_db"], case["f1_hz"], case["f2_hz"], case["q2"], case["f3_hz"],
+                               case["supply_in"], case["supply_zero_hz"], case["supply_out"], case["supply_out_hz"])
     evaluated = fit.closed_loop_supply(sweep, poles, case)
     worst = float(np.max(np.abs(evaluated / expected - 1)))
     check(f"the fit's supply gain matches the follower's, supply_in {case['supply_in']:g}", worst < 1e-9,
@@ -116,20 +151,15 @@ for case in cases:
 
 # A doubled corner or zero, or a swapped sign, moves the gain well off the follower's
 base = cases[0]
-reference = follower_supply(sweep, base["a0_db"], base["f1_hz"], base["f2_hz"], base["f3_hz"], base["supply_in"],
-                            base["supply_zero_hz"], base["supply_out"], base["supply_out_hz"])
+reference = follower_supply(sweep, base["a0_db"], base["f1_hz"], base["f2_hz"], base["q2"], base["f3_hz"],
+                            base["supply_in"], base["supply_zero_hz"], base["supply_out"], base["supply_out_hz"])
 for key, factor in (("supply_out_hz", 2), ("supply_zero_hz", 2), ("supply_out", -1), ("supply_in", -1)):
     changed = dict(base, **{key: base[key] * factor})
     apart = float(np.max(np.abs(fit.closed_loop_supply(sweep, poles, changed) / reference - 1)))
     check(f"{key} times {factor} is seen", apart > 0.1, f"largest relative change {apart:.3g}")
 
-# Open loop: a complex pair that three real poles can't follow fails
-s_axis = 1j * frequency
-pair = 10 ** (97 / 20) / ((1 + s_axis / 70) * (1 + s_axis / (0.8 * 2e7) + (s_axis / 2e7) ** 2))
-fails("a peaked pair with Q 0.8 fails", lambda: fit.fit_openloop(frequency, pair))
-
 # Open loop: the last downward crossing is the unity-gain frequency, as in the openloop bench
-bumped = fit.three_poles(frequency, 1e4, 100.0, 1e12, 1e12) * (1 + 5 * np.exp(-np.log(frequency / 3e6) ** 2 / 0.02))
+bumped = fit.open_loop(frequency, 1e4, 100.0, 1e12, 0.5, 1e12) * (1 + 5 * np.exp(-np.log(frequency / 3e6) ** 2 / 0.02))
 crossing = fit.unity_crossing(frequency, bumped)
 check("the last of three crossings is taken", 3e6 < crossing < 4e6, f"{crossing / 1e6:.3f} MHz")
 

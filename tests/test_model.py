@@ -21,8 +21,9 @@ SETTLE_TAUS = math.log(1000)
 BASE = {
     "a0_db": "97",
     "f1_hz": "67",
-    "f2_hz": "12e6",
-    "f3_hz": "40e6",
+    "f2_hz": "40e6",
+    "q2": "0.5",
+    "f3_hz": "12e6",
     "sr_rise_v_per_us": "5",
     "sr_fall_v_per_us": "5",
     "out_high_v": "0.05",
@@ -314,6 +315,12 @@ def test_parameter_file(folder):
         ("order.params", dict(BASE, f1_hz="2e7"), "", "f1_hz"),
         ("second.params", dict(BASE, f2_hz="50"), "", "f2_hz"),
         ("third.params", dict(BASE, f3_hz="50"), "", "f3_hz"),
+        ("no_q2.params", without("q2"), "", "q2"),
+        ("q2_zero.params", dict(BASE, q2="0"), "", "q2"),
+        ("q2_low.params", dict(BASE, q2="0.05"), "", "q2"),
+        ("q2_high.params", dict(BASE, q2="11"), "", "q2"),
+        ("q2_nan.params", dict(BASE, q2="nan"), "", "q2"),
+        ("q2_unit.params", dict(BASE, q2="2 Q"), "", "q2"),
         ("top2.params", dict(BASE, f2_hz="2e12"), "", "f2_hz"),
         ("top.params", dict(BASE, f3_hz="2e12"), "", "f3_hz"),
         ("no_idd.params", without("idd_ua"), "", "idd_ua"),
@@ -536,10 +543,25 @@ def test_wake_measure():
 
 # Known answers of the model
 
-def two_pole_settings(f2, f3):
-    """A follower of unity-gain frequency 200 kHz with one more pole at f2 or f3, the other far out."""
-    return dict(BASE, a0_db="140", f1_hz="0.02", f2_hz=f"{f2:g}", f3_hz=f"{f3:g}", sr_rise_v_per_us="1e4",
-                sr_fall_v_per_us="1e4", supply_in="0", supply_out="0")
+def two_pole_settings(f2, f3, q2=0.5):
+    """A follower of unity-gain frequency 200 kHz with the pair at f2 and the pole at f3."""
+    return dict(BASE, a0_db="140", f1_hz="0.02", f2_hz=f"{f2:g}", q2=f"{q2:g}", f3_hz=f"{f3:g}",
+                sr_rise_v_per_us="1e4", sr_fall_v_per_us="1e4", supply_in="0", supply_out="0")
+
+
+def pair_overshoot(settings):
+    """Overshoot (%) of the follower's step with A = A0 / ((1 + s/w1) (1 + s/(q2 w2) + (s/w2)^2)),
+    summed from its partial fractions with s in units of w2."""
+    a0 = 10 ** (float(settings["a0_db"]) / 20)
+    w1, w2, q2 = 2 * math.pi * float(settings["f1_hz"]), 2 * math.pi * float(settings["f2_hz"]), float(settings["q2"])
+    closed = np.polyadd(np.polymul([w2 / w1, 1], [1, 1 / q2, 1]), [a0])
+    poles = np.roots(closed)
+    slope = np.polyder(closed)
+    time = np.linspace(0, 40e-6, 400001)
+    parts = a0 / (poles * np.polyval(slope, poles)) * np.exp(poles * w2 * time[:, None])
+    final = a0 / (1 + a0)
+    step = np.real(final + parts.sum(axis=1))
+    return 100 * (float(np.max(step)) - final) / final
 
 
 def check_damping(folder, name, settings, second_hz):
@@ -557,9 +579,18 @@ def check_damping(folder, name, settings, second_hz):
         relative(got, want, 0.01, f"overshoot from {v_from} V to {v_to} V")
 
 
-def test_second_pole_damping(folder):
-    # f2 at the unity-gain frequency gives a damping of 0.5
-    check_damping(folder, "second.params", two_pole_settings(2e5, 1e11), 2e5)
+def test_pair_overshoot(folder):
+    # Take q2 below, at and above 0.5, where the pair steps by its own formula
+    for q2 in (0.3, 0.5, 2.0):
+        settings = two_pole_settings(6e5, 1e11, q2)
+        want = pair_overshoot(settings)
+        params = write_params(folder, "pair.params", settings)
+        for v_from, v_to in ((0.6, 0.61), (0.6, 0.59)):
+            # Run 40 us, since the loop's pair at q2 = 2 decays with 3.6 us
+            time, inp, out, *_ = run.simulate(params, folder, v_from=v_from, v_to=v_to, t_edge=1e-10, t_stop=40e-6)
+            got = run.overshoot_pct(time, inp, out)
+            print(f"    pair at 600 kHz, q2 {q2:g}, {v_from} V to {v_to} V: overshoot {got:.4f}% against {want:.4f}%")
+            relative(got, want, 0.01, f"overshoot with q2 {q2:g} from {v_from} V to {v_to} V")
 
 
 def test_third_pole_damping(folder):
@@ -585,7 +616,7 @@ def test_supply_corner(folder):
 
 
 def test_supply_sine(folder):
-    poles = {key: float(BASE[key]) for key in ("a0_db", "f1_hz", "f2_hz", "f3_hz")}
+    poles = {key: float(BASE[key]) for key in ("a0_db", "f1_hz", "f2_hz", "q2", "f3_hz")}
     supply = {key: float(BASE[key]) for key in ("supply_in", "supply_zero_hz", "supply_out", "supply_out_hz")}
     params = write_params(folder, "sine.params", BASE)
 
@@ -698,7 +729,7 @@ TESTS = [test_settle_exponential, test_settle_last_exit, test_settle_first_cross
          test_wave_file, test_settle_one_percent, test_overshoot_measure, test_settle_rms_measure, test_phasor_measure,
          test_wake_measure]
 MODEL_TESTS = [test_single_pole, test_slew, test_soft_slew, test_output_limits, test_supply_path,
-               test_second_pole_damping, test_third_pole_damping, test_supply_corner, test_supply_sine,
+               test_pair_overshoot, test_third_pole_damping, test_supply_corner, test_supply_sine,
                test_power_down, test_wake, test_parameter_file, test_script, test_hv_supply]
 
 

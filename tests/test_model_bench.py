@@ -2,6 +2,7 @@
 """Model bench tests"""
 
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -12,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
 import model_bench  # noqa: E402
+import run  # noqa: E402
 from checks import Checklist  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "model_bench.py")
@@ -85,6 +87,27 @@ with tempfile.TemporaryDirectory() as folder:
     check("error of 0.55 against 0.5 is 10%", abs(model_bench.error_pct(0.55, 0.5, "settling") - 10) < 1e-9)
     check("error of 0.45 against 0.5 is 10%", abs(model_bench.error_pct(0.45, 0.5, "settling") - 10) < 1e-9)
     fails("an error against a transistor figure of 0 fails", lambda: model_bench.error_pct(0.5, 0.0, "wake"))
+
+    # The parameter file that the bench writes holds exactly the keys that the model reads
+    with open(os.path.join(ROOT, "model", "hiprailbuffer.sv")) as handle:
+        listed = re.search(r"names = '\{(.*?)\};", handle.read(), re.S)
+    model_keys = re.findall(r'"(\w+)"', listed.group(1)) if listed else []
+    check("the fit writes every key that the model reads",
+          sorted(model_keys) == sorted(fit.KEYS) and "q2" in model_keys,
+          f"{len(model_keys)} keys in the model, {len(fit.KEYS)} written")
+    typical = {}
+    with open(os.path.join(ROOT, "model", "typical.params")) as handle:
+        for line in handle:
+            if "=" in line and not line.startswith("#"):
+                key, value = line.split("=")
+                typical[key.strip()] = float(value)
+    written = os.path.join(folder, "written.params")
+    fit.write_parameters(written, typical, "hiprailbuffer model, written by the test")
+    wave = run.simulate(written, os.path.join(folder, "written"), vdd=3.3)
+    settle = run.settle_time(wave.time, wave.inp, wave.out, 0.2e-3)
+    check("the model runs at 3.3 V on a file that the fit wrote", 0.05e-6 < settle < 5e-6, f"{settle * 1e6:.4f} us")
+    fails("a fitted set without q2 fails", lambda: fit.write_parameters(
+        written, {key: value for key, value in typical.items() if key != "q2"}, "no q2"), (KeyError,))
 
     # Decks that fail or write no usable data
     fails("a deck writing no data fails", lambda: model_bench.simulate("model_no_data", folder, CASES))

@@ -66,7 +66,7 @@ Every figure carries a tag. **extracted** is the core's netlist as signoff extra
 | Offset sigma, 50 samples | at most 2 mV | 0.685 mV (0.617 mV over 200, 0.649 mV schematic over 200) | typical only | extracted, schematic | R1, R5 |
 | BN overshoot on a 10% IREF step (own row) | at most 10% | 6.8% | 8.8%, ff, 1.32 V, 85 C | extracted | R3 |
 | Phase margin of the core alone, 20 pF / 100 pF | at least 50 deg | 59.7 / 57.1 deg | 51.0 deg, ff, 1.32 V, 85 C, 100 pF | extracted | R6 |
-| Model settling against the transistors | within 15% | 4.4% | 8.8%, ss, 1.14 V, -20 C | model against extracted | R7 |
+| Model settling against the transistors | within 15% | 2.3% | 4.8%, ss, 1.14 V, -20 C | model against extracted | R7 |
 | Power-down current, VDD and IREF (own rows) | at most 1 uA typical, 10 uA every corner | 0.012 uA | 0.34 uA, ff, 1.32 V, 85 C | extracted | R3 |
 | Wake-up time, 20 pF and 100 pF (own row) | at most 5 us | 0.71 us | 0.85 us, ss, 1.14 V, 85 C | extracted | R3 |
 | Kick on entering power-down, 20 pF and 100 pF (own row) | at most 20 mV | 9.0 mV | 15.2 mV, ss, 1.14 V, -20 C, 20 pF | extracted | R3 |
