@@ -299,3 +299,76 @@ Records and scripts out of date after the power-down change
 ``make ratio`` stopped, because ``records/variants/literal_ratio.patch`` carried XMP3's old line, whose source is now YP3 behind its power-down switch, and an older comment of XCB as context. The patch was written again from the current files, with the git headers that the ratio page reads. ``make pz`` stopped for the same reason on the lines that it edits, and now names the current XM24 and XMP3. The planted faults ``cm1_on_mirror.patch`` and ``pair_well_to_vdd.patch`` carry lines of the files they change as context, so each change of the core's ports, of Rz and Cm1, or of the layout script's length made them stale. They were written again after each such change and checked with ``git apply --check`` on a copy. A first CI run on the final circuit stopped in ``tests/test_records.py``, whose row-scope test still expected the load-range rows to end at 150 pF after they were brought back to 200 pF. The test now expects the rows as configured. The saturation record missed PD among the top cell's ports and left the PD inverters' gates unresolved, and it now lists PD and names every power-down switch, clamp and gate capacitor among the devices that need not be saturated, with the reason.
 
 ``make plots`` drew the model's curve from the wave of the model's wake-up run, because the model bench ran its settle step, its supply sine and its wake-up in one folder and the last run overwrote the first. Each run now has a folder of its own, and the plot reads the settle step's.
+
+The sg13_hv variant
+-------------------
+
+Every figure in this section is from the hv schematics with estimated wire loads (tag schematic). A figure of a single corner comes from ``signoff sim signoff/hiprailbuffer_hv.toml BENCH --corner CORNER`` on the circuit of that step, and the final figures from ``signoff run signoff/hiprailbuffer_hv.toml``.
+
+Phase margin of 30 degrees on the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first hv cut gave 30.5 degrees with 100 pF and 37.2 degrees with 20 pF at tt, 3.3 V, 27 C. Its mirror M3/M4 (10 by 10 um) and M21 (30 by 10 um) were drawn long for matching, and hv gates of that size put 0.5 to 1.4 pF on D1 and V1, where the mirror pole and the pole of Rz with V1's capacitance sit. Adding 1 pF to GP, DG or V1 one at a time cost 11, 5 and 5 degrees, so no single node set the margin. M3/M4 went to 5 by 5 um, M21 to 6 by 2 um, the second-stage mirror to 40 um, and Rz from 2.4 to 6.0 kOhm, which gave 58.4 degrees at tt with 100 pF. Unlike the 1.2 V buffer, whose model could not follow a larger Rz, the model fits this loop with its pole pair (below).
+
+Unity-gain frequency against gain margin over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project's row ``ugf_margin`` (3.3 MHz with 100 pF) is missed at ss, 3.0 V, 85 C with 3.16 MHz and stands in ``signoff/pending``. The specification's 3 MHz holds there. The unity-gain frequency at ff, 3.6 V, -20 C is 1.75 times that at ss, 3.0 V, 85 C, because gm1 falls with temperature and the MIM's wcs corner adds 10% to Cm1 at the slow corners while the fast ones have bcs capacitors. The gain margin with 100 pF at ff, 3.6 V, -20 C then binds the other end, and Cm1, Cm2 and Rz only move the design along the same line. These attempts were made, each with the openloop bench at ss, 3.0 V, 85 C and ff, 3.6 V, -20 C with 100 pF:
+
+#. A 10 uA tail with Cm1 at 3.75 pF: 2.93 MHz at the slow hot corner.
+#. A 13 uA tail and a grid of Cm1 (3.75 to 4.3 pF), Cm2 (6.9 to 10 pF) and Rz (4.0 and 5.2 kOhm): either 3.3 MHz with 7.0 dB of gain margin at the fast cold corner, or 8.1 dB with 3.07 MHz.
+#. Source degeneration of the pair with 5 and 8 kOhm of rppd, to take the temperature out of gm1: the spread stayed 1.66, because the specification's corners pair ss with wcs resistors, which lower gm1 further, and ff with bcs.
+#. The pair in moderate inversion (50 by 1.5 um instead of 160 by 1.5 um), MP narrowed to 240 um and MN widened to 400 um to raise the poles at GP and OUT, and Rz at 6.0 kOhm: 3.16 MHz with 8.32 dB and 53.2 degrees at the fast cold corner, and 51.5 degrees at ff, 3.6 V, 85 C. This is built.
+
+The smaller pair costs offset: the sigma is 1.16 mV over 200 samples (``doc/hv/mismatch.rst``), within the specification's 2 mV and above the plan's 1 mV budget. A tail current that rises with temperature would close the gap, as it would for the 1.2 V buffer, and has the same drawbacks (see "Unity-gain frequency at the slow hot corner").
+
+Load range to 200 pF
+~~~~~~~~~~~~~~~~~~~~
+
+The project's rows ``load_range_phase_margin`` and ``load_range_gain_margin`` (0 to 200 pF) are missed from 150 pF at the fast corners and at 200 pF at every corner, with 27.9 degrees and 3.23 dB at ff, 3.6 V, -20 C and 200 pF, and stand in ``signoff/pending``. From 0 to 100 pF the phase margin is at least 50.5 degrees and the gain margin at least 7.6 dB at every corner and crossing (``doc/hv/crossings.rst``). The same choice as in the previous entry sets them, so no further attempt was made.
+
+Supply current spread from a small replica
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With MB2 and its replica MD4 at 0.6 um, MD4 was 2.4 um2 and drew 4.5 mV of sigma(VT), and the supply current over 50 samples at typical reached 233 uA at mean plus three sigma against 220 uA. MB2, MB2T, MD4 and MD4T went to 1.2 um at the same W/L, and the bias block's BP and BNC branches were halved, which gave 198.4 uA (200 samples, ``doc/hv/mismatch.rst``).
+
+Floating pair kicked OUT by 1.2 V at wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first hv wake-up kicked OUT by 1.39 to 1.77 V. BN rises about 0.2 us before BP, so MS1 pulled PG down while GP still sat at VDD, MB1 came on with 1.4 V of VSG and drove GN up, and MN pulled OUT towards VSS. XCPG was a 10 by 10 um hv gate, 0.5 pF against the 1.4 pF of the 1.2 V buffer's thin oxide. At 20 by 20 um (1.9 pF) PG falls no faster than GP and the kick falls to 0.39 to 0.59 V, which the next entry explains.
+
+Wake kick of the hv buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row ``wake_kick`` is missed with 393 to 585 mV at the five corners and both loads, and stands in ``signoff/pending`` with ``model_wake``. The cause is that of the 1.2 V buffer: V1 is parked at VSS and works at 0.87 to 1.0 V, so Cm1 is short of about 2.8 pC when PD falls, and the hv bias takes 0.7 to 0.8 us to come up. These attempts were made (wake bench, 20 pF unless stated):
+
+#. The 1.2 V buffer's parking with hv sizes: 1.39 to 1.77 V (previous entry).
+#. XCPG at 1.9 pF: 393 to 585 mV over the five corners and both loads.
+#. An NMOS switch between V1 and Rz and a PMOS switch between X and Cm2, both open in power-down, so that Cm1 and Cm2 keep their charge: the sleep kick fell to 0.7 to 6.2 mV, but the wake kick rose to 473 to 904 mV. The wake bench powers up with PD high, so the capacitors had never been charged, and their free plates settled wherever leakage took them. A free plate's level through a long power-down is set by junction leakage, which no row can hold, so this was not kept.
+
+The fix is the one named for the 1.2 V buffer: a keep-alive bias that holds V1 and X near their working levels through power-down.
+
+Sleep kick across the supply range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Entering power-down, V1 falls by an NMOS VGS (0.87 to 1.0 V) and X rises by 0.25 to 0.30 V, which moves -1.3 pC onto OUT at ss, 3.0 V, -20 C and -0.6 pC at ff, 3.6 V, 85 C. Ck from SLEEP returns a charge that grows with VDD, so one Ck cannot cancel both ends. With Ck at 0.25 pF the kick was 26.7 mV at ff, 3.6 V, 85 C with 20 pF, where SLEEP's edge reached OUT through Ck some 30 ns before X had risen. A 39 kOhm rppd in series with Ck slows its step to X's, the V1 clamp went from 2 to 6 um so that V1 falls first, and Ck is 0.30 pF. The kick is at most 19.2 mV, at ss, 3.0 V, -20 C with 20 pF, which leaves under 1 mV of margin.
+
+Model at the hv corners
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench stopped at every hv corner with its pole fit on the edge of its search (f3 at 5 GHz). The fit took A0 as the gain at the sweep's first point, 1 Hz, and f1 as the 3 dB point below it. The hv dominant pole lies at 0.43 to 1.0 Hz, so the fit read A0 about 6 dB low and f1 high, and the upper poles went wrong to make up for it. The fit now takes A0 and f1 from the sweep's first decade, where 1/H = (1 + j f/f1)/A0 holds on either side of f1, and refuses a dominant pole more than a decade below the start. That alone left ff, 3.6 V, 85 C at 24%, because the hv loop holds its gain above the crossing while its phase falls, which two real upper poles cannot do, and a zero only adds lead. The second pole is now a pair with its own quality factor q2, held at most 3. ``model_settling`` reads 2.5 to 8.9% at the hv corners and 0.9 to 4.8% at the 1.2 V corners (was 0.6 to 8.8%). q2 sits on its limit at both hv ss corners, and with a limit of 4 the worst corner read 11.4%, so the limit is a choice of the model, which the open loop's band up to 1.5 times the crossing cannot fix.
+
+Decks run at 3.3 V
+~~~~~~~~~~~~~~~~~~
+
+The powerdown and wake decks and the model's wake decks fed IREF from sg13_lv_pmos mirrors, which would hold 3.6 V in the hv runs. They are now sg13_hv_pmos mirrors (16 by 1 um), saturated at ss, 1.14 V, -20 C with 0.29 V of VSD against 0.13 V of VDSAT. The 1.2 V figures at tt_1p20V_27C on the extracted core moved as follows, and the datasheet's rounded figures did not change: wake-up 0.6205 to 0.6248 us with 20 pF and 0.7067 to 0.7112 us with 100 pF, wake kick 218.60 to 218.52 mV and 221.37 to 221.04 mV, sleep kick 8.956 to 8.967 mV and 1.939 to 1.941 mV, and the model bench's transistor wake-up 0.7079 to 0.7091 us.
+
+Output devices at the rails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With OUT held at VDD - 0.15 V at 3.0 V, MP carries 158 to 174 uA, because MN stays near its idle current while MP sources the 67.5 uA of the load. MB1 carries only 7 of the branch's 35 uA, so when GP falls and MB1 turns off, MB2's VGS hardly moves and GN stays where it was. MP's VSDAT is then 154 to 174 mV at tt, ss, 85 C and ff, 85 C, up to 24 mV above its 150 mV of VSD (``doc/hv/saturation.rst``). The gain rows at the rails hold with at least 121.6 dB against 60 dB, so the plan's aim of a saturated MP at the rails is missed without a row failing. A floating pair that splits the branch evenly would let MN fall to about half its idle, at the cost of the idle current's setting and the margins above, and was not tried.
+
+Stress at 3.6 V
+~~~~~~~~~~~~~~~
+
+In power-down, and in use at 3.6 V, the PD inverters, the clamps, the switches and the output devices hold the whole supply across their gate or channel, 0.3 V above the 3.3 V for which the kit states its hv parameters. Each of them is at least 0.6 um (NMOS) or 0.5 um (PMOS) long, the lengths of those parameters. Entering power-down, the self-cascoded stack feeds (MS2T, MN4T, MN1T, MS1T) and MB2T see up to 4.01 V across their channels for a few ns, 0.41 V beyond the supply (``doc/hv/stress.rst``).

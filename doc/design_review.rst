@@ -269,7 +269,7 @@ The plan for power-down was reviewed by reading and by hand calculation against 
      - blocks the wake kick
      - No delayed release. Every line is released together, V1 is parked at VSS and X at VDD through M24 with BPC at VSS.
      - the wake bench at 20 pF and 100 pF, every corner
-     - Partly. The loop stays closed and the buffer wakes in 0.51 to 0.85 us, but OUT still kicks by 183 to 258 mV, because V1 parked at VSS leaves Cm1 short of about 1.6 pC, which the loop returns through the output. The plan's charge budget covered entering power-down only. ``wake_kick`` stays in ``signoff/pending`` (``doc/design_notes.rst``).
+     - Partly. The loop stays closed and the buffer wakes in 0.52 to 0.85 us, but OUT still kicks by 181 to 259 mV, because V1 parked at VSS leaves Cm1 short of about 1.6 pC, which the loop returns through the output. The plan's charge budget covered entering power-down only. ``wake_kick`` stays in ``signoff/pending`` (``doc/design_notes.rst``).
    * - 35
      - A cascode in the reference leg of the stack feeds does not fit at ss, 1.14 V, -20 C.
      - blocks the idle-current target
@@ -286,7 +286,7 @@ The plan for power-down was reviewed by reading and by hand calculation against 
 Review of the sg13_hv plan and of the repaired core
 ---------------------------------------------------
 
-Rows 37 and the hv parts of rows 38 and 39 belong to the sg13_hv variant, which is not built yet. The rows below are the parts that hold for the 1.2 V buffer.
+Row 37 and the hv parts of rows 38 and 39 belong to the sg13_hv variant, whose figures are from its schematics with estimated wire loads (``signoff run signoff/hiprailbuffer_hv.toml`` and the hv records).
 
 .. list-table::
    :header-rows: 1
@@ -298,18 +298,24 @@ Rows 37 and the hv parts of rows 38 and 39 belong to the sg13_hv variant, which 
      - Fix
      - Covering test or run
      - Done, and what it gave
+   * - 37
+     - A deck that includes ``circuit/hiprailbuffer.sp`` before an hv block of the same name runs the 1.2 V block under the hv supply, because ngspice keeps the first of two ``.subckt`` definitions and only warns.
+     - high: an hv figure taken from the 1.2 V circuit, silently
+     - The blocks inside the hv leaf cells are ``input_stage_hv``, ``second_stage_hv``, ``classab_control_hv`` and ``output_stage_hv``. The leaf cells keep the names and ports of the 1.2 V cells, so every deck serves both variants.
+     - ``make test-hv-names`` (``tests/test_hv_names.py``)
+     - Yes. It passes on ``circuit/hv/`` and fails on fixture folders with an unsuffixed block, a missing leaf cell, an include from outside the folder, an empty folder and a missing folder.
    * - 38
      - In power-down BPC is clamped to VSS, and its PMOS diode XMP3 from VDD would sit at VSG = VDD and carry 24.6 uA into the clamp.
      - blocks the power-down current
      - A PMOS switch XMSP3 in series with XMP3's source, off in power-down.
-     - the powerdown bench at every corner
-     - Yes. 12.4 nA at typical, 0.34 uA at ff, 1.32 V, 85 C.
+     - the powerdown bench at every corner, both variants; the hv fault ``tests/faults/hv_bpc_switch_phase.patch``
+     - Yes. 12.4 nA at typical, 0.34 uA at ff, 1.32 V, 85 C. In hv, where an hv diode clamped across 3.3 V would carry about 100 uA, XMSP3 is 4 by 0.5 um: 28 pA at typical and 3.5 nA at ff, 3.6 V, 85 C. With XMSP3 gated by SLEEPB instead of SLEEP the hv buffer draws 74.8 uA in power-down at typical (schematic, on a patched copy), so the fault fails the 1 uA row.
    * - 39
      - Entering power-down, V1 falls and X rises while the output stage is off, and OUT moves by about -21 mV at 20 pF.
      - blocks the sleep kick
      - The charge budget is written per corner by ``make saturation``, Ck of 0.25 pF from SLEEP to OUT returns part of it, and the GN clamp is stronger than the GP clamp, so GP's rise cannot lift GN through MB2.
      - the wake bench at 20 pF and 100 pF, every corner; the kick budget in ``doc/saturation.rst``
-     - Yes. The sleep kick is at most 15.2 mV, at ss, 1.14 V, -20 C with 20 pF.
+     - Yes. The sleep kick is at most 15.0 mV, at ss, 1.14 V, -20 C with 20 pF. In hv the charge is -1.3 to -0.6 pC over the corners, while Ck's charge grows with VDD, so Ck (0.30 pF) is fed through 39 kOhm to match X's 30 ns rise and the V1 clamp is 6 um. The hv sleep kick is at most 19.2 mV, at ss, 3.0 V, -20 C with 20 pF (``doc/design_notes.rst``, "Sleep kick across the supply range").
    * - 40
      - The core's GDS held cells named after the kit's PCells, which a chip assembly merges with another macro's.
      - the macro cannot be placed beside another
