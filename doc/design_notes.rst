@@ -366,7 +366,7 @@ The powerdown and wake decks and the model's wake decks fed IREF from sg13_lv_pm
 Output devices at the rails
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With OUT held at VDD - 0.15 V at 3.0 V, MP carries 158 to 174 uA, because MN stays near its idle current while MP sources the 67.5 uA of the load. MB1 carries only 7 of the branch's 35 uA, so when GP falls and MB1 turns off, MB2's VGS hardly moves and GN stays where it was. MP's VSDAT is then 154 to 174 mV at tt, ss, 85 C and ff, 85 C, up to 24 mV above its 150 mV of VSD (``doc/hv/saturation.rst``). The gain rows at the rails hold with at least 121.6 dB against 60 dB, so the plan's aim of a saturated MP at the rails is missed without a row failing. A floating pair that splits the branch evenly would let MN fall to about half its idle, at the cost of the idle current's setting and the margins above, and was not tried.
+With OUT held at VDD - 0.15 V at 3.0 V, MP carries 158 to 174 uA, because MN stays near its idle current while MP sources the 67.5 uA of the load. MB1 carries only 7 of the branch's 35 uA, so when GP falls and MB1 turns off, MB2's VGS hardly moves and GN stays where it was. MP's VSDAT is then 154 to 174 mV at tt, ss, 85 C and ff, 85 C, up to 24 mV above its 150 mV of VSD (``doc/hv/saturation.rst``). The gain rows at the rails hold with at least 121.6 dB against 60 dB, so the plan's aim of a saturated MP at the rails is missed without a row failing. A floating pair that splits the branch evenly would let MN fall to about half its idle, at the cost of the idle current's setting and the margins above, and was not tried. The 1.2 V buffer shares the behaviour: at 1.14 V with OUT at VDD - 0.15 V, MN stays at 105 to 132 uA, and MP is up to 19.6 mV below VDSAT at ss, 85 C and ff, 85 C (schematic, ``doc/saturation.rst``), with the gain rows at the rails still above 90 dB.
 
 Stress at 3.6 V
 ~~~~~~~~~~~~~~~
