@@ -16,26 +16,26 @@ short_sleep  PD high for 0.3 us only at 40 us, then low again
 ===========  =============  ======  =========  ==============  ===============  ==============
 Sequence     Corner         Load    Wake (us)  Wake kick (mV)  Sleep kick (mV)  End error (mV)
 ===========  =============  ======  =========  ==============  ===============  ==============
-rows         tt_1p20V_27C   20 pF   0.6205     218.6           8.956            0.1099
-rows         tt_1p20V_27C   100 pF  0.7067     221.4           1.939            0.1508
-rows         ss_1p14V_m20C  20 pF   0.7303     256.5           15.22            0.01433
-rows         ss_1p14V_m20C  100 pF  0.7225     258.2           4.447            0.1098
-ripple       tt_1p20V_27C   20 pF   missing    217.5           10.79            6.338
-ripple       tt_1p20V_27C   100 pF  missing    212             5.28             2.6
-ripple       ss_1p14V_m20C  20 pF   missing    251.6           18.96            6.535
-ripple       ss_1p14V_m20C  100 pF  missing    252.1           6.975            2.677
-power_up     tt_1p20V_27C   20 pF   0.6228     216.2           8.956            0.1099
-power_up     tt_1p20V_27C   100 pF  0.7111     196.5           1.939            0.1508
-power_up     ss_1p14V_m20C  20 pF   0.7321     252.9           15.22            0.01433
-power_up     ss_1p14V_m20C  100 pF  0.7299     233.4           4.447            0.1098
-short_wake   tt_1p20V_27C   20 pF   missing    18.45           18.83            0.1005
-short_wake   tt_1p20V_27C   100 pF  missing    4.517           4.6              0.1015
-short_wake   ss_1p14V_m20C  20 pF   missing    15.11           13.65            0.006936
-short_wake   ss_1p14V_m20C  100 pF  missing    3.208           2.306            0.007657
-short_sleep  tt_1p20V_27C   20 pF   0.6205     218.6           216.7            0.04533
-short_sleep  tt_1p20V_27C   100 pF  0.7067     221.4           219.6            0.04533
-short_sleep  ss_1p14V_m20C  20 pF   0.7303     256.5           252.6            0.06447
-short_sleep  ss_1p14V_m20C  100 pF  0.7225     258.2           255.7            0.06447
+rows         tt_1p20V_27C   20 pF   0.6248     218.5           8.967            0.1099
+rows         tt_1p20V_27C   100 pF  0.7112     221             1.941            0.1509
+rows         ss_1p14V_m20C  20 pF   0.7233     257.1           15.03            0.01433
+rows         ss_1p14V_m20C  100 pF  0.7156     258.8           4.382            0.1085
+ripple       tt_1p20V_27C   20 pF   missing    221             10.91            6.337
+ripple       tt_1p20V_27C   100 pF  missing    216.7           5.432            2.603
+ripple       ss_1p14V_m20C  20 pF   missing    252.9           18.8             6.535
+ripple       ss_1p14V_m20C  100 pF  missing    251             6.918            2.675
+power_up     tt_1p20V_27C   20 pF   0.6271     215.8           8.967            0.1099
+power_up     tt_1p20V_27C   100 pF  0.7155     196.3           1.941            0.1509
+power_up     ss_1p14V_m20C  20 pF   0.725      253.4           15.03            0.01433
+power_up     ss_1p14V_m20C  100 pF  0.723      234.2           4.382            0.1085
+short_wake   tt_1p20V_27C   20 pF   missing    16.17           16.51            0.1005
+short_wake   tt_1p20V_27C   100 pF  missing    4.046           4.101            0.1015
+short_wake   ss_1p14V_m20C  20 pF   missing    15.11           13.77            0.006936
+short_wake   ss_1p14V_m20C  100 pF  missing    3.208           2.336            0.007657
+short_sleep  tt_1p20V_27C   20 pF   0.6248     218.5           216.4            0.04494
+short_sleep  tt_1p20V_27C   100 pF  0.7112     221             219.3            0.04494
+short_sleep  ss_1p14V_m20C  20 pF   0.7233     257.1           253.2            0.06555
+short_sleep  ss_1p14V_m20C  100 pF  0.7156     258.8           256.3            0.06555
 ===========  =============  ======  =========  ==============  ===============  ==============
 
-The runs took 208 s on commit 6f3a47e. signoff reported: Schematic of hiprailbuffer_bias.
+The runs took 209 s on commit 0cfcc00. signoff reported: Schematic of hiprailbuffer_bias.
