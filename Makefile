@@ -2,7 +2,7 @@
 
 # Configuration of the variant that the records run, such as CONFIG=signoff/hiprailbuffer_hv.toml
 CONFIG := signoff/hiprailbuffer.toml
-TYPICAL := tt_1p20V_27C
+TYPICAL = $(if $(filter signoff/hiprailbuffer_hv.toml,$(CONFIG)),tt_3p30V_27C,tt_1p20V_27C)
 BENCHES := hold openloop swing psrr settle offset noise ripple bias_step powerdown wake
 PYTHON ?= python3
 
