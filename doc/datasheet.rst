@@ -453,10 +453,10 @@ Every device is at least 0.6 um (NMOS) or 0.5 um (PMOS) long, the lengths for wh
 ======  ===========  ======================  ============================================
 Figure  Largest (V)  Device                  Where
 ======  ===========  ======================  ============================================
-VGS     3.616        XBIAS.XMBN              wake, 20 pF, ff_3p60V_85C, as PD rises
+VGS     3.615        XBIAS.XMBN              wake, 20 pF, ff_3p60V_85C, as PD rises
 VDS     4.011        XCORE.XCLASSAB.XMS2T    wake, 100 pF, ff_3p60V_m20C, 5 ns after PD rises
 VGD     3.776        XCORE.XSECOND.XM21      wake, 20 pF, ff_3p60V_85C, 0.47 us after PD falls
-VBS     2.834        XBIAS.XMP3              wake, 20 pF, ff_3p60V_m20C, as PD falls
+VBS     2.849        XBIAS.XMP3              wake, 100 pF, ff_3p60V_m20C, as PD falls
 ======  ===========  ======================  ============================================
 
 At 3.6 V 28 of the 60 hv devices see more than 3.3 V, most of them holding the supply in power-down. For a few ns after PD rises the self-cascoded stack feeds see up to 0.41 V more than the supply across their channels.

@@ -215,13 +215,8 @@ A row column holds signoff's verdict on that row for the run. ``signoff sim --co
 
 
 def main(arguments=None):
-    parser = records.argument_parser("Record the benches at the corners and crossings of a variant.")
-    options = parser.parse_args(arguments)
-    variant = records.variant_of(parser, options.config)
-    try:
-        work = jobs(variant)
-    except records.ConfigError as error:
-        parser.error(str(error))
+    _, options, variant, work = records.start("Record the benches at the corners and crossings of a variant.", jobs,
+                                              arguments)
     limits = variant.settings
     out = out_folder(variant)
     if options.list:

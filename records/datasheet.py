@@ -205,13 +205,8 @@ def problems_of(cases):
 
 
 def main(arguments=None):
-    parser = records.argument_parser("Record the input range, the stable loads and the supply current of a variant.")
-    options = parser.parse_args(arguments)
-    variant = records.variant_of(parser, options.config)
-    try:
-        work = jobs(variant)
-    except records.ConfigError as error:
-        parser.error(str(error))
+    _, options, variant, work = records.start(
+        "Record the input range, the stable loads and the supply current of a variant.", jobs, arguments)
     out = out_folder(variant)
     if options.list:
         for bench, corner, load in work:

@@ -407,6 +407,21 @@ def variant_of(parser, config):
         parser.error(str(error))
 
 
+def start(description, plan, arguments=None, options=None):
+    """Parse a record's command line, read its variant and plan its runs, or stop with the parser's message.
+    options, where given, adds the record's own options to the parser."""
+    parser = argument_parser(description)
+    if options:
+        options(parser)
+    chosen = parser.parse_args(arguments)
+    variant = variant_of(parser, chosen.config)
+    try:
+        planned = plan(variant)
+    except ConfigError as error:
+        parser.error(str(error))
+    return parser, chosen, variant, planned
+
+
 def volts(value):
     """A supply as the pages write it, such as 1.14 or 3.0."""
     text = f"{value:.2f}".rstrip("0")

@@ -66,13 +66,8 @@ def page(cases, seconds):
 
 
 def main(arguments=None):
-    parser = records.argument_parser("Record the wake-up of a variant under other PD sequences.")
-    options = parser.parse_args(arguments)
-    variant = records.variant_of(parser, options.config)
-    try:
-        work = jobs(variant)
-    except records.ConfigError as error:
-        parser.error(str(error))
+    _, options, variant, work = records.start("Record the wake-up of a variant under other PD sequences.", jobs,
+                                              arguments)
     if options.list:
         for sequence, corner, load in work:
             records.progress(f"wake {sequence[0]} {corner} {load}")

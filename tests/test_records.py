@@ -18,6 +18,7 @@ import mismatch  # noqa: E402
 import ratio  # noqa: E402
 import records  # noqa: E402
 import saturation  # noqa: E402
+import stress  # noqa: E402
 import wake_records  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -723,7 +724,7 @@ def test_refused_configs():
     with tempfile.TemporaryDirectory() as folder:
         garbled = write(folder, "garbled.toml", "include = \n")
         for config in (os.path.join(folder, "none.toml"), garbled):
-            for module in (crossings, datasheet, mismatch, saturation, wake_records, ratio):
+            for module in (crossings, datasheet, mismatch, saturation, stress, wake_records, ratio):
                 message = io.StringIO()
                 with contextlib.redirect_stderr(message):
                     try:
@@ -759,7 +760,7 @@ def test_case_lists():
                "hv wake corners")
 
     # List the runs of the 1.2 V records from their command lines
-    for module in (crossings, datasheet, mismatch, saturation, wake_records, ratio):
+    for module in (crossings, datasheet, mismatch, saturation, stress, wake_records, ratio):
         listing = io.StringIO()
         with contextlib.redirect_stdout(listing):
             code = module.main(["--list", records.DEFAULT_CONFIG])

@@ -12,6 +12,8 @@ import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "records"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from checks import expect_failure  # noqa: E402
 import ngspice_tt  # noqa: E402
 import records  # noqa: E402
 import saturation  # noqa: E402
@@ -42,15 +44,6 @@ BENCHES_ANALYSIS = {"stress_settle": "tran 2n 6u", "stress_wake": "tran 2n 50u 0
 def close(got, want, tolerance, label):
     if abs(got - want) > tolerance:
         raise AssertionError(f"{label}: {got} against {want}")
-
-
-def fails(action, label, kinds=(records.LogError,)):
-    try:
-        action()
-    except kinds as error:
-        print(f"    {label}: failed as it must ({error})")
-        return
-    raise AssertionError(f"{label}: passed, but must fail")
 
 
 def write(folder, name, data):
@@ -100,7 +93,7 @@ def test_known_deck():
     # Refuse the run once its waveforms lack a terminal
     waves = stress.read_raw(os.path.join(folder, stress.RAW))
     del waves["v(c)"]
-    fails(lambda: stress.extremes(devices, waves), "waveforms without v(c)")
+    expect_failure("waveforms without v(c)", lambda: stress.extremes(devices, waves), (records.LogError,), "    ")
 
 
 # Picks
@@ -130,7 +123,7 @@ def test_largest():
         name, pick = stress.overall(picks, "vgs")
         if (name, pick["value"], pick["time"]) != ("XA", -3.2, 30e-6):
             raise AssertionError(f"largest VGS {name} {pick['value']}")
-    fails(lambda: stress.overall(stress.largest([broken]), "vgs"), "no run read", (ValueError,))
+    expect_failure("no run read", lambda: stress.overall(stress.largest([broken]), "vgs"), (ValueError,), "    ")
 
 
 def test_references():
@@ -154,9 +147,9 @@ def test_bad_runs():
     names = ["time", "v(a)", "v(b)", "v(c)", "v(vdd)"]
     log = "mos_devices = 2\nNote: Simulation executed from .control section\n"
     with tempfile.TemporaryDirectory() as folder:
-        fails(lambda: stress.read_run(folder, devices), "no log")
+        expect_failure("no log", lambda: stress.read_run(folder, devices), (records.LogError,), "    ")
         write(folder, "run.log", log)
-        fails(lambda: stress.read_run(folder, devices), "no waveforms")
+        expect_failure("no waveforms", lambda: stress.read_run(folder, devices), (records.LogError,), "    ")
         write(folder, stress.RAW, raw_file(names, time_points))
         found = stress.read_run(folder, devices)
         close(found["XN1"]["vds"][0], 0.7, 1e-12, "XN1 VDS from a written file")
@@ -164,11 +157,11 @@ def test_bad_runs():
 
         # Refuse a failed, stale or garbled run
         write(folder, "run.log", log + "Error: no such vector v(x)\n")
-        fails(lambda: stress.read_run(folder, devices), "ngspice error")
+        expect_failure("ngspice error", lambda: stress.read_run(folder, devices), (records.LogError,), "    ")
         write(folder, "run.log", log.replace("= 2", "= 3"))
-        fails(lambda: stress.read_run(folder, devices), "stale deck")
+        expect_failure("stale deck", lambda: stress.read_run(folder, devices), (records.LogError,), "    ")
         write(folder, "run.log", log.replace("= 2", "= 2x"))
-        fails(lambda: stress.read_run(folder, devices), "garbled count")
+        expect_failure("garbled count", lambda: stress.read_run(folder, devices), (records.LogError,), "    ")
         write(folder, "run.log", log)
         good = raw_file(names, time_points)
         path = os.path.join(folder, stress.RAW)
@@ -181,9 +174,9 @@ def test_bad_runs():
                             ("time not first", raw_file(names[1:] + names[:1], time_points)),
                             ("no v(c)", raw_file(names[:3] + names[4:], [row[:3] + row[4:] for row in time_points]))]:
             write(folder, stress.RAW, data)
-            fails(lambda: stress.read_run(folder, devices), label)
+            expect_failure(label, lambda: stress.read_run(folder, devices), (records.LogError,), "    ")
         os.remove(path)
-        fails(lambda: stress.read_raw(path), "removed waveforms")
+        expect_failure("removed waveforms", lambda: stress.read_raw(path), (records.LogError,), "    ")
 
 
 # Decks and configurations
@@ -194,25 +187,49 @@ def test_decks():
         variant = records.Variant(config)
         if stress.stress_corners(variant) != corners:
             raise AssertionError(f"{config}: corners {stress.stress_corners(variant)}")
-        devices = saturation.flatten(saturation.read_subckts(saturation.circuit_files(variant)), saturation.TOP,
-                                     "xdut", saturation.TOP_NETS)
+        subckts = saturation.read_subckts(saturation.circuit_files(variant))
         for bench in stress.BENCHES:
             target = variant.bench_deck(bench)
             if not target.startswith(variant.build + os.sep):
                 raise AssertionError(f"{config}: {bench} deck {target} is outside {variant.build}/")
-            text = stress.deck(bench, devices, variant.circuit, saturation.top_file(variant))
-            lines = text.splitlines()
-            generated = f"* Generated by records/stress.py from {variant.circuit}/*.sp; edit the script, not this deck"
-            for line in (generated,
-                         "XDUT vdd 0 inp out out iref pd hiprailbuffer", "RSUP sup vdd 0.5",
-                         "XMB2 iref irefd vdd vdd sg13_hv_pmos w=16u l=1u ng=2", f"let mos_devices = {len(devices)}",
+            lines = stress.fixture(bench)
+            devices = stress.bench_devices(subckts, lines)
+            text = stress.deck(bench, devices, lines, variant.circuit).splitlines()
+            source = stress.BENCHES[bench]["source"]
+            generated = (f"* Generated by records/stress.py from {source} and {variant.circuit}/*.sp; "
+                         "edit the script, not this deck")
+            for line in (generated, ".include circuit/hiprailbuffer.sp", f"let mos_devices = {len(devices)}",
                          f"write {stress.RAW}", BENCHES_ANALYSIS[bench]):
-                if line not in lines:
+                if line not in text:
                     raise AssertionError(f"{config}: the {bench} deck lacks '{line}'")
-            saved = {word for line in lines if line.startswith("save ") for word in line.split()[1:]}
+            if [line for line in text if line.startswith(("tran ", "ac ", "op"))] != [BENCHES_ANALYSIS[bench]]:
+                raise AssertionError(f"{config}: the {bench} deck keeps an analysis of its bench")
+            saved = {word for line in text if line.startswith("save ") for word in line.split()[1:]}
             if saved != {f"v({net})" for net in stress.nets(devices)}:
                 raise AssertionError(f"{config}: the {bench} deck saves {len(saved)} nodes")
-        print(f"    {config}: {len(devices)} devices, {len(stress.nets(devices))} nodes, corners {', '.join(corners)}")
+            supply = next(device["source"] for device in devices if device["name"] == "XCORE.XOUT.XMP")
+            if supply != ("vdd_dut" if source.endswith("wake.sp") else "vdd"):
+                raise AssertionError(f"{config}: MP's source is {supply} in the {bench} deck")
+        print(f"    {config}: {len(devices)} devices, corners {', '.join(corners)}")
+
+    # Hold PD low in the power-up deck, in place of the wake bench's PD source
+    lines = stress.fixture("stress_power_up")
+    if any(line.startswith("VPD ") for line in lines) or "RPD pd 0 1k" not in lines:
+        raise AssertionError("the power-up deck does not hold PD low")
+    if stress.fixture("stress_wake")[:3] != lines[:3]:
+        raise AssertionError("the power-up deck does not start as the wake bench does")
+
+    # Refuse a bench without a control section or without one PD source to replace
+    with tempfile.TemporaryDirectory() as folder:
+        os.makedirs(os.path.join(folder, "benches"))
+        write(os.path.join(folder, "benches"), "settle.sp", "* title\nVSUP vdd 0 1\n.end\n")
+        expect_failure("no control section", lambda: stress.fixture("stress_settle", folder),
+                       (records.ConfigError,), "    ")
+        write(os.path.join(folder, "benches"), "wake.sp", "* title\nRPD pd 0 1k\n.control\n.endc\n")
+        expect_failure("no PD source", lambda: stress.fixture("stress_power_up", folder), (records.ConfigError,),
+                       "    ")
+        expect_failure("two XDUT lines", lambda: stress.dut_nets(["XDUT a b hiprailbuffer"] * 2, ["x", "y"]),
+                       (records.ConfigError,), "    ")
 
 
 def test_command_line():
@@ -224,20 +241,6 @@ def test_command_line():
         lines = listing.getvalue().splitlines()
         if code != 0 or len(lines) != 11 or not lines[-1].startswith("10 runs"):
             raise AssertionError(f"--list {config}: exit {code}, {lines[-1:]}")
-
-    # Stop with a message and exit 2 on a missing or garbled configuration
-    with tempfile.TemporaryDirectory() as folder:
-        garbled = write(folder, "garbled.toml", "include = \n")
-        for config in (os.path.join(folder, "none.toml"), garbled):
-            message = io.StringIO()
-            with contextlib.redirect_stderr(message):
-                try:
-                    stress.main(["--list", config])
-                except SystemExit as stop:
-                    if stop.code != 2 or os.path.basename(config) not in message.getvalue():
-                        raise AssertionError(f"stopped with {stop.code}: {message.getvalue()}")
-                    continue
-            raise AssertionError(f"ran on {config}")
 
 
 TESTS = [test_known_deck, test_largest, test_references, test_bad_runs, test_decks, test_command_line]

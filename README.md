@@ -170,7 +170,7 @@ These records are run by hand, outside CI, and each rewrites its page under `doc
 
 - `make crossings` runs openloop (0, 20, 100, 150 and 200 pF), hold, psrr and swing at the five corners and at the crossings that `records/crossings.toml` adds, and writes `doc/crossings.rst` with the rows' verdicts and the project's own margins (about 210 s).
 - `make saturation` writes `benches/saturation.sp` from the devices in `circuit/` (`build/hv/saturation.sp` from `circuit/hv/` for the 3.3 V variant), runs it at the same corners, and writes VDS - VDSAT of every MOS device, the idle current of MP and MN against typical, the kick budget of entering power-down and the input headroom to `doc/saturation.rst`. It also writes `build/saturation_rails.sp` (`build/hv/` for the 3.3 V variant), which holds OUT 0.15 V from each rail by a DC shift in an opened loop as the swing bench does, runs it at the five corners with the supply of the swing rows (1.14 V, or 3.0 V for the 3.3 V variant), and adds the current, VDS and VDSAT of MP and MN at each rail to the page (about 20 s).
-- `make stress` writes `build/stress_settle.sp`, `build/stress_wake.sp` and `build/stress_power_up.sp` from the devices in `circuit/` (in `build/hv/` from `circuit/hv/` for the 3.3 V variant). It runs the settle step, the wake bench's PD sequence at 20 pF and 100 pF, and a power-up with PD low at 20 pF and 100 pF, each fed as the wake bench feeds the buffer, at the ff corners of the highest supply. It writes the largest VGS, VDS, VGD and VBS of every MOS device, with the run and time where each was seen, to `doc/stress.rst`. An sg13_lv figure is set beside the corner's supply and an sg13_hv figure beside the 3.3 V for which the kit states its thick-oxide parameters, and a figure above it is flagged (about 25 s).
+- `make stress` writes `build/stress_settle.sp`, `build/stress_wake.sp` and `build/stress_power_up.sp` from the circuits of `benches/settle.sp` and `benches/wake.sp` and the devices in `circuit/` (in `build/hv/` from `circuit/hv/` for the 3.3 V variant). It runs the settle step, the wake bench's PD sequence at 20 pF and 100 pF, and the wake bench's power-up with PD held low at 20 pF and 100 pF, at the ff corners of the highest supply. It writes the largest VGS, VDS, VGD and VBS of every MOS device, with the run and time where each was seen, to `doc/stress.rst`. An sg13_lv figure is set beside the corner's supply and an sg13_hv figure beside the 3.3 V for which the kit states its thick-oxide parameters, and a figure above it is flagged (about 25 s).
 - `make datasheet-records` runs the input-range bench, the openloop bench at 0, 20, 100, 150 and 200 pF, and hold's supply current at the five corners, and writes `doc/operating_range.rst` (about 110 s).
 - `make mismatch` runs the offset bench over 200 fixed-seed samples on the schematic and on the extracted core at typical, which give the offset sigma with its 95% interval and the supply-current spread, and 20 samples of psrr at ss, 1.14 V, -20 C, and writes `doc/mismatch.rst` (about 14 min).
 - `make ratio` runs openloop, settle and the saturation deck on the built circuit and on a copy with `records/variants/literal_ratio.patch`, a second stage at gm2/gmf = 2, and writes `doc/ratio.rst` (about 1 min). The patch is written for `circuit/`, so this record refuses any other configuration.
