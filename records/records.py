@@ -407,6 +407,28 @@ def variant_of(parser, config):
         parser.error(str(error))
 
 
+def bench_circuit(source, root=ROOT):
+    """The lines of a bench's deck after its title and before its control section, or raise ConfigError.
+    A record that adds its own control lines to them runs the bench's circuit as it stands."""
+    try:
+        with open(os.path.join(root, source)) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ConfigError(f"no deck {source}: {error}") from None
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if not ends:
+        raise ConfigError(f"{source} has no .control section")
+    return lines[1:ends[0]]
+
+
+def instance_nets(lines, instance, ports):
+    """The nets on the ports of a deck's one instance line of this name, as {port: net}, or raise ConfigError."""
+    found = [line.split() for line in lines if line.split()[:1] and line.split()[0].upper() == instance.upper()]
+    if len(found) != 1 or len(found[0]) != len(ports) + 2:
+        raise ConfigError(f"the deck has {len(found)} {instance} lines, or one that does not fit {len(ports)} ports")
+    return dict(zip(ports, (word.lower() for word in found[0][1:-1])))
+
+
 def start(description, plan, arguments=None, options=None):
     """Parse a record's command line, read its variant and plan its runs, or stop with the parser's message.
     options, where given, adds the record's own options to the parser."""

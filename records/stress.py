@@ -87,19 +87,9 @@ def control(devices, analysis):
 
 
 def fixture(bench, root=records.ROOT):
-    """The lines of the bench's deck after its title and before its control section, with PD held low where the
-    record asks for it, or raise ConfigError."""
+    """The bench's circuit, with PD held low where the record asks for it, or raise ConfigError."""
     setting = BENCHES[bench]
-    path = os.path.join(root, setting["source"])
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise records.ConfigError(f"no deck {setting['source']} for {bench}: {error}") from None
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
-    if not ends:
-        raise records.ConfigError(f"{setting['source']} has no .control section")
-    body = lines[1:ends[0]]
+    body = records.bench_circuit(setting["source"], root)
     if setting["pd_low"]:
         sources = [index for index, line in enumerate(body) if line.startswith("VPD ")]
         drivers = [index for index, line in enumerate(body) if line.startswith("RPD ")]
@@ -110,18 +100,10 @@ def fixture(bench, root=records.ROOT):
     return body
 
 
-def dut_nets(lines, ports):
-    """The bench's nets on the ports of its one XDUT line, as flatten() takes them."""
-    found = [line.split() for line in lines if line.upper().startswith("XDUT ")]
-    if len(found) != 1 or len(found[0]) != len(ports) + 2:
-        raise records.ConfigError(f"the deck has {len(found)} XDUT lines, or one that does not fit {len(ports)} "
-                                  "ports")
-    return dict(zip(ports, (word.lower() for word in found[0][1:-1])))
-
-
 def bench_devices(subckts, lines):
     """Every MOS device of the follower, with its nodes named as the bench's deck names them."""
-    return saturation.flatten(subckts, saturation.TOP, "xdut", dut_nets(lines, subckts[saturation.TOP][0]))
+    nets = records.instance_nets(lines, "XDUT", subckts[saturation.TOP][0])
+    return saturation.flatten(subckts, saturation.TOP, "xdut", nets)
 
 
 def deck(bench, devices, lines, circuit="circuit"):

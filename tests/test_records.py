@@ -199,8 +199,11 @@ def test_rails():
     with tempfile.TemporaryDirectory() as folder:
         variant = hv_project(folder)
         close(saturation.rail_supply(variant), 3.0, 0, "hv swing supply")
-        held = saturation.rail_devices(saturation.read_subckts(saturation.circuit_files(variant)))
-        deck = saturation.rail_deck(held, variant.circuit, saturation.top_file(variant)).splitlines()
+        fixture = records.bench_circuit(saturation.RAIL_SOURCE, variant.root)
+        held = saturation.rail_devices(saturation.read_subckts(saturation.circuit_files(variant)), fixture)
+        deck = saturation.rail_deck(held, fixture, variant.circuit).splitlines()
+        if [line for line in deck if line.startswith(("op", "ac ", "tran "))] != ["op"]:
+            raise AssertionError("the rail deck keeps an analysis of the swing bench")
         for line in ("XDUTL vdd 0 inpl innl outl irefl pd hiprailbuffer", "VSHL outl shl {0.15 - vdd/2}",
                      "print v(outh)", "print v(xdutl.xcore.gn)", "print @n.xduth.xcore.xout.xmp.nsg13_hv_pmos[vdss]"):
             if line not in deck:
@@ -618,7 +621,8 @@ def copy_into(folder, name):
 def hv_project(folder):
     """A project in folder with the locked hv limits, the hv crossings, a stand-in hv configuration and small hv
     cells, so that the test does not follow the hv circuit as it is being written."""
-    for name in ("signoff/hiprailbuffer_hv.limits.toml", "records/crossings_hv.toml", "circuit/hiprailbuffer.sp"):
+    for name in ("signoff/hiprailbuffer_hv.limits.toml", "records/crossings_hv.toml", "circuit/hiprailbuffer.sp",
+                 saturation.RAIL_SOURCE):
         copy_into(folder, name)
     write(os.path.join(folder, "signoff"), "hiprailbuffer_hv.toml", HV_CONFIG)
     os.makedirs(os.path.join(folder, "circuit", "hv"))

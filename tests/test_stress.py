@@ -228,8 +228,15 @@ def test_decks():
         write(os.path.join(folder, "benches"), "wake.sp", "* title\nRPD pd 0 1k\n.control\n.endc\n")
         expect_failure("no PD source", lambda: stress.fixture("stress_power_up", folder), (records.ConfigError,),
                        "    ")
-        expect_failure("two XDUT lines", lambda: stress.dut_nets(["XDUT a b hiprailbuffer"] * 2, ["x", "y"]),
+        expect_failure("two XDUT lines",
+                       lambda: records.instance_nets(["XDUT a b hiprailbuffer"] * 2, "XDUT", ["x", "y"]),
                        (records.ConfigError,), "    ")
+        expect_failure("XDUT short of a port",
+                       lambda: records.instance_nets(["XDUT a hiprailbuffer"], "XDUT", ["x", "y"]),
+                       (records.ConfigError,), "    ")
+        nets = records.instance_nets(["* XDUT in a comment", "xdut A b hiprailbuffer"], "XDUT", ["x", "y"])
+        if nets != {"x": "a", "y": "b"}:
+            raise AssertionError(f"XDUT's nets read {nets}")
 
 
 def test_command_line():
