@@ -372,3 +372,13 @@ Stress at 3.6 V
 ~~~~~~~~~~~~~~~
 
 In power-down, and in use at 3.6 V, the PD inverters, the clamps, the switches and the output devices hold the whole supply across their gate or channel, 0.3 V above the 3.3 V for which the kit states its hv parameters. Each of them is at least 0.6 um (NMOS) or 0.5 um (PMOS) long, the lengths of those parameters. Entering power-down, the self-cascoded stack feeds (MS2T, MN4T, MN1T, MS1T) and MB2T see up to 4.01 V across their channels for a few ns, 0.41 V beyond the supply (``doc/hv/stress.rst``).
+
+Records that copied the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stress record first wrote its settle, wake and power-up decks from circuits of its own, and the rail section of the saturation record from its own copy of the swing bench. The copies had already drifted: the stress settle deck fed the supply through 0.5 Ohm and IREF from a mirror leg, where ``benches/settle.sp`` has neither. Both records now take a bench's lines up to its control section (``records.bench_circuit``) and add only their own control lines, and the power-up deck is the wake bench's circuit with PD held low. The settle bench holds its 100 pF itself, so the first run of the new decks stopped, because signoff refuses a load parameter that a deck never uses, and the settle runs now pass no load. The stress figures moved by at most 15 mV (largest VBS 2.834 to 2.849 V, now at 100 pF), and the rail tables did not change.
+
+Mismatch record on a core that is not drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch record ran its offset bench twice, once with ``--schematic`` and once as the configuration gives it, and called the second run the extracted core. For the hv configuration, which lists no layout, both runs were the schematic, and the page would have named one of them extracted. The record now runs the schematic alone where no cell of the configuration has a layout, and takes the supply current and the supply rejection from that run.
