@@ -35,38 +35,38 @@ The outer Miller capacitor Cm1 with its rppd nulling resistor Rz runs from OUT t
 Ports
 -----
 
-=====  =========  ===============================================================
+=====  =========  ======================================================================================================================
 Port   Direction  Use
-=====  =========  ===============================================================
+=====  =========  ======================================================================================================================
 VDD    supply     1.14 to 1.32 V
 VSS    supply     ground
 INP    input      non-inverting input, at mid-rail in use
 INN    input      inverting input, tied to OUT for the follower
 OUT    output     drives 100 pF and 20 kOhm
 IREF   input      5 uA sunk from VDD into the bias block
-PD     input      power-down, active high, a CMOS input in the VDD domain
-=====  =========  ===============================================================
+PD     input      power-down, active high, in the VDD domain, driven from a CMOS logic gate with fast edges (see the power-down section)
+=====  =========  ======================================================================================================================
 
 Using the buffer
 ----------------
 
-Tie INN to OUT and drive INP with the voltage that OUT must hold, normally VDD/2 from a divider or a reference. Feed IREF with 5 uA from a current reference. The benches use a 5 uA source with 10 MOhm across it, or a PMOS mirror leg where PD is switched. Hold PD low for normal operation. The buffer has no self-biased loop, so with PD low it starts whenever VDD and IREF are present. The hold bench ramps VDD and IREF up in 10 us, and the follower settles into its held state at every corner. The power-down section below describes PD.
+Tie INN to OUT and drive INP with the voltage that OUT must hold, normally mid-rail. Drive INP from a quiet reference that does not follow VDD, with a source impedance of at most 1 kOhm, as the benches use. A higher impedance erodes the phase margin, and a divider on VDD passes half of the supply's noise to OUT. Feed IREF with 5 uA from a current reference. The benches use a 5 uA source with 10 MOhm across it, or a PMOS mirror leg where PD is switched. Hold PD low for normal operation. The buffer has no self-biased loop, so with PD low it starts whenever VDD and IREF are present. The hold bench ramps VDD and IREF up in 10 us, and the follower settles into its held state at every corner. The power-down section below describes PD.
 
-Keep INP within the input range below. The output swings from rail to rail, but the PMOS input pair stops following between 262 and 397 mV below VDD, depending on the corner. The load may be any capacitance from 0 to 100 pF at every corner and crossing of the specification's ranges. 150 pF and 200 pF do not hold at the fast corners, as the stability section shows.
+Keep INP within the input range below. The output swings from rail to rail, but the PMOS input pair stops following between 262 and 397 mV below VDD, depending on the corner. With INP at mid-rail the load may be any capacitance from 0 to 100 pF at every corner and crossing of the specification's ranges. 150 pF and 200 pF do not hold at the fast corners, as the stability section shows.
 
 Operating conditions
 --------------------
 
-================================  ========================================================================
+================================  ===============================================================================================
 Condition                         Range
-================================  ========================================================================
+================================  ===============================================================================================
 Supply VDD                        1.14 to 1.32 V
 Temperature                       -20 to 85 C
 Reference current IREF            5 uA
 Load                              100 pF to VSS in parallel with 20 kOhm to mid-rail
-Stable load capacitance           0 to 100 pF (at least 50.4 deg and 9.44 dB at every corner and crossing)
+Stable load capacitance           0 to 100 pF with INP at mid-rail (at least 50.4 deg and 9.44 dB at every corner and crossing)
 Input range at mid-rail use       see the input range table, which covers VDD/2 at every corner
-================================  ========================================================================
+================================  ===============================================================================================
 
 The specification's five corners are the conditions under which every row below is judged:
 
@@ -181,7 +181,7 @@ The idle current of MP and MN is 96.2 uA at typical, 81.0 uA at ss, 1.14 V, -20 
 Power-down
 ----------
 
-PD is an active-high CMOS input in the VDD domain. Two inverters in the bias block buffer it into SLEEP and SLEEPB, so the pin sees one small gate.
+PD is an active-high CMOS input in the VDD domain. Two inverters in the bias block buffer it into SLEEP and SLEEPB, so the pin sees one small gate. Drive PD from a CMOS logic gate with fast edges, as the benches' 1 ns. A slow edge, of a fraction of a microsecond or more, makes the two PD inverters conduct together, so the clamps fight and the kick on entering power-down fails the 20 mV row.
 
 =====  =========================================================================================================
 PD     State
@@ -210,7 +210,7 @@ The power-down current is the leakage of MP and of the other devices whose gates
 
 The wake kick misses the project's 20 mV by a factor of 10 at every corner and at both loads. In power-down V1 rests at VSS instead of its working 0.33 to 0.44 V, so Cm1 is short of about 1.6 pC when PD falls, and the loop returns that charge through the output, which moves OUT by 181 to 259 mV for about 0.2 us before it settles within 1 mV. Do not use PD while OUT must hold its level within a few mV, for example while the receiver is sampling. ``doc/design_notes.rst`` gives the cause, the attempts made and what a fix needs.
 
-``make wake-records`` (R13, ``doc/wake.rst``, extracted, with the decks' hv mirror) repeats the wake-up with the specification's 50 mV, 10 MHz ripple on VDD, with PD falling 50 ns after the supply ramp ends, and with PD pulses of 0.3 us, shorter than the wake-up time. With the ripple on VDD OUT never stays within 1 mV, because the ripple alone reaches OUT at about 36 mVpp, and the kicks change by less than 5 mV. PD falling at once after power-up gives nearly the same wake-up time and kick as the rows' sequence. A 0.3 us low pulse on PD, which ends before the output stage has woken, kicks OUT by at most 17 mV, and a 0.3 us high pulse while awake kicks it as much as a full wake-up does.
+``make wake-records`` (R13, ``doc/wake.rst``, extracted, with the decks' hv mirror) repeats the wake-up at typical and at ss, 1.14 V, -20 C with the specification's 50 mV, 10 MHz ripple on VDD, with PD falling 50 ns after the supply ramp ends, and with PD pulses of 0.3 us, shorter than the wake-up time. With the ripple on VDD OUT never stays within 1 mV, because the ripple alone reaches OUT at about 36 mVpp, and the kicks change by less than 5 mV. PD falling at once after power-up gives nearly the same wake-up time and kick as the rows' sequence. At typical and at ss, 1.14 V, -20 C, a 0.3 us low pulse on PD kicks OUT by at most 17 mV, and a 0.3 us high pulse while awake kicks it as much as a full wake-up does. At the fast corners such a low pulse fails that figure, because the output stage has partly woken when PD rises.
 
 Input range
 -----------
@@ -229,6 +229,8 @@ ff_1p32V_85C   94              1058             262
 
 Both ends are set by the input stage. At the top, the tail leaves saturation as the pair's sources rise toward VDD. At the bottom, the pair leaves saturation because its drains sit at the VGS of the NMOS mirror. Mid-rail lies inside the range at every corner, with at least 173 mV to spare at ss, 1.14 V, -20 C. At that corner the pair's VSG plus the tail's VDSAT is 524 mV, inside the project's budget of 545 mV and the specification's 0.57 V (``doc/saturation.rst``, schematic, R11).
 
+The range is a DC figure. With INP well below mid-rail the phase margin with 100 pF fails 50 degrees at the fast hot corner, because OUT then sits below mid-rail, where MN also sinks the 20 kOhm load's current while MP falls toward its minimum, and the output stage's transconductance and the TCFC pole pair move.
+
 Stability against load
 ----------------------
 
@@ -244,7 +246,7 @@ ff_1p32V_m20C  59.7 / 22.6   59.0 / 18.4   55.5 / 10.0   52.4 / 7.2    48.1 / 5.
 ff_1p32V_85C   55.9 / 23.7   55.0 / 19.3   51.0 / 10.7   47.5 / 7.8    42.8 / 5.6
 =============  ============  ============  ============  ============  ============
 
-At the five corners the phase margin stays at or above 51.0 degrees and the gain margin at or above 10.0 dB from 0 to 100 pF. The specification states 20 pF and 100 pF only. The project's own rows hold 50 degrees and 6 dB up to 200 pF, and they are missed at the fast corners from 150 pF on, with 47.5 degrees at ff, 1.32 V, 85 C with 150 pF and 42.8 degrees and 5.04 dB with 200 pF. At the crossings that the specification's ranges allow (``doc/crossings.rst``, R2, extracted) 0 to 100 pF holds with at least 50.4 degrees (ff, 1.14 V, 85 C with bcs passives) and 9.44 dB (ff, 1.32 V, -20 C with wcs resistors). The stable load range is therefore stated as 0 to 100 pF. Cm1 was made smaller so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C, and the heavier loads and the phase margin at the fast hot corners gave way to that margin. ``doc/design_notes.rst`` gives the trade.
+At the five corners the phase margin stays at or above 51.0 degrees and the gain margin at or above 10.0 dB from 0 to 100 pF. The specification states 20 pF and 100 pF only. The project's own rows hold 50 degrees and 6 dB up to 200 pF, and they are missed at the fast corners from 150 pF on, with 47.5 degrees at ff, 1.32 V, 85 C with 150 pF and 42.8 degrees and 5.04 dB with 200 pF. At the crossings that the specification's ranges allow (``doc/crossings.rst``, R2, extracted) 0 to 100 pF holds with at least 50.4 degrees (ff, 1.14 V, 85 C with bcs passives) and 9.44 dB (ff, 1.32 V, -20 C with wcs resistors). The stable load range is therefore stated as 0 to 100 pF with INP at mid-rail, where every loop bench runs. Cm1 was made smaller so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C, and the heavier loads and the phase margin at the fast hot corners gave way to that margin. ``doc/design_notes.rst`` gives the trade.
 
 .. image:: openloop_100pf.png
 
@@ -343,7 +345,7 @@ The TCFC amplifier was first built in a 0.35 um CMOS process, where it reached 2
 
 **The class-AB output.** A floating class-AB control, MB1 and MB2 between GP and GN with translinear diode stacks, sets MP and MN at 96.3 uA idle at typical (schematic operating point, R11) and keeps the idle device on while the other drives the load. Its stack feeds are self-cascode pairs, because at 1.14 V a cascode on them does not fit, and they hold the idle current within 25% of typical at every corner. GP is referred to VDD and GN to VSS, so the output stage's gates follow their own rails and low-frequency supply noise does not reach OUT through the output devices.
 
-**The load.** The load is 100 pF of decoupling in parallel with 20 kOhm to mid-rail, rather than a capacitance alone. The resistor draws 21 uA at 1.14 V with the output 0.15 V from a rail and lowers the output stage's gain, so the gain rows are judged with it. The outer Miller capacitor Cm1 and the inner Cm2 were sized for 100 pF and enlarged to damp the output pole pair with heavier loads, with Rz in series with Cm1. Cm1 was then brought back to 4.0 pF, so that the unity-gain frequency keeps 10% over 3 MHz at the slow hot corner, and the follower is stable from 0 to 100 pF at every corner and crossing, with 1 degree of phase margin to spare at ff, 1.32 V, 85 C.
+**The load.** The load is 100 pF of decoupling in parallel with 20 kOhm to mid-rail, rather than a capacitance alone. The resistor draws 21 uA at 1.14 V with the output 0.15 V from a rail and lowers the output stage's gain, so the gain rows are judged with it. The outer Miller capacitor Cm1 and the inner Cm2 were sized for 100 pF and enlarged to damp the output pole pair with heavier loads, with Rz in series with Cm1. Cm1 was then brought back to 4.0 pF, so that the unity-gain frequency keeps 10% over 3 MHz at the slow hot corner, and with INP at mid-rail the follower is stable from 0 to 100 pF at every corner and crossing, with 1 degree of phase margin to spare at ff, 1.32 V, 85 C.
 
 **Power-down.** The original design has no power-down. This one adds PD, with a switch at the IREF pin, clamps on every bias line and on the output stage's gates, and a small capacitor from SLEEP to OUT that returns part of the charge moved onto OUT on entering power-down. The buffer sleeps at 12 nA at typical and wakes within 0.85 us, but with a kick on OUT that the power-down section states.
 
@@ -425,7 +427,7 @@ ff_3p60V_m20C  301             3198             402
 ff_3p60V_85C   417             3306             294
 =============  ==============  ===============  ====================
 
-At 3.0 V the input headroom no longer binds, and mid-rail lies at least 1.08 V inside the range at every corner. The stable load range is 0 to 100 pF at every corner and at the crossings that the hv ranges allow (H2), with at least 50.5 degrees (ff, 3.0 V, 85 C with bcs passives) and 7.6 dB (ff, 3.6 V, -20 C with wcs resistors) at 100 pF. The gain margin at that crossing is under the project's 8 dB, which the row judges at the five corners only. With 150 pF the phase margin falls to 42 to 43 degrees at the fast corners, and with 200 pF to 27.9 degrees.
+At 3.0 V the input headroom no longer binds, and mid-rail lies at least 1.08 V inside the range at every corner. With INP at mid-rail the stable load range is 0 to 100 pF at every corner and at the crossings that the hv ranges allow (H2), with at least 50.5 degrees (ff, 3.0 V, 85 C with bcs passives) and 7.6 dB (ff, 3.6 V, -20 C with wcs resistors) at 100 pF. The gain margin at that crossing is under the project's 8 dB, which the row judges at the five corners only. With 150 pF the phase margin falls to 42 to 43 degrees at the fast corners, and with 200 pF to 27.9 degrees.
 
 Power-down
 ~~~~~~~~~~
@@ -501,8 +503,8 @@ Known limitations
 - The model has no wake-up kick, so its wake-up time cannot be compared with the transistors'.
 - The bias block is not drawn. Its seven lines carry 5 fF of estimated wire load each, and every extracted figure runs it from its schematic.
 - Mismatch is judged by signoff on the offset row and on the supply-current spread, at typical. The spread of the supply rejection is a record (R5), not a row.
-- The stated load range is 0 to 100 pF. 150 pF and 200 pF miss the project's 50 degrees and 6 dB at the fast corners (R2, R4), and the phase margin with 100 pF is 51.0 degrees at ff, 1.32 V, 85 C, 1 degree over the specification's limit.
+- The stated load range is 0 to 100 pF with INP at mid-rail (the input range section). 150 pF and 200 pF miss the project's 50 degrees and 6 dB at the fast corners (R2, R4), and the phase margin with 100 pF is 51.0 degrees at ff, 1.32 V, 85 C, 1 degree over the specification's limit.
 - The BN overshoot on a fast IREF step is 8.8% at ff, 1.32 V, 85 C with no capacitance at the source, close to the 10% that the project holds. A source of 1 pF or more takes it under 1%.
 - The ripple stretch row is missed (36.3 mVpp against 3 mVpp).
 - The hv variant is judged on its schematics with estimated wire loads. Its core is not drawn.
-- The hv variant wakes with a kick of 393 to 586 mV, misses the project's 3.3 MHz at ss, 3.0 V, 85 C with 3.16 MHz, and is stable from 0 to 100 pF only (H1, H2).
+- The hv variant wakes with a kick of 393 to 586 mV, misses the project's 3.3 MHz at ss, 3.0 V, 85 C with 3.16 MHz, and is stable from 0 to 100 pF only, with INP at mid-rail (H1, H2).

@@ -28,7 +28,7 @@ A second variant, `hiprailbuffer_hv`, is the same buffer on sg13_hv devices for 
 | INN | input | inverting input, tied to OUT for the follower |
 | OUT | output | drives 100 pF and 20 kOhm |
 | IREF | input | 5 uA sunk from the supply into the bias block |
-| PD | input | power-down, active high, a CMOS input in the VDD domain |
+| PD | input | power-down, active high, a CMOS input in the VDD domain. Drive PD from a CMOS logic gate with fast edges, as the benches' 1 ns. A slow edge, of a fraction of a microsecond or more, makes the two PD inverters conduct together, so the clamps fight and the kick on entering power-down fails the 20 mV row. |
 
 ## Results
 
@@ -80,7 +80,7 @@ Every figure carries a tag. **extracted** is the core's netlist as signoff extra
 
 The devices and connections of the circuits and the layout script are those of commit 6f3a47e in every run. The drawn core measures 67.2 um by 146.6 um, and signoff gives `hiprailbuffer_core.area_um2` = 9851.5 um2 (R6, which also shows DRC clean and LVS matched). `layout/rules.py`, the project's own measure of two kit rules, gives a largest LU.b distance of 14.09 um and no wide-metal spacing below its rule on the built core (`make test`). The pair's wiring capacitance is 20.76 fF on INP and 20.63 fF on INN, each with 10.59 fF to TAIL (R12). Every cell of the GDS carries the prefix `hiprailbuffer_core_` (`make test-cell-names`).
 
-The output idle current is 96.2 uA at typical and stays within -15.8% and +18.8% of it at every corner and crossing (R11, schematic). Cm1 is 4.0 pF so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C. That leaves 51.0 degrees of phase margin with 100 pF at ff, 1.32 V, 85 C (R2), and the stable load range that then holds at every corner and crossing is 0 to 100 pF (R2), with at least 50.4 degrees and 9.44 dB. The project's own load-range rows up to 200 pF are missed from 150 pF at the fast corners and stay open in `signoff/pending`. At the specification's literal second-stage ratio (gm2/gmf = 2) a variant kept by `make ratio` is unstable with 100 pF, which is why the built ratio is 0.50 to 0.54 (R10).
+The output idle current is 96.2 uA at typical and stays within -15.8% and +18.8% of it at every corner and crossing (R11, schematic). Cm1 is 4.0 pF so that the unity-gain frequency keeps 10% over the specification's 3 MHz at ss, 1.14 V, 85 C. That leaves 51.0 degrees of phase margin with 100 pF at ff, 1.32 V, 85 C (R2), and the stable load range that then holds at every corner and crossing is 0 to 100 pF with INP at mid-rail (R2), with at least 50.4 degrees and 9.44 dB. The project's own load-range rows up to 200 pF are missed from 150 pF at the fast corners and stay open in `signoff/pending`. At the specification's literal second-stage ratio (gm2/gmf = 2) a variant kept by `make ratio` is unstable with 100 pF, which is why the built ratio is 0.50 to 0.54 (R10).
 
 With PD high the buffer draws 12 nA at typical and at most 0.34 uA, and it wakes within 0.85 us (R3, extracted). Waking kicks OUT by 181 to 259 mV for about 0.2 us (R14, R13), against the project's 20 mV, because V1 rests at VSS in power-down and the loop must return Cm1's charge through the output. That row and the model's wake-up stay open in `signoff/pending`, and `doc/design_notes.rst` explains each miss.
 
@@ -115,7 +115,7 @@ The bias block is not drawn yet and keeps estimated wire loads on its seven line
 | Input noise at 100 kHz (stretch) | at most 40 nV/rtHz | 24.4 nV/rtHz | 29.3 nV/rtHz, ss, 3.0 V, 85 C | schematic | H1 |
 | Output ripple, 50 mV 10 MHz on VDD (stretch) | at most 3 mVpp | 54.6 mVpp, missed | typical only | schematic | H1 |
 
-Every locked hv row is met. The project's `ugf_margin`, the load range up to 200 pF, the wake kick and the model's wake-up are missed for the reasons that `doc/design_notes.rst` gives, and stand in `signoff/pending`. The stable load range is 0 to 100 pF at every corner and crossing, with at least 50.5 degrees and 7.6 dB (H2). The offset sigma is within the specification's 2 mV and above the plan's 1 mV budget for hv.
+Every locked hv row is met. The project's `ugf_margin`, the load range up to 200 pF, the wake kick and the model's wake-up are missed for the reasons that `doc/design_notes.rst` gives, and stand in `signoff/pending`. With INP at mid-rail the stable load range is 0 to 100 pF at every corner and crossing, with at least 50.5 degrees and 7.6 dB (H2). The offset sigma is within the specification's 2 mV and above the plan's 1 mV budget for hv.
 
 ## Layout
 
