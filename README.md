@@ -162,7 +162,7 @@ Run the tests, which are the known-answer tests of the openloop, bias_step, sett
 make test
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is the case for both buffer configurations while the wake kick is missed. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. On commit c23657d that took 15 min 24 s on 8 cores. `signoff/hiprailbuffer_core.toml` gave SIGNOFF PASS. `signoff/hiprailbuffer.toml` gave SIGNOFF OPEN, with 22 of its 26 rows met, the wake kick, the model's wake-up and the two load-range rows standing in `signoff/pending`, the stretch ripple row printed as missed, and its three faults caught. `signoff/hiprailbuffer_hv.toml` gave SIGNOFF OPEN, with 21 of its 26 rows met, `ugf_margin`, the two load-range rows, the wake kick and the model's wake-up standing in `signoff/pending`, the stretch ripple row printed as missed, and its fault caught. The longest parts are the 1.2 V buffer's three faults, which rerun hold, openloop or powerdown at every corner (467 s), and its rows (212 s), then the hv rows (92 s).
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is the case for both buffer configurations while the wake kick is missed. CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. On commit ccbe5c9 that took 27 min 32 s on 8 cores, against 15 min 24 s on commit c23657d, whose circuits, benches and configurations are the same. `signoff/hiprailbuffer_core.toml` gave SIGNOFF PASS. `signoff/hiprailbuffer.toml` gave SIGNOFF OPEN, with 22 of its 26 rows met, the wake kick, the model's wake-up and the two load-range rows standing in `signoff/pending`, the stretch ripple row printed as missed, and its three faults caught. `signoff/hiprailbuffer_hv.toml` gave SIGNOFF OPEN, with 21 of its 26 rows met, `ugf_margin`, the two load-range rows, the wake kick and the model's wake-up standing in `signoff/pending`, the stretch ripple row printed as missed, and its fault caught. The longest parts are the 1.2 V buffer's three faults, which rerun hold, openloop or powerdown at every corner (971 s), and its rows (341 s), then the hv rows (129 s).
 
 Other targets: `make benches` runs each bench once at typical, `make bench-NAME` runs one (at tt_3p30V_27C with `CONFIG=signoff/hiprailbuffer_hv.toml`), `make pz` prints the closed-loop peaking record of the built circuit and of a variant at gm2 = 2 gmf (of the built circuit only with `CONFIG=signoff/hiprailbuffer_hv.toml`), `make pair-caps` extracts the core and prints the wiring capacitance of INP and INN and their coupling to TAIL, `make plots` redraws the datasheet's open-loop, supply-rejection and settle plots from runs at typical, and `make layout-plot` redraws `doc/hiprailbuffer_core_layout.png` from the built GDS. `signoff sim signoff/hiprailbuffer.toml model --corner CORNER` fits the model at one corner and prints both settlings, and leaves the fitted parameter file `hiprailbuffer.params` in its run folder.
 
