@@ -210,7 +210,7 @@ The power-down current is the leakage of MP and of the other devices whose gates
 
 The wake kick misses the project's 20 mV by a factor of 10 at every corner and at both loads. In power-down V1 rests at VSS instead of its working 0.33 to 0.44 V, so Cm1 is short of about 1.6 pC when PD falls, and the loop returns that charge through the output, which moves OUT by 181 to 259 mV for about 0.2 us before it settles within 1 mV. Do not use PD while OUT must hold its level within a few mV, for example while the receiver is sampling. ``doc/design_notes.rst`` gives the cause, the attempts made and what a fix needs.
 
-``make wake-records`` (R13, ``doc/wake.rst``, extracted, with the decks' hv mirror) repeats the wake-up at typical and at ss, 1.14 V, -20 C with the specification's 50 mV, 10 MHz ripple on VDD, with PD falling 50 ns after the supply ramp ends, and with PD pulses of 0.3 us, shorter than the wake-up time. With the ripple on VDD OUT never stays within 1 mV, because the ripple alone reaches OUT at about 36 mVpp, and the kicks change by less than 5 mV. PD falling at once after power-up gives nearly the same wake-up time and kick as the rows' sequence. At typical and at ss, 1.14 V, -20 C, a 0.3 us low pulse on PD kicks OUT by at most 17 mV, and a 0.3 us high pulse while awake kicks it as much as a full wake-up does. At the fast corners such a low pulse fails that figure, because the output stage has partly woken when PD rises.
+``make wake-records`` (R13, ``doc/wake.rst``, extracted, with the decks' hv mirror) repeats the wake-up at typical and at ss, 1.14 V, -20 C with the specification's 50 mV, 10 MHz ripple on VDD, with PD falling 50 ns after the supply ramp ends, and with PD pulses of 0.3 us, shorter than the wake-up time. With the ripple on VDD OUT never stays within 1 mV, because the ripple alone reaches OUT at about 36 mVpp, and the kicks change by less than 5 mV. PD falling at once after power-up gives nearly the same wake-up time and kick as the rows' sequence. At these two corners a 0.3 us low pulse on PD kicks OUT by at most 17 mV, and a 0.3 us high pulse while awake kicks it as much as a full wake-up does. At the fast corners such a low pulse fails that figure, because the output stage has partly woken when PD rises.
 
 Input range
 -----------

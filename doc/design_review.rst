@@ -329,8 +329,8 @@ Row 37 and the hv parts of rows 38 and 39 belong to the sg13_hv variant, whose f
      - ``ugf_margin`` in CI; ``make crossings``
      - Yes. 3.41 MHz at ss, 1.14 V, 85 C. The phase margin with 100 pF at ff, 1.32 V, 85 C fell from 56.6 to 51.0 degrees, and with 150 pF to 47.5 degrees, so ``load_range_phase_margin`` and ``load_range_gain_margin`` stand in ``signoff/pending``.
    * - 42
-     - The datasheet stated the load range, INP's source, PD's edges and the short PD pulse without the conditions under which the benches hold them.
+     - The datasheet stated the load range, INP's source, PD's edges and the short PD pulse without the benches' conditions.
      - a user misled
      - Each statement names its condition and its failing case.
-     - none, documents only
-     - No.
+     - none
+     - No test reads the documents.

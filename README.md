@@ -28,7 +28,7 @@ A second variant, `hiprailbuffer_hv`, is the same buffer on sg13_hv devices for 
 | INN | input | inverting input, tied to OUT for the follower |
 | OUT | output | drives 100 pF and 20 kOhm |
 | IREF | input | 5 uA sunk from the supply into the bias block |
-| PD | input | power-down, active high, a CMOS input in the VDD domain. Drive PD from a CMOS logic gate with fast edges, as the benches' 1 ns. A slow edge, of a fraction of a microsecond or more, makes the two PD inverters conduct together, so the clamps fight and the kick on entering power-down fails the 20 mV row. |
+| PD | input | power-down, active high, in the VDD domain, driven from a CMOS logic gate with fast edges (the datasheet's power-down section) |
 
 ## Results
 
